@@ -1,0 +1,21 @@
+# =============================================================================
+# build.py : build every layout and netlist into build/
+# =============================================================================
+
+import argparse
+import sys
+
+from inshape import cells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m inshape.build")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    for gds, spice in cells.build_all(args.out):
+        print(f"wrote {gds} and {spice}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+# =============================================================================
+# cells.py : the signed-off set of primitive cells
+# =============================================================================
+
+from inshape import diffpair, mirror, nwell_ring, ptap_ring
+
+# name, builder, arguments, use in the regulator
+CELLS = [
+    ("diffpair",       diffpair.build,   dict(w=10, l=4, fingers=4),                 "EA input pair"),
+    ("diffpair_w5l1",  diffpair.build,   dict(w=5, l=1, fingers=8),                  "second size"),
+    ("mirror_n8",      mirror.build,     dict(kind="nfet", w=4, l=4, ratio=8),       "CA output mirror 1:K"),
+    ("mirror_p1",      mirror.build,     dict(kind="pfet", w=4, l=4, ratio=1),       "CA fold and EA load"),
+    ("mirror_n3",      mirror.build,     dict(kind="nfet", w=2, l=1, ratio=3),       "second size"),
+    ("mirror_p2",      mirror.build,     dict(kind="pfet", w=6, l=0.5, ratio=2),     "second size"),
+    ("ptap_ring",      ptap_ring.build,  dict(width=10, height=10),                  "ring alone"),
+    ("ptap_ring_4x2",  ptap_ring.build,  dict(width=4, height=2),                    "second size"),
+    ("nwell_ring",     nwell_ring.build, dict(width=10, height=10),                  "ring alone"),
+    ("nwell_ring_4x2", nwell_ring.build, dict(width=4, height=2),                    "second size"),
+]
+
+RINGS = [name for name, builder, _, _ in CELLS if builder in (ptap_ring.build, nwell_ring.build)]
+
+
+def names():
+    return [name for name, _, _, _ in CELLS]
+
+
+def build_all(out):
+    paths = []
+    for name, builder, arguments, _ in CELLS:
+        paths.append(builder(out, name, **arguments))
+    return paths

@@ -1,0 +1,34 @@
+# =============================================================================
+# diffpair.py : common-centroid 5 V NMOS differential pair
+# =============================================================================
+
+import os
+
+from inshape.devices import DeviceError, check_device, check_size, draw_array, palindrome, pair_row, spice_devices
+from inshape.spice import subcircuit, write_text
+
+PORTS = ["D1", "D2", "G1", "G2", "S", "B"]
+TRACKS = ["D1", "D2", "S", "G1", "G2", "B"]
+
+
+def row(w, l, fingers, kind="nfet"):
+    check_device(kind)
+    width, length = check_size(w, l, fingers)
+    if fingers % 4:
+        raise DeviceError(f"fingers = {fingers} a side must be a multiple of 4 for a common-centroid row")
+    pairs = palindrome({"A": fingers // 2, "B": fingers // 2})
+    return pair_row(kind, width, length, pairs, "S", "B",
+                    gate_of={"A": "G1", "B": "G2"}, drain_of={"A": "D1", "B": "D2"})
+
+
+def build(out, name="diffpair", w=10, l=4, fingers=4, kind="nfet"):
+    """Write name.gds and name.spice into out and return their paths."""
+    devices = row(w, l, fingers, kind)
+    canvas = draw_array(name, devices, TRACKS)
+    netlist = subcircuit(name, PORTS, spice_devices(devices),
+                         f"{kind} pair, {fingers} fingers of {w} um by {l} um a side, dummies at both ends")
+    gds = os.path.join(out, "gds", f"{name}.gds")
+    spice = os.path.join(out, "spice", f"{name}.spice")
+    canvas.write(gds)
+    write_text(spice, netlist)
+    return gds, spice

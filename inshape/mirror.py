@@ -1,0 +1,43 @@
+# =============================================================================
+# mirror.py : ratioed 5 V current mirror
+# =============================================================================
+
+import os
+
+from inshape.devices import DeviceError, check_device, check_size, draw_array, palindrome, pair_row, spice_devices
+from inshape.spice import subcircuit, write_text
+
+PORTS = ["IN", "OUT", "S", "B"]
+TRACKS = ["OUT", "IN", "S", "B"]
+
+
+def default_units(ratio):
+    """Input fingers: one pair for an even ratio, two pairs for an odd one."""
+    return 2 if ratio % 2 == 0 else 4
+
+
+def row(kind, w, l, ratio, units=None):
+    check_device(kind)
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
+        raise DeviceError(f"ratio = {ratio!r} must be a whole number of at least 1")
+    units = default_units(ratio) if units is None else units
+    if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
+        raise DeviceError(f"units = {units!r} must be an even whole number of at least 2")
+    width, length = check_size(w, l, units * (ratio + 1))
+    pairs = palindrome({"O": ratio * units // 2, "I": units // 2})
+    return pair_row(kind, width, length, pairs, "S", "B",
+                    gate_of={"I": "IN", "O": "IN"}, drain_of={"I": "IN", "O": "OUT"})
+
+
+def build(out, name="mirror", kind="nfet", w=4, l=4, ratio=8, units=None):
+    """Write name.gds and name.spice into out and return their paths."""
+    devices = row(kind, w, l, ratio, units)
+    canvas = draw_array(name, devices, TRACKS)
+    count = sum(1 for finger in devices.fingers if finger.gate == "IN" and "IN" in (finger.left, finger.right))
+    netlist = subcircuit(name, PORTS, spice_devices(devices),
+                         f"{kind} mirror 1:{ratio}, {count} units of {w} um by {l} um, dummies at both ends")
+    gds = os.path.join(out, "gds", f"{name}.gds")
+    spice = os.path.join(out, "spice", f"{name}.spice")
+    canvas.write(gds)
+    write_text(spice, netlist)
+    return gds, spice

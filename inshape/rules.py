@@ -1,0 +1,168 @@
+# =============================================================================
+# rules.py : SKY130 layers and drawing rules
+# =============================================================================
+"""Layers and rule values of the 5 V devices, kept once by rule name.
+
+Rules that the kit's KLayout deck (sky130A_mr.drc) checks carry the deck's
+name and value.  The deck leaves out most 5 V rules, which Magic's technology
+file checks under the periphery names, so those keep Magic's name.  Values
+marked cif are the grows of Magic's GDS output for the same devices, which
+the implants and markers copy.
+"""
+
+import os
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
+
+GRID_NM = 5
+
+# -----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# -----------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":      (64, 20),
+    "diff":       (65, 20),
+    "tap":        (65, 44),
+    "poly":       (66, 20),
+    "licon":      (66, 44),
+    "li":         (67, 20),
+    "li.label":   (67, 5),
+    "mcon":       (67, 44),
+    "met1":       (68, 20),
+    "met1.label": (68, 5),
+    "via1":       (68, 44),
+    "met2":       (69, 20),
+    "met2.label": (69, 5),
+    "hvi":        (75, 20),
+    "nsdm":       (93, 44),
+    "psdm":       (94, 20),
+    "npc":        (95, 20),
+    "hvntm":      (125, 20),
+    "boundary":   (235, 4),
+}
+
+# -----------------------------------------------------------------------------
+# Rules (um): name, value, checker that names it
+# -----------------------------------------------------------------------------
+
+_RULES = [
+    # diffusion and tap
+    ("difftap.1_a",  0.15,  "deck",  "diff width"),
+    ("difftap.1_c",  0.15,  "deck",  "tap width"),
+    ("difftap.3",    0.27,  "deck",  "diff and tap spacing"),
+    ("diff/tap.2",   0.42,  "magic", "transistor width"),
+    ("diff/tap.14",  0.29,  "magic", "5 V diff width"),
+    ("diff/tap.15a", 0.30,  "magic", "5 V diff spacing"),
+    ("diff/tap.15b", 0.37,  "magic", "5 V n-diff to p-tap spacing"),
+    ("diff/tap.17",  0.33,  "magic", "n-well enclosure of 5 V p-diff"),
+    ("diff/tap.19",  0.33,  "magic", "n-well enclosure of 5 V n-tap"),
+    # poly
+    ("poly.1a",      0.15,  "deck",  "poly width"),
+    ("poly.2",       0.21,  "deck",  "poly spacing"),
+    ("poly.4",       0.075, "magic", "poly to diff spacing"),
+    ("poly.5",       0.055, "magic", "poly to tap spacing"),
+    ("poly.7",       0.25,  "magic", "diff extension past gate"),
+    ("poly.8",       0.13,  "magic", "poly extension past diff"),
+    ("poly.13",      0.50,  "magic", "5 V gate length"),
+    # contacts
+    ("licon.2",      0.17,  "deck",  "licon spacing"),
+    ("licon.3",      0.17,  "deck",  "licon width"),
+    ("licon.4",      0.09,  "deck",  "diff licon to npc spacing"),
+    ("licon.5a",     0.04,  "magic", "diff enclosure of licon"),
+    ("licon.5c",     0.06,  "magic", "diff enclosure of licon, one direction"),
+    ("licon.7",      0.12,  "magic", "tap enclosure of licon, one direction"),
+    ("licon.8",      0.05,  "magic", "poly enclosure of licon"),
+    ("licon.8a",     0.08,  "magic", "poly enclosure of licon, one direction"),
+    ("licon.9 + psdm.5a", 0.235, "magic", "poly licon to p-diff spacing"),
+    ("licon.11",     0.055, "magic", "diff licon to gate spacing"),
+    ("licon.14",     0.19,  "magic", "poly licon to diff spacing"),
+    ("npc.1",        0.27,  "deck",  "npc width"),
+    ("cif.npc",      0.10,  "cif",   "npc grown around poly licon"),
+    # local interconnect
+    ("li.1",         0.17,  "deck",  "li width"),
+    ("li.3",         0.17,  "deck",  "li spacing"),
+    ("li.5",         0.08,  "deck",  "li enclosure of licon, two adjacent edges"),
+    ("li.6",         0.0561, "deck", "li area (um2)"),
+    ("ct.1_a",       0.17,  "deck",  "mcon width"),
+    ("ct.2",         0.19,  "deck",  "mcon spacing"),
+    # metal 1 and via 1
+    ("m1.1",         0.14,  "deck",  "met1 width"),
+    ("m1.2",         0.14,  "deck",  "met1 spacing"),
+    ("m1.5",         0.06,  "deck",  "met1 enclosure of mcon, two adjacent edges"),
+    ("m1.6",         0.083, "deck",  "met1 area (um2)"),
+    ("791_m1.4",     0.03,  "deck",  "met1 enclosure of mcon"),
+    ("via.1a_a",     0.15,  "deck",  "via width"),
+    ("via.2",        0.17,  "deck",  "via spacing"),
+    ("via.4a",       0.055, "deck",  "met1 enclosure of via"),
+    ("via.5a",       0.085, "deck",  "met1 enclosure of via, two adjacent edges"),
+    # metal 2
+    ("m2.1",         0.14,  "deck",  "met2 width"),
+    ("m2.2",         0.14,  "deck",  "met2 spacing"),
+    ("m2.4",         0.055, "deck",  "met2 enclosure of via"),
+    ("m2.5",         0.085, "deck",  "met2 enclosure of via, two adjacent edges"),
+    ("m2.6",         0.0676, "deck", "met2 area (um2)"),
+    # implants and wells
+    ("nsdm.1",       0.38,  "deck",  "nsdm spacing"),
+    ("nsdm.2",       0.38,  "deck",  "nsdm width"),
+    ("psdm.1",       0.38,  "deck",  "psdm spacing"),
+    ("psdm.2",       0.38,  "deck",  "psdm width"),
+    ("cif.sdm",      0.125, "cif",   "implant grown around diff and tap"),
+    ("hvi.1",        0.60,  "deck",  "hvi width"),
+    ("hvi.2a",       0.70,  "deck",  "hvi spacing"),
+    ("cif.hvi",      0.185, "cif",   "hvi grown around diff and tap"),
+    ("hvntm.1",      0.70,  "deck",  "hvntm width"),
+    ("hvntm.2",      0.70,  "deck",  "hvntm spacing"),
+    ("cif.hvntm",    0.185, "cif",   "hvntm grown around 5 V n-diff"),
+    ("nwell.1",      0.84,  "deck",  "nwell width"),
+    ("nwell.2a",     1.27,  "deck",  "nwell spacing"),
+    ("nwell.8",      2.00,  "magic", "5 V nwell spacing"),
+]
+
+RULES = {name: value for name, value, _, _ in _RULES}
+CHECKER = {name: checker for name, _, checker, _ in _RULES}
+MEANING = {name: meaning for name, _, _, meaning in _RULES}
+
+DECK = os.path.join(PDK, "libs.tech", "klayout", "drc", "sky130A_mr.drc")
+TECH = os.path.join(PDK, "libs.tech", "magic", "sky130A.tech")
+
+
+class RuleError(ValueError):
+    pass
+
+
+def nm(name):
+    """Rule value in nanometres, rounded to the grid."""
+    if name not in RULES:
+        raise RuleError(f"unknown rule {name!r}")
+    value = round(RULES[name] * 1000)
+    if value % GRID_NM:
+        raise RuleError(f"rule {name} = {RULES[name]} um is off the {GRID_NM} nm grid")
+    return value
+
+
+def nm2(name):
+    """Area rule in square nanometres."""
+    if name not in RULES:
+        raise RuleError(f"unknown rule {name!r}")
+    return round(RULES[name] * 1e6)
+
+
+def layer(name):
+    if name not in LAYERS:
+        raise RuleError(f"unknown layer {name!r}")
+    return LAYERS[name]
+
+
+def to_nm(value_um, argument):
+    """A size in um as whole nanometres on the grid, or a clear error."""
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise RuleError(f"{argument} must be a number of um, got {value_um!r}")
+    value = round(value_um * 1000)
+    if abs(value - value_um * 1000) > 1e-6 or value % GRID_NM:
+        raise RuleError(f"{argument} = {value_um} um is off the {GRID_NM / 1000} um grid")
+    return value
+
+
+def snap_up(value):
+    return -(-value // GRID_NM) * GRID_NM
