@@ -8,10 +8,12 @@ from inshape import diffpair, mirror, nwell_ring, ptap_ring
 CELLS = [
     ("diffpair",       diffpair.build,   dict(w=10, l=4, fingers=4),                 "EA input pair"),
     ("diffpair_w5l1",  diffpair.build,   dict(w=5, l=1, fingers=8),                  "second size"),
+    ("diffpair_min",   diffpair.build,   dict(w=0.42, l=0.5, fingers=4),             "smallest size"),
     ("mirror_n8",      mirror.build,     dict(kind="nfet", w=4, l=4, ratio=8),       "CA output mirror 1:K"),
     ("mirror_p1",      mirror.build,     dict(kind="pfet", w=4, l=4, ratio=1),       "CA fold and EA load"),
     ("mirror_n3",      mirror.build,     dict(kind="nfet", w=2, l=1, ratio=3),       "second size"),
     ("mirror_p2",      mirror.build,     dict(kind="pfet", w=6, l=0.5, ratio=2),     "second size"),
+    ("mirror_p5_min",  mirror.build,     dict(kind="pfet", w=0.42, l=0.5, ratio=5),  "smallest size"),
     ("ptap_ring",      ptap_ring.build,  dict(width=10, height=10),                  "ring alone"),
     ("ptap_ring_4x2",  ptap_ring.build,  dict(width=4, height=2),                    "second size"),
     ("nwell_ring",     nwell_ring.build, dict(width=10, height=10),                  "ring alone"),

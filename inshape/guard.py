@@ -18,8 +18,8 @@ class RingError(ValueError):
 
 
 def min_inner():
-    """Smallest inner side: the corner-clear contact row needs one licon."""
-    return 2 * nm("licon.7") + nm("licon.3")
+    """Smallest inner side: one licon clear of the corners, and an implant hole of psdm.1."""
+    return max(2 * nm("licon.7") + nm("licon.3"), nm("psdm.1") + 2 * nm("cif.sdm"))
 
 
 def ring_width():

@@ -17,8 +17,8 @@ from inshape.guard import RingError
 
 BAD = [
     (diffpair.build, dict(w=10.002, l=4, fingers=4), "w = 10.002"),
-    (diffpair.build, dict(w=10, l=0.45, fingers=4), "l = 0.45 um is under"),
-    (diffpair.build, dict(w=0.4, l=4, fingers=4), "w = 0.4 um is under"),
+    (diffpair.build, dict(w=10, l=0.495, fingers=4), "l = 0.495 um is under"),
+    (diffpair.build, dict(w=0.415, l=4, fingers=4), "w = 0.415 um is under"),
     (diffpair.build, dict(w=10, l=4, fingers=0), "fingers = 0"),
     (diffpair.build, dict(w=10, l=4, fingers=6), "fingers = 6 a side must be a multiple of 4"),
     (diffpair.build, dict(w=10, l=4, fingers=2.0), "fingers must be a whole number"),
@@ -30,7 +30,7 @@ BAD = [
     (mirror.build, dict(kind="pfet", w=4, l=4, ratio=1, units=3), "units = 3"),
     (mirror.build, dict(kind="pfet", w=4, l=0.3, ratio=1), "l = 0.3 um is under"),
     (mirror.build, dict(kind="nfet", w="4", l=4, ratio=8), "w must be a number"),
-    (ptap_ring.build, dict(width=0.3, height=2), "width = 0.3 um is under"),
+    (ptap_ring.build, dict(width=0.625, height=2), "width = 0.625 um is under"),
     (ptap_ring.build, dict(width=2.001, height=2), "width = 2.001 um is off"),
     (nwell_ring.build, dict(width=2, height=0.2), "height = 0.2 um is under"),
 ]
@@ -42,6 +42,14 @@ def test_bad_input_names_the_argument_and_writes_nothing(tmp_path, builder, argu
         builder(str(tmp_path), "bad", **arguments)
     assert not os.path.exists(tmp_path / "gds" / "bad.gds")
     assert not os.path.exists(tmp_path / "spice" / "bad.spice")
+
+
+def test_sizes_at_the_rule_minimum_build(tmp_path):
+    gds, spice = diffpair.build(str(tmp_path), "smallest", w=0.42, l=0.5, fingers=4)
+    assert os.path.getsize(gds) > 0
+    assert "w=0.42 l=0.5" in open(spice).read()
+    gds, _ = ptap_ring.build(str(tmp_path), "smallest_ring", width=0.63, height=0.63)
+    assert os.path.getsize(gds) > 0
 
 
 def test_bad_input_keeps_what_was_written(tmp_path):

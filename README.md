@@ -19,10 +19,12 @@ The signed-off cells are listed below. The first size of each is the one that th
 |----------------|---------------|-----------------------------------|--------------------|-----------------------|
 | diffpair       | diffpair      | nfet, 4 fingers a side, 10 um by 4 um | D1 D2 G1 G2 S B | EA input pair         |
 | diffpair_w5l1  | diffpair      | nfet, 8 fingers a side, 5 um by 1 um  | D1 D2 G1 G2 S B | second size           |
+| diffpair_min   | diffpair      | nfet, 4 fingers a side, 0.42 um by 0.5 um | D1 D2 G1 G2 S B | smallest size |
 | mirror_n8      | mirror        | nfet 1:8, units of 4 um by 4 um   | IN OUT S B         | CA output mirror      |
 | mirror_p1      | mirror        | pfet 1:1, units of 4 um by 4 um   | IN OUT S B         | CA fold, EA load      |
 | mirror_n3      | mirror        | nfet 1:3, units of 2 um by 1 um   | IN OUT S B         | second size           |
 | mirror_p2      | mirror        | pfet 1:2, units of 6 um by 0.5 um | IN OUT S B         | second size           |
+| mirror_p5_min  | mirror        | pfet 1:5, units of 0.42 um by 0.5 um | IN OUT S B      | smallest size         |
 | ptap_ring      | ptap_ring     | 10 um by 10 um inside             | VSS                | ring alone            |
 | ptap_ring_4x2  | ptap_ring     | 4 um by 2 um inside               | VSS                | second size           |
 | nwell_ring     | nwell_ring    | 10 um by 10 um inside             | VPWR               | ring alone            |
