@@ -248,3 +248,60 @@ architecture" now carries the new values. The EA output must reach
 VIN - 0.52 V (not VIN - 0.65 V) at ff_hot and 50 uA. The pass-device gate
 capacitance is 2.7 pF to 3.7 pF by .ac, not 1.4 pF to 2.4 pF by operating
 point.
+
+
+5. Cases from the second review of the plan
+===========================================
+
+A second review read the plan and the specification and raised four cases
+without simulating them. Each case held for the plan, and each lands on a part
+that is not built yet, so no simulation could show it. The rule that settles
+each case is written into the description of the part's row in
+signoff/pending, and the row stays there until the part and its test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 18 7
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Pending row
+     - Status
+   * - 1
+     - Internal ringing rides on the slow outer-loop tail after a load step,
+       so overshoot past the final value understates it. With Cm + Cgd at
+       10 % of the Miller capacitance (internal Q = 1.6, outer crossover at
+       w0/20) it converts to about 65 degrees while the closed-loop pair has a
+       damping ratio of 0.28, about 31 degrees.
+     - The step response is fitted as a slow exponential plus a decaying
+       sinusoid, and the sinusoid's damping ratio is converted to the margin.
+       The conversion is tested on a known three-pole response with Q = 1.6.
+     - ``unbuilt:part:benches``
+     - open
+   * - 2
+     - With the bias at zero current the gate drifts low and VOUT sits above
+       3.0 V. The dropout fallback then prints under 300 mV and the row
+       passes, and no other row runs the sequencer or limits VOUT.
+     - The dropout bench also prints VOUT at VIN = 3.3 V from the same run,
+       and a project row gates it at 1.8 V +/- 5 % at every corner.
+     - ``unbuilt:part:benches``
+     - open
+   * - 3
+     - The startup bench has no limit and no CI run, so a start-up circuit
+       without headroom at ss_cold and VIN = 2.1 V passes every row, and the
+       level shifters are never switched at DVDD = 1.62 V and VIN = 3.6 V.
+     - Startup runs in CI at every corner, at VIN = 2.1 V and 3.6 V, at both
+       DVDD limits and in both supply orders. It fails unless VOUT stays off
+       before EN and then settles within 1.8 V +/- 5 %.
+     - ``unbuilt:part:benches``
+     - open
+   * - 4
+     - The state table needs PD = 0 with the gate hold on in BIAS, but the
+       cell has only PD and SS[3:0]. A pull-up driven by PD releases on entry
+       to BIAS while the EA input pair is off, and CA mismatch can pull the
+       gate low so that VOUT rises towards 1.5 V before soft-start.
+     - The gate hold is decoded in the VIN domain as PD OR NOT SS[0], and
+       SS[0] goes high on the clock edge that enters RAMP.
+     - ``unbuilt:part:sequencer``, ``unbuilt:part:level_shifter``
+     - open

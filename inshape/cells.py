@@ -2,10 +2,14 @@
 # cells.py : the signed-off set of primitive cells
 # =============================================================================
 
-from inshape import diffpair, mirror, nwell_ring, ptap_ring
+from inshape import diffpair, mirror, mos, nwell_ring, ptap_ring
 
 # name, builder, arguments, use in the regulator
 CELLS = [
+    ("nfet_f3",        mos.build,        dict(kind="nfet", w=2, l=1, fingers=3),     "device core"),
+    ("pfet_f4",        mos.build,        dict(kind="pfet", w=4, l=0.5, fingers=4),   "device core"),
+    ("pfet_f1_bare",   mos.build,        dict(kind="pfet", w=0.42, l=0.5, fingers=1, dummies=False),
+                                                                                     "device core, no dummies"),
     ("diffpair",       diffpair.build,   dict(w=10, l=4, fingers=4),                 "EA input pair"),
     ("diffpair_w5l1",  diffpair.build,   dict(w=5, l=1, fingers=8),                  "second size"),
     ("diffpair_min",   diffpair.build,   dict(w=0.42, l=0.5, fingers=4),             "smallest size"),

@@ -6,21 +6,19 @@ from dataclasses import dataclass, field
 
 from inshape import guard
 from inshape.draw import Canvas, cut_array, cuts, snap_down
-from inshape.rules import RuleError, nm, to_nm
+from inshape.rules import GRID_NM, RuleError, nm, nm2, snap_up, to_nm
 
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
 }
 
-# met2 track width and gap below the row, drawing choices above m2.1 and m2.2
-TRACK_WIDTH = 320
+# met2 track wide enough for m2.5 on both sides of a via
+TRACK_WIDTH = nm("via.1a_a") + 2 * nm("m2.5")
+# drawing choices above m2.2, m1.2 and diff/tap.15b
 TRACK_GAP = 200
-# room between the lowest gate contact and the first track
 TRACK_CLEARANCE = 300
-# ring clearance around the diffusion, above diff/tap.15b
 RING_CLEARANCE = 380
-# room between the last track and the ring
 RING_TRACK_GAP = 300
 
 
@@ -79,6 +77,15 @@ class Row:
                         for i, gate in enumerate(self.gates)]
 
 
+def pad_grow(length):
+    """li grown past the gate licons, enough for li.5 and the li.6 area."""
+    licon = nm("licon.3")
+    span = cuts(0, length, licon, nm("licon.2"), nm("licon.8a"))
+    width = span[-1] + licon - span[0]
+    height = max(licon + 2 * nm("li.5"), -(-nm2("li.6") // width) + GRID_NM)
+    return snap_up(-(-(height - licon) // 2))
+
+
 def sd_width():
     """Width of a source or drain region with one contact column."""
     return nm("licon.3") + 2 * nm("licon.5c")
@@ -116,7 +123,7 @@ def draw_array(name, row, track_order, labels=None):
     contact_bottom = contact_top - licon
     poly_bottom = contact_bottom - nm("licon.8a")
     poly_top = width + nm("poly.8")
-    li_grow = nm("li.5") + 15
+    li_grow = pad_grow(length)
     gate_li_bottom = contact_bottom - li_grow
     metal_grow = nm("m1.5")
     verticals = []

@@ -7,8 +7,8 @@ from inshape.rules import nm
 
 # ring tap width, a drawing choice above difftap.1_c
 TAP_WIDTH = 290
-# met1 on the ring wide enough to land a via
-METAL_WIDTH = 290
+# met1 as wide as the tap, room to land a via
+METAL_WIDTH = TAP_WIDTH
 
 KINDS = ("ptap", "ntap")
 

@@ -7,7 +7,7 @@ from collections import Counter
 
 import pytest
 
-from inshape import cells, diffpair, magicext, mirror, nwell_ring, ptap_ring, ringnet
+from inshape import cells, diffpair, magicext, mirror, mos, nwell_ring, ptap_ring, ringnet
 from inshape.devices import DeviceError, palindrome
 from inshape.guard import RingError
 
@@ -30,6 +30,9 @@ BAD = [
     (mirror.build, dict(kind="pfet", w=4, l=4, ratio=1, units=3), "units = 3"),
     (mirror.build, dict(kind="pfet", w=4, l=0.3, ratio=1), "l = 0.3 um is under"),
     (mirror.build, dict(kind="nfet", w="4", l=4, ratio=8), "w must be a number"),
+    (mos.build, dict(kind="pfet", w=4, l=0.5, fingers=0), "fingers = 0"),
+    (mos.build, dict(kind="pfet", w=4, l=0.5, fingers=-2), "fingers = -2"),
+    (mos.build, dict(kind="nfet", w=4, l=0.5, fingers=2, dummies="yes"), "dummies = 'yes'"),
     (ptap_ring.build, dict(width=0.625, height=2), "width = 0.625 um is under"),
     (ptap_ring.build, dict(width=2.001, height=2), "width = 2.001 um is off"),
     (nwell_ring.build, dict(width=2, height=0.2), "height = 0.2 um is under"),
@@ -100,6 +103,18 @@ def active(devices):
     return [d for d in devices if d.nets[0] != d.nets[2]]
 
 
+@pytest.mark.parametrize("name, kind, size, fingers, dummies", [
+    ("nfet_f3", "nfet", (2, 1), 3, 2), ("pfet_f4", "pfet", (4, 0.5), 4, 2),
+    ("pfet_f1_bare", "pfet", (0.42, 0.5), 1, 0)])
+def test_device_extracts_with_its_w_l_and_fingers(built, tmp_path, name, kind, size, fingers, dummies):
+    devices = devices_of(built, name, tmp_path)
+    assert {d.model for d in devices} == {f"sky130_fd_pr__{kind}_g5v0d10v5"}
+    assert all((d.w, d.l) == size for d in devices)
+    assert len(active(devices)) == fingers
+    assert all(d.nets[1] == "G" and set((d.nets[0], d.nets[2])) == {"D", "S"} for d in active(devices))
+    assert len(devices) - len(active(devices)) == dummies
+
+
 def test_diffpair_extracts_with_its_sizes(built, tmp_path):
     devices = devices_of(built, "diffpair", tmp_path)
     assert {d.model for d in devices} == {"sky130_fd_pr__nfet_g5v0d10v5"}
@@ -156,3 +171,9 @@ def test_ring_net_check_fails_on_missing_and_garbled_files(tmp_path):
     with pytest.raises(ringnet.RingNetError, match="garbled.gds"):
         ringnet.check(str(garbled), "VSS")
     assert ringnet.main([str(garbled), "VSS"]) == 2
+
+
+@pytest.mark.parametrize("name", [name for name in cells.names() if name not in cells.RINGS])
+def test_every_device_cell_passes_the_guard_ring_script(built, name):
+    from inshape import ringcheck
+    assert ringcheck.check(str(built / "gds" / f"{name}.gds")) == []

@@ -13,10 +13,13 @@ The project needs the tool `signoff` on PATH, with Magic, Netgen, KLayout and ng
 
 ## 2. Primitives
 
-The signed-off cells are listed below. The first size of each is the one that the regulator uses.
+The signed-off cells are listed below. The first size of the pair, each mirror and each ring is the one that the regulator uses.
 
 | Cell           | Module        | Arguments                         | Ports              | Use in the regulator  |
 |----------------|---------------|-----------------------------------|--------------------|-----------------------|
+| nfet_f3        | mos           | nfet, 3 fingers of 2 um by 1 um   | D G S B            | device core           |
+| pfet_f4        | mos           | pfet, 4 fingers of 4 um by 0.5 um | D G S B            | device core           |
+| pfet_f1_bare   | mos           | pfet, 1 finger of 0.42 um by 0.5 um, no dummies | D G S B | device core     |
 | diffpair       | diffpair      | nfet, 4 fingers a side, 10 um by 4 um | D1 D2 G1 G2 S B | EA input pair         |
 | diffpair_w5l1  | diffpair      | nfet, 8 fingers a side, 5 um by 1 um  | D1 D2 G1 G2 S B | second size           |
 | diffpair_min   | diffpair      | nfet, 4 fingers a side, 0.42 um by 0.5 um | D1 D2 G1 G2 S B | smallest size |
