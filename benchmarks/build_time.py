@@ -3,6 +3,7 @@
 # =============================================================================
 
 import statistics
+import subprocess
 import sys
 import tempfile
 import time
@@ -17,12 +18,13 @@ def main():
     for _ in range(RUNS):
         with tempfile.TemporaryDirectory() as folder:
             start = time.perf_counter()
-            cells.build_all(folder)
+            subprocess.run([sys.executable, "-m", "inshape.build", "--out", folder],
+                           check=True, stdout=subprocess.DEVNULL)
             times.append(time.perf_counter() - start)
-    print(f"cells             {len(cells.CELLS)}")
-    print(f"runs              {RUNS}")
-    print(f"median build, s   {statistics.median(times):.3f}")
-    print(f"slowest build, s  {max(times):.3f}")
+    print(f"cells                                 {len(cells.CELLS)}")
+    print(f"runs                                  {RUNS}")
+    print(f"median of python -m inshape.build, s  {statistics.median(times):.3f}")
+    print(f"slowest, s                            {max(times):.3f}")
     return 0
 
 

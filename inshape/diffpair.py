@@ -2,10 +2,8 @@
 # diffpair.py : common-centroid 5 V NMOS differential pair
 # =============================================================================
 
-import os
-
 from inshape.devices import DeviceError, check_device, check_size, draw_array, palindrome, pair_row, spice_devices
-from inshape.spice import subcircuit, write_text
+from inshape.spice import subcircuit, write_cell
 
 PORTS = ["D1", "D2", "G1", "G2", "S", "B"]
 TRACKS = ["D1", "D2", "S", "G1", "G2", "B"]
@@ -27,8 +25,4 @@ def build(out, name="diffpair", w=10, l=4, fingers=4, kind="nfet"):
     canvas = draw_array(name, devices, TRACKS)
     netlist = subcircuit(name, PORTS, spice_devices(devices),
                          f"{kind} pair, {fingers} fingers of {w} um by {l} um a side, dummies at both ends")
-    gds = os.path.join(out, "gds", f"{name}.gds")
-    spice = os.path.join(out, "spice", f"{name}.spice")
-    canvas.write(gds)
-    write_text(spice, netlist)
-    return gds, spice
+    return write_cell(out, name, canvas, netlist)

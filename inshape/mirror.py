@@ -2,10 +2,8 @@
 # mirror.py : ratioed 5 V current mirror
 # =============================================================================
 
-import os
-
 from inshape.devices import DeviceError, check_device, check_size, draw_array, palindrome, pair_row, spice_devices
-from inshape.spice import subcircuit, write_text
+from inshape.spice import subcircuit, write_cell
 
 PORTS = ["IN", "OUT", "S", "B"]
 TRACKS = ["OUT", "IN", "S", "B"]
@@ -36,8 +34,4 @@ def build(out, name="mirror", kind="nfet", w=4, l=4, ratio=8, units=None):
     count = sum(1 for finger in devices.fingers if finger.gate == "IN" and "IN" in (finger.left, finger.right))
     netlist = subcircuit(name, PORTS, spice_devices(devices),
                          f"{kind} mirror 1:{ratio}, {count} units of {w} um by {l} um, dummies at both ends")
-    gds = os.path.join(out, "gds", f"{name}.gds")
-    spice = os.path.join(out, "spice", f"{name}.spice")
-    canvas.write(gds)
-    write_text(spice, netlist)
-    return gds, spice
+    return write_cell(out, name, canvas, netlist)

@@ -2,10 +2,8 @@
 # mos.py : one 5 V transistor of any finger count
 # =============================================================================
 
-import os
-
 from inshape.devices import DeviceError, Row, check_device, check_size, draw_array, spice_devices
-from inshape.spice import subcircuit, write_text
+from inshape.spice import subcircuit, write_cell
 
 PORTS = ["D", "G", "S", "B"]
 
@@ -32,8 +30,4 @@ def build(out, name="mos", kind="nfet", w=4, l=0.5, fingers=2, dummies=True):
     netlist = subcircuit(name, PORTS, spice_devices(devices),
                          f"{kind}, {fingers} fingers of {w} um by {l} um"
                          + (", dummies at both ends" if dummies else ""))
-    gds = os.path.join(out, "gds", f"{name}.gds")
-    spice = os.path.join(out, "spice", f"{name}.spice")
-    canvas.write(gds)
-    write_text(spice, netlist)
-    return gds, spice
+    return write_cell(out, name, canvas, netlist)

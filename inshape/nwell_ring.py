@@ -2,10 +2,8 @@
 # nwell_ring.py : n-tap guard ring in n-well around a PMOS group
 # =============================================================================
 
-import os
-
 from inshape.ptap_ring import draw as draw_ring
-from inshape.spice import subcircuit, write_text
+from inshape.spice import subcircuit, write_cell
 
 KIND = "ntap"
 NET = "VPWR"
@@ -18,8 +16,4 @@ def draw(name, width, height):
 def build(out, name="nwell_ring", width=10, height=10):
     canvas = draw(name, width, height)
     netlist = subcircuit(name, [NET], [], f"n-tap ring in n-well around a {width} um by {height} um box")
-    gds = os.path.join(out, "gds", f"{name}.gds")
-    spice = os.path.join(out, "spice", f"{name}.spice")
-    canvas.write(gds)
-    write_text(spice, netlist)
-    return gds, spice
+    return write_cell(out, name, canvas, netlist)

@@ -2,12 +2,10 @@
 # ptap_ring.py : p-tap guard ring around an NMOS group
 # =============================================================================
 
-import os
-
 from inshape import guard
 from inshape.draw import Canvas
 from inshape.rules import RuleError, to_nm
-from inshape.spice import subcircuit, write_text
+from inshape.spice import subcircuit, write_cell
 
 KIND = "ptap"
 NET = "VSS"
@@ -35,8 +33,4 @@ def draw(name, width, height, kind=KIND, net=NET):
 def build(out, name="ptap_ring", width=10, height=10):
     canvas = draw(name, width, height)
     netlist = subcircuit(name, [NET], [], f"p-tap ring around a {width} um by {height} um box")
-    gds = os.path.join(out, "gds", f"{name}.gds")
-    spice = os.path.join(out, "spice", f"{name}.spice")
-    canvas.write(gds)
-    write_text(spice, netlist)
-    return gds, spice
+    return write_cell(out, name, canvas, netlist)

@@ -26,3 +26,12 @@ def write_text(path, text):
     finally:
         if os.path.exists(temporary):
             os.remove(temporary)
+
+
+def write_cell(out, name, canvas, netlist):
+    """Write out/gds/name.gds and out/spice/name.spice and return their paths."""
+    gds = os.path.join(out, "gds", f"{name}.gds")
+    spice = os.path.join(out, "spice", f"{name}.spice")
+    canvas.write(gds)
+    write_text(spice, netlist)
+    return gds, spice
