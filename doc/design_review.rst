@@ -305,3 +305,55 @@ signoff/pending, and the row stays there until the part and its test exist.
        SS[0] goes high on the clock edge that enters RAMP.
      - ``unbuilt:part:sequencer``, ``unbuilt:part:level_shifter``
      - open
+
+
+6. Review of the gate-hold decode
+=================================
+
+Case 4 of Section 5 changes the plan. The gate hold is decoded in the VIN
+domain as PD OR NOT SS[0], and SS[0] rises on the clock edge that enters
+RAMP, so no pin is added. The change was given, with the requirements only,
+to a reviewer that had no part in it. The reviewer worked every state and
+transition by hand and ran one ngspice deck at tt (an RC step of the
+reference into one nfet_g5v0d10v5 source follower). The findings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 34 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - H1
+     - medium
+     - DVDD is up and EN is asserted while VIN is at 0 V. The sequencer runs
+       through BIAS and RAMP into ON, so when VIN rises the decode gives
+       HOLD = 0 with every shunt open. The gate is released with the full
+       reference while the bias starts from zero, which is the start-up case
+       of R12. The same happens when DVDD recovers from a dip with the
+       sequencer in RAMP or ON.
+     - A VIN-domain arm latch is set while the VIN-side default is active and
+       is cleared only when the shifted SS[0] is seen low after the default
+       releases. HOLD = PD OR NOT SS[0] OR ARM, and ARM also closes shunt 0.
+       The startup bench asserts EN before VIN in its DVDD-first case.
+     - open
+   * - H2
+     - low
+     - With the first soft-start level at 1.00 V the EA tail has about
+       0.05 V against the 0.15 V of the operating-point table, and the
+       reference settles to 0.98 V in 0.7 us to 1.7 us (2 pF to 5 pF). The
+       claim that the EA takes the gate from the first step rests on an
+       unstated margin. The gate drifts at most 0.27 V meanwhile, so VOUT
+       stays off.
+     - The first level is set at 1.05 V or more at ss_cold, and the startup
+       bench prints the EA tail current at the first step and requires it
+       above three times the CA residual current.
+     - open
+
+The reviewer found that the decode holds the gate in OFF and BIAS and
+releases it in RAMP and ON, that it cannot glitch off at any edge because
+both terms move towards the hold together, that PD still cuts the bias and
+discharges VOUT, and that ``powerdown_inverted`` still fails the dropout row.
