@@ -134,7 +134,7 @@ def draw_array(name, row, track_order, labels=None):
         left = placed[0][0]
         right = placed[-1][2]
         canvas.rect("li", left, contact_bottom - li_grow, right, contact_top + li_grow)
-        centre = x + length // 2
+        centre = x + snap_down(length // 2)
         mcon = nm("ct.1_a")
         mcon_x = centre - mcon // 2
         mcon_y = (contact_bottom + contact_top) // 2 - mcon // 2

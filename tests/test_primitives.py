@@ -51,6 +51,8 @@ def test_sizes_at_the_rule_minimum_build(tmp_path):
     gds, spice = diffpair.build(str(tmp_path), "smallest", w=0.42, l=0.5, fingers=4)
     assert os.path.getsize(gds) > 0
     assert "w=0.42 l=0.5" in open(spice).read()
+    gds, _ = mos.build(str(tmp_path), "odd_length", kind="nfet", w=0.425, l=0.505, fingers=3)
+    assert os.path.getsize(gds) > 0
     gds, _ = ptap_ring.build(str(tmp_path), "smallest_ring", width=0.63, height=0.63)
     assert os.path.getsize(gds) > 0
 
