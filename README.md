@@ -43,10 +43,13 @@ Rule values live once in `inshape/rules.py` under the names of the kit's KLayout
 
 ## 4. Development notes
 
-The figures below were measured on this machine (8 cores).
+The figures below were measured on this machine (8 cores) on the commit that added this table. The two-core figure was taken with the run pinned to two cores by taskset.
 
-| Figure                                           | Value   | Run                                   |
-|--------------------------------------------------|---------|---------------------------------------|
-| build of every cell, median of 5                 | 0.1 s   | `.venv/bin/python benchmarks/build_time.py` |
-| `signoff run signoff/ldo.toml`                   | 6 s     | wall time inside `make test`          |
-| whole CI run from a clean clone, empty HOME      | see below | `bash .ci/run`                      |
+| Figure                                           | Value  | Run                                                        |
+|--------------------------------------------------|--------|------------------------------------------------------------|
+| `python -m inshape.build`, 15 cells, median of 5 | 0.28 s | `make bench`                                               |
+| `signoff run signoff/ldo.toml`                   | 5.1 s  | in a clean clone after `make`                              |
+| whole CI run, clean clone, empty HOME            | 31 s   | `CI=true HOME=$(mktemp -d) bash .ci/run`                   |
+| whole CI run on two cores                        | 29 s   | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`    |
+
+The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
