@@ -52,9 +52,6 @@ class Canvas:
         box = self.cell.bbox()
         return (box.left, box.bottom, box.right, box.top)
 
-    def region(self, layer_name):
-        return db.Region(self.cell.shapes(self.index(layer_name)))
-
     def merge(self):
         """Merge every layer but the labels, so each shape is drawn once."""
         for index in self.layout.layer_indexes():

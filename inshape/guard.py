@@ -22,17 +22,6 @@ def min_inner():
     return max(2 * nm("licon.7") + nm("licon.3"), nm("psdm.1") + 2 * nm("cif.sdm"))
 
 
-def ring_width():
-    return TAP_WIDTH
-
-
-def outer_box(inner, kind):
-    """Extent of everything the ring draws, well and thick-oxide marker included."""
-    x1, y1, x2, y2 = inner
-    grow = TAP_WIDTH + (nm("diff/tap.19") if kind == "ntap" else nm("cif.hvi"))
-    return (x1 - grow, y1 - grow, x2 + grow, y2 + grow)
-
-
 def draw_ring(canvas, inner, kind, net, label=True):
     """Draw a closed tap ring whose inner edge is the box inner.
 
