@@ -36,6 +36,7 @@ BAD = [
     (ptap_ring.build, dict(width=0.625, height=2), "width = 0.625 um is under"),
     (ptap_ring.build, dict(width=2.001, height=2), "width = 2.001 um is off"),
     (nwell_ring.build, dict(width=2, height=0.2), "height = 0.2 um is under"),
+    (nwell_ring.build, dict(width=None, height=2), "width must be a number"),
 ]
 
 
