@@ -2,11 +2,11 @@
 # ringnet.py : a ring extracts as one labelled net
 # =============================================================================
 
-import os
 import sys
 
 import klayout.db as db
 
+from inshape.ringcheck import RingCheckError, read_top
 from inshape.rules import layer
 
 # conductors from the tap up, and the label layer of each metal
@@ -20,17 +20,10 @@ class RingNetError(ValueError):
 
 def nets(path):
     """Net names of a layout's conductors, one entry for each connected piece."""
-    if not os.path.isfile(path):
-        raise RingNetError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RingNetError(f"{path}: not a readable GDS file ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RingNetError(f"{path}: expected one top cell, found {len(tops)}")
-    top = tops[0]
+        layout, top = read_top(path)
+    except RingCheckError as error:
+        raise RingNetError(str(error)) from None
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     regions = {}

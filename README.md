@@ -13,7 +13,7 @@ The project needs the tool `signoff` on PATH, with Magic, Netgen, KLayout and ng
 
 ## 2. Primitives
 
-The signed-off cells are listed below. The first size of the pair, each mirror and each ring is the one that the regulator uses.
+The signed-off cells are listed below, each with its use in the regulator.
 
 | Cell           | Module        | Arguments                         | Ports              | Use in the regulator  |
 |----------------|---------------|-----------------------------------|--------------------|-----------------------|
