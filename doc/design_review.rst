@@ -181,6 +181,102 @@ one. The table follows "Design review of the plan", Section 1.
        draws, and a test confirms that the GDS changes.
      - ``nwell_spacing`` fault entry with a GDS-difference test
      - open
+   * - S1
+     - high
+     - Overshoot past the final value passes a ringing internal loop. With
+       Cm + Cgd at 10 % of the Miller total (internal Q = 1.6, outer
+       crossover at w0/20) the first dip is 2.57 units and the opposite peak
+       0.12 (4.5 %), which reads as about 65 degrees, while the closed-loop
+       pair has a damping ratio of 0.28 (about 31 degrees).
+     - The step response is fitted as a slow exponential plus a decaying
+       sinusoid, and the sinusoid's damping ratio is converted to a margin.
+       The conversion is tested on a known three-pole response with Q = 1.6.
+     - Step figure of ``loopgain`` and its own test
+     - open
+   * - S2
+     - high
+     - A bias resting at zero lets the gate drift low, so VOUT sits above
+       3.0 V at VIN = 3.3 V. The dropout fallback prints 3300 - VOUT under
+       300 mV, which passes dropout with over 3 V on a 1.8 V load.
+     - The dropout run also prints VOUT at VIN = 3.3 V, held to
+       1.8 V +/- 5 % by the project row ``regulated_output``.
+     - ``regulated_output`` row at every corner
+     - open
+   * - S3
+     - high
+     - No row reads the startup bench. At ss_cold and VIN = 2.1 V a start-up
+       circuit without headroom leaves the bias at zero, yet dropout (which
+       starts at 3.3 V) and the operating-point rows all pass. The level
+       shifters are never run at DVDD = 1.62 V with VIN = 3.6 V.
+     - Startup runs in CI at every corner, at VIN = 2.1 V and 3.6 V, at
+       DVDD = 1.62 V and 1.98 V and in both supply orders, held by the
+       project row ``startup``.
+     - ``startup`` row
+     - open
+   * - S4
+     - high
+     - The gate hold has no pin. A pull-up driven from PD releases on entry
+       to BIAS with the EA reference at VSS, and the residual CA current
+       pulls some gates low (VOUT near 1.5 V before the soft start).
+     - The hold is decoded in the VIN domain as PD OR NOT SS[0], and SS[0]
+       rises on the clock edge that enters RAMP.
+     - ``startup`` row and the sequencer testbench
+     - open
+   * - H1
+     - medium
+     - With DVDD first and EN asserted, the sequencer is already in ON when
+       VIN arrives, so the shifters pass PD = 0 and SS = 1111 and the soft
+       start is skipped.
+     - Settled by H3.
+     - ``startup`` row, DVDD-first order
+     - open
+   * - H2
+     - low
+     - The first soft-start level must sit where the EA input pair
+       conducts, or the gate is undriven between the release of the hold
+       and the first step.
+     - First level at least 1.05 V at ss_cold, with the EA tail current there
+       above three times the residual CA current.
+     - ``startup`` row at ss_cold
+     - open
+   * - H3
+     - high
+     - The first answer to H1, an ARM latch in the VIN domain cleared when
+       SS[0] is seen low, never clears while EN stays asserted, because the
+       sequencer stays in ON with SS[0] high. A DVDD-first start with EN
+       held high then leaves VOUT off for good.
+     - A VIN detector shifted down as VINOK. The sequencer leaves OFF only
+       while EN and VINOK are asserted and returns to OFF when either falls.
+       There is no ARM latch.
+     - ``startup`` row, DVDD-first order with EN asserted before VIN, and the
+       sequencer testbench
+     - open
+   * - V1
+     - high
+     - The VIN detector cannot take its trip point from a bare threshold
+       (nfet_g5v0d10v5 Vt is 0.904 V at ss_cold and 0.595 V at ff_hot, a
+       ratio of 1.52 against the 1.30 that the 1.5 V to 1.95 V window
+       allows), so it needs bias current. If PD cuts its only bias in OFF,
+       VINOK never rises, the sequencer never leaves OFF, and every
+       sequenced bench reads VOUT = 0 V on the clean design.
+     - The detector has its own bias, which PD never cuts, counted in the
+       quiescent budget.
+     - ``startup`` row from OFF at every corner
+     - open
+   * - V2
+     - medium
+     - A dip of VIN in ON to 0.5 V for 1 us with 1 us edges is over before
+       a 1 MHz sequencer with a two-stage synchroniser reacts, so the hold
+       stays off and the reference stays at 1.2 V while the bias restarts.
+       A behavioural run peaked VOUT at 2.57 V with the hold off, against
+       1.28 V with it on. A falling threshold with no lower bound gives the
+       same with a slow dip.
+     - The hold is PD OR NOT SS[0] OR RESTART in the VIN domain. RESTART is
+       set while the detector output is low and reset only when PD is seen
+       asserted, and VINOK is the detector output AND NOT RESTART. The
+       falling threshold is 1.4 V or above.
+     - ``supply_dip`` row (fast and slow dip, VOUT peak at most 1890 mV)
+     - open
 
 
 2. Closing a finding
@@ -250,110 +346,24 @@ capacitance is 2.7 pF to 3.7 pF by .ac, not 1.4 pF to 2.4 pF by operating
 point.
 
 
-5. Cases from the second review of the plan
-===========================================
+5. Second review and the gate-hold decode
+=========================================
 
-A second review read the plan and the specification and raised four cases
-without simulating them. Each case held for the plan, and each lands on a part
-that is not built yet, so no simulation could show it. The rule that settles
-each case is written into the description of the part's row in
-signoff/pending, and the row stays there until the part and its test exist.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 30 40 18 7
-
-   * - Case
-     - Failing case
-     - Rule for the part
-     - Pending row
-     - Status
-   * - 1
-     - Internal ringing rides on the slow outer-loop tail after a load step,
-       so overshoot past the final value understates it. With Cm + Cgd at
-       10 % of the Miller capacitance (internal Q = 1.6, outer crossover at
-       w0/20) it converts to about 65 degrees while the closed-loop pair has a
-       damping ratio of 0.28, about 31 degrees.
-     - The step response is fitted as a slow exponential plus a decaying
-       sinusoid, and the sinusoid's damping ratio is converted to the margin.
-       The conversion is tested on a known three-pole response with Q = 1.6.
-     - ``unbuilt:part:benches``
-     - open
-   * - 2
-     - With the bias at zero current the gate drifts low and VOUT sits above
-       3.0 V. The dropout fallback then prints under 300 mV and the row
-       passes, and no other row runs the sequencer or limits VOUT.
-     - The dropout bench also prints VOUT at VIN = 3.3 V from the same run,
-       and a project row gates it at 1.8 V +/- 5 % at every corner.
-     - ``unbuilt:part:benches``
-     - open
-   * - 3
-     - The startup bench has no limit and no CI run, so a start-up circuit
-       without headroom at ss_cold and VIN = 2.1 V passes every row, and the
-       level shifters are never switched at DVDD = 1.62 V and VIN = 3.6 V.
-     - Startup runs in CI at every corner, at VIN = 2.1 V and 3.6 V, at both
-       DVDD limits and in both supply orders. It fails unless VOUT stays off
-       before EN and then settles within 1.8 V +/- 5 %.
-     - ``unbuilt:part:benches``
-     - open
-   * - 4
-     - The state table needs PD = 0 with the gate hold on in BIAS, but the
-       cell has only PD and SS[3:0]. A pull-up driven by PD releases on entry
-       to BIAS while the EA input pair is off, and CA mismatch can pull the
-       gate low so that VOUT rises towards 1.5 V before soft-start.
-     - The gate hold is decoded in the VIN domain as PD OR NOT SS[0], and
-       SS[0] goes high on the clock edge that enters RAMP.
-     - ``unbuilt:part:sequencer``, ``unbuilt:part:level_shifter``
-     - open
-
-
-6. Review of the gate-hold decode
-=================================
-
-Case 4 of Section 5 changes the plan. The gate hold is decoded in the VIN
-domain as PD OR NOT SS[0], and SS[0] rises on the clock edge that enters
-RAMP, so no pin is added. The change was given, with the requirements only,
-to a reviewer that had no part in it. The reviewer worked every state and
-transition by hand and ran one ngspice deck at tt (an RC step of the
-reference into one nfet_g5v0d10v5 source follower). The findings are listed
-below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 8 45 34 8
-
-   * - ID
-     - Severity
-     - Failing case
-     - Fix
-     - Status
-   * - H1
-     - medium
-     - DVDD is up and EN is asserted while VIN is at 0 V. The sequencer runs
-       through BIAS and RAMP into ON, so when VIN rises the decode gives
-       HOLD = 0 with every shunt open. The gate is released with the full
-       reference while the bias starts from zero, which is the start-up case
-       of R12. The same happens when DVDD recovers from a dip with the
-       sequencer in RAMP or ON.
-     - A VIN-domain arm latch is set while the VIN-side default is active and
-       is cleared only when the shifted SS[0] is seen low after the default
-       releases. HOLD = PD OR NOT SS[0] OR ARM, and ARM also closes shunt 0.
-       The startup bench asserts EN before VIN in its DVDD-first case.
-     - open
-   * - H2
-     - low
-     - With the first soft-start level at 1.00 V the EA tail has about
-       0.05 V against the 0.15 V of the operating-point table, and the
-       reference settles to 0.98 V in 0.7 us to 1.7 us (2 pF to 5 pF). The
-       claim that the EA takes the gate from the first step rests on an
-       unstated margin. The gate drifts at most 0.27 V meanwhile, so VOUT
-       stays off.
-     - The first level is set at 1.05 V or more at ss_cold, and the startup
-       bench prints the EA tail current at the first step and requires it
-       above three times the CA residual current.
-     - open
-
-The reviewer found that the decode holds the gate in OFF and BIAS and
+A second reading of the plan against the specification raised S1 to S4
+without simulating them. S4 changed the plan, and the new decode was read
+once more by a reviewer that had only the requirements and the change. That
+reading raised H1 and H2, worked every state and transition by hand and ran
+one ngspice deck at tt (an RC step of the reference into one nfet_g5v0d10v5
+source follower). It found that the decode holds the gate in OFF and BIAS and
 releases it in RAMP and ON, that it cannot glitch off at any edge because
 both terms move towards the hold together, that PD still cuts the bias and
 discharges VOUT, and that ``powerdown_inverted`` still fails the dropout row.
+
+The plan's first answer to H1 was an ARM latch, and H3 showed that it never
+clears while EN stays asserted. The answer to H3 (a VIN detector shifted down
+as VINOK) was then given to one more reviewer with the requirements only,
+which raised V1 and V2 with single-device runs of the kit models and a
+behavioural run of the loop. "Design review of the plan", Section 4, holds
+the record of these readings. Every one of these rows lands on a part that is
+not built yet (the benches, the sequencer and the level shifters), so each is
+open, and each part's row in signoff/pending stays until its test exists.
