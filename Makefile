@@ -32,6 +32,7 @@ signoff: build
 
 bench: build
 	$(PY) benchmarks/build_time.py
+	$(PY) benchmarks/gencell_area.py
 
 clean:
 	rm -rf build

@@ -12,7 +12,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m inshape.build")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
-    for gds, spice in cells.build_all(args.out):
+    try:
+        paths = cells.build_all(args.out)
+    except (OSError, ValueError) as error:
+        print(f"{parser.prog}: {error}", file=sys.stderr)
+        return 1
+    for gds, spice in paths:
         print(f"wrote {gds} and {spice}")
     return 0
 

@@ -2,7 +2,12 @@
 # cells.py : the signed-off set of primitive cells
 # =============================================================================
 
+import os
+import shutil
+import tempfile
+
 from inshape import diffpair, mirror, mos, nwell_ring, ptap_ring
+from inshape.spice import WriteError, install, make_folder
 
 # name, builder, arguments, use in the regulator
 CELLS = [
@@ -13,6 +18,7 @@ CELLS = [
     ("diffpair",       diffpair.build,   dict(w=10, l=4, fingers=4),                 "EA input pair"),
     ("diffpair_w5l1",  diffpair.build,   dict(w=5, l=1, fingers=8),                  "second size"),
     ("diffpair_min",   diffpair.build,   dict(w=0.42, l=0.5, fingers=4),             "smallest size"),
+    ("diffpair_p",     diffpair.build,   dict(kind="pfet", w=4, l=1, fingers=4),     "PMOS pair"),
     ("mirror_n8",      mirror.build,     dict(kind="nfet", w=4, l=4, ratio=8),       "CA output mirror 1:K"),
     ("mirror_p1",      mirror.build,     dict(kind="pfet", w=4, l=4, ratio=1),       "CA fold and EA load"),
     ("mirror_n3",      mirror.build,     dict(kind="nfet", w=2, l=1, ratio=3),       "second size"),
@@ -32,7 +38,26 @@ def names():
 
 
 def build_all(out):
-    paths = []
-    for name, builder, arguments, _ in CELLS:
-        paths.append(builder(out, name, **arguments))
+    """Build every cell, then install them all in out, or leave out as it was.
+
+    The cells are built into a staging folder inside out first, so a failed
+    build or a failed install never leaves new cells mixed with old ones.
+    """
+    if not isinstance(out, str) or not out:
+        raise WriteError(f"output folder must be a path, got {out!r}")
+    make_folder(out)
+    try:
+        staging = tempfile.mkdtemp(prefix=".staging-", dir=out)
+    except OSError as error:
+        raise WriteError(f"cannot write into output folder {out}: {error.strerror or error}") from error
+    try:
+        moves = []
+        paths = []
+        for name, builder, arguments, _ in CELLS:
+            for new in builder(staging, name, **arguments):
+                moves.append((new, os.path.join(out, os.path.relpath(new, staging))))
+            paths.append(tuple(target for _, target in moves[-2:]))
+        install(moves)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
     return paths

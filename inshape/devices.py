@@ -21,6 +21,12 @@ TRACK_CLEARANCE = 300
 RING_CLEARANCE = 380
 RING_TRACK_GAP = 300
 
+# The kit's 5 V models are binned up to W = 100 um and L = 100 um, and
+# ngspice finds no model beyond them.
+MAX_WIDTH = 100_000
+MAX_LENGTH = 100_000
+MAX_FINGERS = 1000
+
 
 class DeviceError(ValueError):
     pass
@@ -32,12 +38,17 @@ def check_device(kind):
     return MODELS[kind]
 
 
-def check_size(w, l, fingers):
-    """Finger width, length and count as nanometres and a count, or a clear error."""
+def check_size(w, l, fingers, count="fingers"):
+    """Finger width, length and count as nanometres and a count, or a clear error.
+
+    count names the argument or expression that gave the finger count.
+    """
     if isinstance(fingers, bool) or not isinstance(fingers, int):
-        raise DeviceError(f"fingers must be a whole number, got {fingers!r}")
+        raise DeviceError(f"{count} must be a whole number, got {fingers!r}")
     if fingers < 1:
-        raise DeviceError(f"fingers = {fingers} must be at least 1")
+        raise DeviceError(f"{count} = {fingers} must be at least 1")
+    if fingers > MAX_FINGERS:
+        raise DeviceError(f"{count} = {fingers} is over the limit of {MAX_FINGERS} fingers")
     try:
         width = to_nm(w, "w")
         length = to_nm(l, "l")
@@ -47,6 +58,10 @@ def check_size(w, l, fingers):
         raise DeviceError(f"w = {w} um is under the {nm('diff/tap.2') / 1000} um of rule diff/tap.2")
     if length < nm("poly.13"):
         raise DeviceError(f"l = {l} um is under the {nm('poly.13') / 1000} um of rule poly.13")
+    if width > MAX_WIDTH:
+        raise DeviceError(f"w = {w} um is over the {MAX_WIDTH // 1000} um to which the kit's models are binned")
+    if length > MAX_LENGTH:
+        raise DeviceError(f"l = {l} um is over the {MAX_LENGTH // 1000} um to which the kit's models are binned")
     return width, length
 
 
@@ -95,8 +110,10 @@ def draw_array(name, row, track_order, labels=None):
     """Draw a row, its met2 tracks below, its ring, and return the canvas.
 
     Every region and gate is brought down on met1 through the whole track
-    stack, so both halves of a pair see the same wiring, and drops a via on
-    its own track only.
+    stack and drops a via on each track of its own net. A net may appear
+    more than once in track_order. A pair needs an order that reads the same
+    from both ends once its halves are swapped, with the body at both ends,
+    so that each half has the same neighbours as its partner.
     """
     check_device(row.kind)
     canvas = Canvas(name)
@@ -161,33 +178,35 @@ def draw_array(name, row, track_order, labels=None):
             tops.append(y + mcon)
         verticals.append((net, x + sd // 2, max(tops) + metal_grow))
 
-    # met2 tracks below the gate contacts
+    # met2 tracks below the gate contacts, one for each entry of the order
     stack_top = min(poly_bottom, gate_li_bottom) - TRACK_CLEARANCE
-    tracks = {}
+    tracks = []
     for i, net in enumerate(track_order):
         top = stack_top - i * (TRACK_WIDTH + TRACK_GAP)
-        tracks[net] = (top - TRACK_WIDTH, top)
+        tracks.append((net, top - TRACK_WIDTH, top))
     stack_bottom = stack_top - len(track_order) * (TRACK_WIDTH + TRACK_GAP) + TRACK_GAP
-    missing = sorted({net for net, _, _ in verticals} - set(tracks))
+    missing = sorted({net for net, _, _ in verticals} - set(track_order))
     if missing:
         raise DeviceError(f"{name}: no track for net(s) {', '.join(missing)}")
 
-    # met1 verticals, with a via pad on their own track
+    # met1 verticals, with a via pad on each track of their own net
     strip = nm("ct.1_a") + 2 * nm("791_m1.4")
     via = nm("via.1a_a")
     pad_x = via // 2 + nm("via.4a")
     pad_y = via // 2 + nm("via.5a")
-    landings = {net: [] for net in tracks}
+    landings = [[] for _ in tracks]
     for net, x, top in verticals:
         canvas.rect("met1", x - strip // 2, stack_bottom, x + strip // 2, top)
-        low, high = tracks[net]
-        centre = snap_down((low + high) // 2)
-        canvas.rect("via1", x - via // 2, centre - via // 2, x + via // 2, centre + via // 2)
-        canvas.rect("met1", x - pad_x, centre - pad_y, x + pad_x, centre + pad_y)
-        landings[net].append((x, centre))
+        for (owner, low, high), points in zip(tracks, landings):
+            if owner != net:
+                continue
+            centre = snap_down((low + high) // 2)
+            canvas.rect("via1", x - via // 2, centre - via // 2, x + via // 2, centre + via // 2)
+            canvas.rect("met1", x - pad_x, centre - pad_y, x + pad_x, centre + pad_y)
+            points.append((x, centre))
 
-    # pads of one net closer than met1 spacing are joined
-    for net, points in landings.items():
+    # pads on one track closer than met1 spacing are joined
+    for points in landings:
         points.sort()
         for (xa, ya), (xb, yb) in zip(points, points[1:]):
             if xb - xa - 2 * pad_x < nm("m1.2"):
@@ -208,8 +227,8 @@ def draw_array(name, row, track_order, labels=None):
 
     # tracks, the body track reaching the ring on both sides
     m2_pad = via // 2 + nm("m2.5")
-    for net, (low, high) in tracks.items():
-        xs = [x for x, _ in landings[net]]
+    for (net, low, high), points in zip(tracks, landings):
+        xs = [x for x, _ in points]
         if net == row.body:
             left = outer[0] + guard.TAP_WIDTH // 2
             right = outer[2] - guard.TAP_WIDTH // 2
@@ -222,9 +241,13 @@ def draw_array(name, row, track_order, labels=None):
             right = max(region_x[-1] + sd // 2, max(xs)) + m2_pad
             canvas.rect("met2", left, low, right, high)
 
-    # port labels
+    # port labels, on the first track of each net
     labels = labels or {}
-    for net, (low, high) in tracks.items():
+    labelled = set()
+    for net, low, high in tracks:
+        if net in labelled:
+            continue
+        labelled.add(net)
         text = labels.get(net, net)
         canvas.label("met2.label", text, region_x[0] + sd // 2, (low + high) // 2)
     canvas.label("met1.label", labels.get(row.body, row.body), outer[0] + guard.TAP_WIDTH // 2,
@@ -241,18 +264,47 @@ def spice_devices(row, prefix="M"):
     model = MODELS[row.kind]
     w = _um(row.width)
     l = _um(row.length)
+    shares = junctions(row)
     lines = []
     for i, finger in enumerate(row.fingers, start=1):
         drain, source = finger.left, finger.right
+        (drain_area, drain_perimeter), (source_area, source_perimeter) = shares[i - 1]
         if source != row.source and drain == row.source:
             drain, source = source, drain
-        lines.append(f"X{prefix}{i} {drain} {finger.gate} {source} {row.body} {model} w={w} l={l}")
+            drain_area, source_area = source_area, drain_area
+            drain_perimeter, source_perimeter = source_perimeter, drain_perimeter
+        lines.append(f"X{prefix}{i} {drain} {finger.gate} {source} {row.body} {model} w={w} l={l} "
+                     f"ad={_um2(drain_area)} as={_um2(source_area)} "
+                     f"pd={_um(drain_perimeter)} ps={_um(source_perimeter)}")
     return lines
 
 
+def junctions(row):
+    """Area (nm2) and perimeter (nm) of each finger's left and right region.
+
+    A region shared by two fingers is split evenly between them. The
+    perimeter includes the gate edges, as the kit's models expect (permod = 1).
+    """
+    region_area = sd_width() * row.width
+    region_perimeter = 2 * (sd_width() + row.width)
+    count = len(row.fingers)
+    shares = []
+    for i in range(count):
+        sides = []
+        for region in (i, i + 1):
+            users = (region > 0) + (region < count)
+            sides.append((region_area / users, region_perimeter / users))
+        shares.append(tuple(sides))
+    return shares
+
+
 def _um(value):
-    text = f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+    text = f"{value / 1000:.4f}".rstrip("0").rstrip(".")
     return text
+
+
+def _um2(value):
+    return f"{value / 1e6:.6f}".rstrip("0").rstrip(".")
 
 
 def palindrome(counts):

@@ -1,12 +1,15 @@
 # =============================================================================
-# diffpair.py : common-centroid 5 V NMOS differential pair
+# diffpair.py : common-centroid 5 V differential pair
 # =============================================================================
 
 from inshape.devices import DeviceError, check_device, check_size, draw_array, palindrome, pair_row, spice_devices
 from inshape.spice import subcircuit, write_cell
 
 PORTS = ["D1", "D2", "G1", "G2", "S", "B"]
-TRACKS = ["D1", "D2", "S", "G1", "G2", "B"]
+# The stack reads the same from both ends with the halves swapped, so each
+# half has its partner's neighbours. S lies between each drain and gate to
+# keep met2 coupling off the drain-gate capacitance.
+TRACKS = ["B", "D1", "S", "G1", "G2", "S", "D2", "B"]
 
 
 def row(w, l, fingers, kind="nfet"):
@@ -24,5 +27,5 @@ def build(out, name="diffpair", w=10, l=4, fingers=4, kind="nfet"):
     devices = row(w, l, fingers, kind)
     canvas = draw_array(name, devices, TRACKS)
     netlist = subcircuit(name, PORTS, spice_devices(devices),
-                         f"{kind} pair, {fingers} fingers of {w} um by {l} um a side, dummies at both ends")
+                         f"{kind} differential pair, {fingers} fingers of {w} um by {l} um a side, dummies at both ends")
     return write_cell(out, name, canvas, netlist)

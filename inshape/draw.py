@@ -2,18 +2,16 @@
 # draw.py : rectangles, cut arrays and GDS output
 # =============================================================================
 
-import os
-import tempfile
-
 import klayout.db as db
 
-from inshape.rules import GRID_NM, layer, nm
+from inshape.rules import GRID_NM, check_name, layer, nm
 
 
 class Canvas:
     """One top cell drawn in whole nanometres."""
 
     def __init__(self, name):
+        check_name(name)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
@@ -65,20 +63,11 @@ class Canvas:
                 shapes.insert(text)
 
     def write(self, path):
-        """Write the GDS through a temporary file, so a failed write loses nothing."""
+        """Write the GDS to path, which write_cell makes a temporary file."""
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         options.gds2_write_timestamps = False
-        folder = os.path.dirname(os.path.abspath(path))
-        os.makedirs(folder, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(suffix=".gds", dir=folder)
-        os.close(handle)
-        try:
-            self.layout.write(temporary, options)
-            os.replace(temporary, path)
-        finally:
-            if os.path.exists(temporary):
-                os.remove(temporary)
+        self.layout.write(path, options)
 
 
 def snap_down(value):

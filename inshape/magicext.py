@@ -6,7 +6,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 SCRIPT = """\
 gds read {gds}
@@ -30,11 +30,61 @@ class Device:
     nets: tuple
     w: float
     l: float
+    junction: dict = field(default_factory=dict)
+
+
+JUNCTION = ("ad", "as", "pd", "ps")
+
+# resistance class of the 5 V source and drain diffusion in the kit's extract style
+DIFFUSION_CLASSES = {"nfet": 114000, "pfet": 191000}
 
 
 def rcfile():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     return os.path.join(root, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+
+
+def diffusion(ext, kind):
+    """Drawn 5 V source and drain diffusion of each net in a .ext file, as (um2, um).
+
+    The n-tap of a PMOS ring shares the NMOS diffusion class, so only the
+    class of the device kind is read.
+    """
+    if kind not in DIFFUSION_CLASSES:
+        raise ExtractError(f"unknown device {kind!r}, expected one of {sorted(DIFFUSION_CLASSES)}")
+    if not os.path.isfile(ext):
+        raise ExtractError(f"{ext}: no such extraction file")
+    unit = None
+    classes = None
+    found = {}
+    with open(ext) as stream:
+        for line in stream:
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "scale":
+                unit = float(words[3]) * 1e-8
+            elif words[0] == "resistclasses":
+                values = [int(value) for value in words[1:]]
+                if DIFFUSION_CLASSES[kind] not in values:
+                    raise ExtractError(f"{ext}: resistance classes {values} lack the {kind} diffusion class")
+                classes = [values.index(DIFFUSION_CLASSES[kind])]
+            elif words[0] == "node":
+                if unit is None or classes is None:
+                    raise ExtractError(f"{ext}: node before the scale and resistclasses lines")
+                pairs = words[7:]
+                if len(pairs) % 2 or len(pairs) < 2 * (max(classes) + 1):
+                    raise ExtractError(f"{ext}: unreadable node line: {line.strip()}")
+                try:
+                    area = sum(int(pairs[2 * index]) for index in classes) * unit * unit
+                    perimeter = sum(int(pairs[2 * index + 1]) for index in classes) * unit
+                except ValueError:
+                    raise ExtractError(f"{ext}: unreadable node line: {line.strip()}") from None
+                if area:
+                    found[words[1].strip('"')] = (area, perimeter)
+    if unit is None or classes is None:
+        raise ExtractError(f"{ext}: no scale or resistclasses line")
+    return found
 
 
 def extract(gds, cell, folder, limit=120):
@@ -68,5 +118,6 @@ def parse(path):
             values = dict(item.split("=", 1) for item in match.group(3).split() if "=" in item)
             if "w" not in values or "l" not in values:
                 raise ExtractError(f"{path}: device line without w or l: {line.strip()}")
-            devices.append(Device(match.group(2), nets, float(values["w"]), float(values["l"])))
+            junction = {key: float(values[key]) for key in JUNCTION if key in values}
+            devices.append(Device(match.group(2), nets, float(values["w"]), float(values["l"]), junction))
     return devices

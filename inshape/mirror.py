@@ -6,7 +6,8 @@ from inshape.devices import DeviceError, check_device, check_size, draw_array, p
 from inshape.spice import subcircuit, write_cell
 
 PORTS = ["IN", "OUT", "S", "B"]
-TRACKS = ["OUT", "IN", "S", "B"]
+# IN lies next to the gate row, which is all IN, and S and B keep OUT away from it
+TRACKS = ["IN", "S", "B", "OUT"]
 
 
 def default_units(ratio):
@@ -21,7 +22,10 @@ def row(kind, w, l, ratio, units=None):
     units = default_units(ratio) if units is None else units
     if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
         raise DeviceError(f"units = {units!r} must be an even whole number of at least 2")
-    width, length = check_size(w, l, units * (ratio + 1))
+    if ratio % 2 and units % 4:
+        raise DeviceError(f"ratio = {ratio} with units = {units} has no common-centroid row: "
+                          f"an odd ratio needs units that are a multiple of 4 (4, 8, 12, ...)")
+    width, length = check_size(w, l, units * (ratio + 1), count="units * (ratio + 1)")
     pairs = palindrome({"O": ratio * units // 2, "I": units // 2})
     return pair_row(kind, width, length, pairs, "S", "B",
                     gate_of={"I": "IN", "O": "IN"}, drain_of={"I": "IN", "O": "OUT"})

@@ -22,12 +22,15 @@ def row(kind, w, l, fingers, dummies=True):
     return Row(kind, width, length, gates, regions, source="S", body="B")
 
 
+def tracks(dummies=True):
+    return ["D", "G", "S"] + (["B"] if dummies else [])
+
+
 def build(out, name="mos", kind="nfet", w=4, l=0.5, fingers=2, dummies=True):
     """Write name.gds and name.spice into out and return their paths."""
     devices = row(kind, w, l, fingers, dummies)
-    tracks = ["D", "G", "S"] + (["B"] if dummies else [])
-    canvas = draw_array(name, devices, tracks)
+    canvas = draw_array(name, devices, tracks(dummies))
     netlist = subcircuit(name, PORTS, spice_devices(devices),
-                         f"{kind}, {fingers} fingers of {w} um by {l} um"
+                         f"{kind}, {fingers} finger{'s' if fingers != 1 else ''} of {w} um by {l} um"
                          + (", dummies at both ends" if dummies else ""))
     return write_cell(out, name, canvas, netlist)

@@ -10,6 +10,9 @@ from inshape.spice import subcircuit, write_cell
 KIND = "ptap"
 NET = "VSS"
 
+# largest inner side, um
+MAX_SIDE = 1000
+
 
 def draw(name, width, height, kind=KIND, net=NET):
     """Ring whose inner edge encloses a clear box of width by height um."""
@@ -22,6 +25,9 @@ def draw(name, width, height, kind=KIND, net=NET):
         if value < guard.min_inner():
             raise guard.RingError(f"{argument} = {value / 1000} um is under the ring's "
                                   f"{guard.min_inner() / 1000} um inner minimum")
+        if value > MAX_SIDE * 1000:
+            raise guard.RingError(f"{argument} = {value / 1000} um is over the ring's "
+                                  f"{MAX_SIDE} um inner maximum")
     canvas = Canvas(name)
     guard.draw_ring(canvas, (0, 0, inner_width, inner_height), kind, net)
     canvas.merge()

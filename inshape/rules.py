@@ -10,7 +10,9 @@ marked cif are the grows of Magic's GDS output for the same devices, which
 the implants and markers copy.
 """
 
+import math
 import os
+import re
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
 
@@ -158,6 +160,8 @@ def to_nm(value_um, argument):
     """A size in um as whole nanometres on the grid, or a clear error."""
     if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
         raise RuleError(f"{argument} must be a number of um, got {value_um!r}")
+    if not math.isfinite(value_um):
+        raise RuleError(f"{argument} = {value_um} must be a finite number of um")
     value = round(value_um * 1000)
     if abs(value - value_um * 1000) > 1e-6 or value % GRID_NM:
         raise RuleError(f"{argument} = {value_um} um is off the {GRID_NM / 1000} um grid")
@@ -166,3 +170,29 @@ def to_nm(value_um, argument):
 
 def snap_up(value):
     return -(-value // GRID_NM) * GRID_NM
+
+
+# -----------------------------------------------------------------------------
+# Cell names
+# -----------------------------------------------------------------------------
+
+# The GDSII stream format allows structure names of up to 32 characters.
+NAME_LENGTH = 32
+NAME_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
+
+class CellNameError(ValueError):
+    pass
+
+
+def check_name(name):
+    """A cell name that is both a SPICE subcircuit name and a GDS structure name."""
+    if not isinstance(name, str):
+        raise CellNameError(f"cell name must be a string, got {name!r}")
+    if not NAME_PATTERN.fullmatch(name):
+        raise CellNameError(f"cell name {name!r} must start with a letter and hold only "
+                            f"letters, digits and underscores")
+    if len(name) > NAME_LENGTH:
+        raise CellNameError(f"cell name {name!r} is {len(name)} characters long, "
+                            f"over the {NAME_LENGTH} of a GDS structure name")
+    return name

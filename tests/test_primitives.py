@@ -37,6 +37,19 @@ BAD = [
     (ptap_ring.build, dict(width=2.001, height=2), "width = 2.001 um is off"),
     (nwell_ring.build, dict(width=2, height=0.2), "height = 0.2 um is under"),
     (nwell_ring.build, dict(width=None, height=2), "width must be a number"),
+    (mos.build, dict(kind="nfet", w=float("nan"), l=0.5, fingers=2), "w = nan must be a finite"),
+    (mos.build, dict(kind="nfet", w=4, l=float("inf"), fingers=2), "l = inf must be a finite"),
+    (diffpair.build, dict(w=float("-inf"), l=4, fingers=4), "w = -inf must be a finite"),
+    (ptap_ring.build, dict(width=float("nan"), height=2), "width = nan must be a finite"),
+    (nwell_ring.build, dict(width=2, height=float("inf")), "height = inf must be a finite"),
+    (mos.build, dict(kind="nfet", w=100.005, l=0.5, fingers=1), "w = 100.005 um is over the 100 um"),
+    (mos.build, dict(kind="pfet", w=4, l=100.005, fingers=1), "l = 100.005 um is over the 100 um"),
+    (mos.build, dict(kind="nfet", w=4, l=0.5, fingers=1001), "fingers = 1001 is over the limit of 1000"),
+    (diffpair.build, dict(w=4, l=1, fingers=1004), "fingers = 1004 is over the limit of 1000"),
+    (mirror.build, dict(kind="nfet", w=4, l=4, ratio=500), "= 1002 is over the limit of 1000 fingers"),
+    (mirror.build, dict(kind="nfet", w=4, l=4, ratio=3, units=2), "ratio = 3 with units = 2"),
+    (ptap_ring.build, dict(width=1000.005, height=2), "width = 1000.005 um is over"),
+    (nwell_ring.build, dict(width=2, height=1000.005), "height = 1000.005 um is over"),
 ]
 
 

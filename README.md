@@ -23,6 +23,7 @@ The signed-off cells are listed below, each with its use in the regulator.
 | diffpair       | diffpair      | nfet, 4 fingers a side, 10 um by 4 um | D1 D2 G1 G2 S B | EA input pair         |
 | diffpair_w5l1  | diffpair      | nfet, 8 fingers a side, 5 um by 1 um  | D1 D2 G1 G2 S B | second size           |
 | diffpair_min   | diffpair      | nfet, 4 fingers a side, 0.42 um by 0.5 um | D1 D2 G1 G2 S B | smallest size |
+| diffpair_p     | diffpair      | pfet, 4 fingers a side, 4 um by 1 um  | D1 D2 G1 G2 S B | PMOS pair             |
 | mirror_n8      | mirror        | nfet 1:8, units of 4 um by 4 um   | IN OUT S B         | CA output mirror      |
 | mirror_p1      | mirror        | pfet 1:1, units of 4 um by 4 um   | IN OUT S B         | CA fold, EA load      |
 | mirror_n3      | mirror        | nfet 1:3, units of 2 um by 1 um   | IN OUT S B         | second size           |
@@ -33,13 +34,49 @@ The signed-off cells are listed below, each with its use in the regulator.
 | nwell_ring     | nwell_ring    | 10 um by 10 um inside             | VPWR               | ring alone            |
 | nwell_ring_4x2 | nwell_ring    | 4 um by 2 um inside               | VPWR               | second size           |
 
-Every transistor is a finger of nfet_g5v0d10v5 or pfet_g5v0d10v5 in a row of fingers that share source and drain regions. Fingers come in pairs around a drain, the pairs are placed in a common-centroid order, and one dummy finger with its gate on B closes each end of the row. Every region and gate is brought down on met1 through a stack of met2 tracks, one track for each net, and the row and its tracks sit inside a p-tap ring (NMOS) or an n-tap ring in n-well (PMOS). The subcircuit repeats one instance for each finger and never uses m=.
+Every transistor is a finger of nfet_g5v0d10v5 or pfet_g5v0d10v5 in a row of fingers that share source and drain regions. Fingers come in pairs around a drain, the pairs are placed in a common-centroid order, and one dummy finger with its gate on B closes each end of the row. The differential pair takes either device (kind nfet or pfet). Every region and gate is brought down on met1 through a stack of met2 tracks and drops a via on each track of its own net. The row and its tracks sit inside a p-tap ring (NMOS) or an n-tap ring in n-well (PMOS).
+
+The pair's track order is B, D1, S, G1, G2, S, D2, B, which reads the same from both ends once the halves are swapped, so each half has its partner's neighbours. S lies between each drain and its gate to keep met2 coupling off the drain-gate capacitance. The mirror's order is IN, S, B, OUT, which keeps OUT away from the IN track and the gate row.
+
+The subcircuit repeats one instance for each finger and never uses m=. Each instance carries as, ad, ps and pd from the drawn regions. A region shared by two fingers is split evenly between them, and the perimeter includes the gate edges, as the kit's models expect (permod = 1).
+
+The builders refuse the inputs below with an error that names the argument, and write nothing.
+
+| Input                  | Accepted                                                                 |
+|------------------------|--------------------------------------------------------------------------|
+| cell name              | a letter, then letters, digits and underscores, at most 32 characters    |
+| w                      | 0.42 um to 100 um, on the 5 nm grid (the kit's models are binned to 100 um) |
+| l                      | 0.5 um to 100 um, on the 5 nm grid                                       |
+| fingers                | 1 to 1000 in a row                                                       |
+| ring side              | ring minimum to 1000 um, on the 5 nm grid                                |
+| mirror ratio and units | an odd ratio needs units that are a multiple of 4                        |
+
+A cell's GDS and subcircuit are written to temporary files and put in place together, or the old pair is restored. `python -m inshape.build` builds every cell into a staging folder first and installs them all at once, so a failed build leaves the previous set as it was. A folder that cannot be written gives a one-line message and exit status 1.
 
 Rule values live once in `inshape/rules.py` under the names of the kit's KLayout deck, or under Magic's names for the 5 V rules that the deck does not check. `tests/test_rules.py` compares each value with the deck and with Magic's technology file.
 
 ## 3. Layout checks
 
 `python -m inshape.ringcheck FILE.gds` confirms that every 5 V device sits inside a closed guard ring of the right type, and exits non-zero otherwise. `python -m inshape.ringnet FILE.gds PORT` confirms that a ring-only cell is one net that carries its port label. It stands in for the lvs item of the ring cells, which signoff refuses because their schematic holds no device.
+
+`python -m inshape.paircheck FILE.gds [CELL]` extracts a pair with Magic, every capacitor kept, and compares its halves. The totals of D1 and D2 and of G1 and G2, and every coupling of one half against its partner's with the halves swapped, must agree within 5 % or 0.5 fF, whichever is larger. It exits 0 on a pass, 1 on a failure and 2 when it cannot run. The signed-off pairs give the worst differences below (`python -m inshape.paircheck build/gds/CELL.gds` after `make`, on the commit that added this table).
+
+| Cell          | Worst comparison       | Difference |
+|---------------|------------------------|------------|
+| diffpair      | B to D1 against B to D2 | 0.17 fF   |
+| diffpair_w5l1 | B to G1 against B to G2 | 0.09 fF   |
+| diffpair_min  | G1 against G2           | 0.10 fF   |
+| diffpair_p    | B to G1 against B to G2 | 0.10 fF   |
+
+The IN-to-OUT coupling of the mirrors, from `paircheck.coupling` on the same build, is given below. `tests/test_paircheck.py` holds mirror_n8 to 10 fF.
+
+| Cell          | IN to OUT |
+|---------------|-----------|
+| mirror_n8     | 7.38 fF   |
+| mirror_p1     | 2.09 fF   |
+| mirror_n3     | 4.28 fF   |
+| mirror_p2     | 2.16 fF   |
+| mirror_p5_min | 6.67 fF   |
 
 ## 4. Development notes
 
