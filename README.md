@@ -80,13 +80,32 @@ The IN-to-OUT coupling of the mirrors, from `paircheck.coupling` on the same bui
 
 ## 4. Development notes
 
-The figures below were measured on this machine (8 cores) on the commit that added this table. The two-core figure was taken with the run pinned to two cores by taskset.
+The figures below were measured on this machine (8 cores) on commit 75fe7c4. The two-core figure was taken with the run pinned to two cores by taskset.
 
 | Figure                                           | Value  | Run                                                        |
 |--------------------------------------------------|--------|------------------------------------------------------------|
-| `python -m inshape.build`, 15 cells, median of 5 | 0.28 s | `make bench`                                               |
-| `signoff run signoff/ldo.toml`                   | 5.1 s  | in a clean clone after `make`                              |
-| whole CI run, clean clone, empty HOME            | 31 s   | `CI=true HOME=$(mktemp -d) bash .ci/run`                   |
-| whole CI run on two cores                        | 29 s   | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`    |
+| `python -m inshape.build`, 16 cells, median of 5 | 0.56 s | `make bench`                                               |
+| `signoff run signoff/ldo.toml`                   | 9.8 s  | in a clean clone after `make`                              |
+| whole CI run, clean clone, empty HOME            | 51 s   | `CI=true HOME=$(mktemp -d) bash .ci/run`                   |
+| whole CI run on two cores                        | 51 s   | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`    |
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
+
+The device cells are compared below with Magic's generator of the kit (`magic::gencell` of sky130_fd_pr__nfet_g5v0d10v5 or pfet_g5v0d10v5 with the same W, L and active fingers, guard ring on, other options at their defaults), by bounding-box area. The dummies' cost is the area that the same row without its two end dummies would save, and the routing's cost is the met2 track band below the row across the ring. The two overlap at the band's ends, so they do not add up exactly. The figures come from `benchmarks/gencell_area.py` (part of `make bench`) on commit 75fe7c4.
+
+| Cell          | inshape um2 | generator um2 | Ratio | Dummies um2 | Dummies % | Tracks | Routing um2 | Routing % |
+|---------------|-------------|---------------|-------|-------------|-----------|--------|-------------|-----------|
+| nfet_f3       | 53.91       | 26.94         | 2.00  | 16.46       | 30.5      | 4      | 18.60       | 34.5      |
+| pfet_f4       | 61.30       | 37.99         | 1.61  | 13.78       | 22.5      | 4      | 14.36       | 23.4      |
+| pfet_f1_bare  | 14.23       | 10.44         | 1.36  | 0.00        | 0.0       | 3      | 3.61        | 25.3      |
+| diffpair      | 739.05      | 457.27        | 1.62  | 141.23      | 19.1      | 8      | 200.41      | 27.1      |
+| diffpair_w5l1 | 289.02      | 171.84        | 1.68  | 29.57       | 10.2      | 8      | 110.67      | 38.3      |
+| diffpair_min  | 68.16       | 25.04         | 2.72  | 10.88       | 16.0      | 8      | 40.81       | 59.9      |
+| diffpair_p    | 163.98      | 87.89         | 1.87  | 27.85       | 17.0      | 8      | 63.61       | 38.8      |
+| mirror_n8     | 735.76      | 522.06        | 1.41  | 71.90       | 9.8       | 4      | 215.39      | 29.3      |
+| mirror_p1     | 393.83      | 255.17        | 1.54  | 74.77       | 19.0      | 4      | 109.00      | 27.7      |
+| mirror_n3     | 160.90      | 103.92        | 1.55  | 16.46       | 10.2      | 4      | 60.19       | 37.4      |
+| mirror_p2     | 92.30       | 63.06         | 1.46  | 16.94       | 18.4      | 4      | 18.28       | 19.8      |
+| mirror_p5_min | 117.35      | 72.04         | 1.63  | 8.12        | 6.9       | 4      | 53.54       | 45.6      |
+
+The cells are 1.36 to 2.72 times the generator's area. The generator draws no dummies and no track stack, so the two explain most of the difference. The symmetric pair stack of eight tracks added 1.04 um of height to each pair (diffpair grew from 692 um2 to 739 um2), which the matched halves of Section 3 are bought with. The smallest cells pay most, because the ring and the track band stay the same while the row shrinks.
