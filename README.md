@@ -108,4 +108,4 @@ The device cells are compared below with Magic's generator of the kit (`magic::g
 | mirror_p2     | 92.30       | 63.06         | 1.46  | 16.94       | 18.4      | 4      | 18.28       | 19.8      |
 | mirror_p5_min | 117.35      | 72.04         | 1.63  | 8.12        | 6.9       | 4      | 53.54       | 45.6      |
 
-The cells are 1.36 to 2.72 times the generator's area. The generator draws no dummies and no track stack, so the two explain most of the difference. The symmetric pair stack of eight tracks added 1.04 um of height to each pair (diffpair grew from 692 um2 to 739 um2), which the matched halves of Section 3 are bought with. The smallest cells pay most, because the ring and the track band stay the same while the row shrinks.
+The cells are 1.36 to 2.72 times the generator's area. The generator draws no dummies and no met2 tracks (its gate contacts sit above and below the row), so these two costs make up most of the difference. The symmetric pair stack of eight tracks added 1.04 um of height to each pair (diffpair grew from 692 um2 to 739 um2), and that height pays for the matched halves of Section 3. The smallest cells pay most, because the ring and the track band stay the same while the row shrinks.
