@@ -87,23 +87,31 @@ def diffusion(ext, kind):
     return found
 
 
-def extract(gds, cell, folder, limit=120):
-    """Extract a cell with Magic and return its devices."""
+def run(gds, cell, folder, script=SCRIPT, limit=120):
+    """Run a Magic extraction script on one cell and return the netlist it wrote."""
     if shutil.which("magic") is None:
         raise ExtractError("magic is not on PATH")
     if not os.path.isfile(gds):
         raise ExtractError(f"{gds}: no such GDS file")
     os.makedirs(folder, exist_ok=True)
     spice = os.path.join(folder, f"{cell}.spice")
-    script = os.path.join(folder, "extract.tcl")
-    with open(script, "w") as stream:
-        stream.write(SCRIPT.format(gds=os.path.abspath(gds), cell=cell,
+    path = os.path.join(folder, "extract.tcl")
+    with open(path, "w") as stream:
+        stream.write(script.format(gds=os.path.abspath(gds), cell=cell,
                                    folder=os.path.abspath(folder), spice=os.path.abspath(spice)))
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), script],
-                         cwd=folder, capture_output=True, text=True, timeout=limit)
-    if run.returncode != 0 or not os.path.isfile(spice):
-        raise ExtractError(f"magic did not extract {cell} from {gds}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return parse(spice)
+    try:
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), path],
+                              cwd=folder, capture_output=True, text=True, timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise ExtractError(f"magic did not finish extracting {cell} from {gds} within {limit} s") from None
+    if done.returncode != 0 or not os.path.isfile(spice):
+        raise ExtractError(f"magic did not extract {cell} from {gds}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return spice
+
+
+def extract(gds, cell, folder, limit=120):
+    """Extract a cell with Magic and return its devices."""
+    return parse(run(gds, cell, folder, SCRIPT, limit))
 
 
 def parse(path):

@@ -5,13 +5,12 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 
-from inshape.magicext import ExtractError, rcfile
+from inshape import magicext
+from inshape.magicext import ExtractError
 
 # ext2spice lvs sets the capacitance threshold to infinity, so cthresh 0 must
 # come after it to keep every capacitor.
@@ -92,25 +91,7 @@ class Result:
 
 def extract(gds, cell, folder, limit=120):
     """Extract a cell with every capacitor kept and return the netlist path."""
-    if not os.path.isfile(gds):
-        raise ExtractError(f"{gds}: no such GDS file")
-    if shutil.which("magic") is None:
-        raise ExtractError("magic is not on PATH")
-    os.makedirs(folder, exist_ok=True)
-    spice = os.path.join(folder, f"{cell}.spice")
-    script = os.path.join(folder, "paircheck.tcl")
-    with open(script, "w") as stream:
-        stream.write(SCRIPT.format(gds=os.path.abspath(gds), cell=cell,
-                                   folder=os.path.abspath(folder), spice=os.path.abspath(spice)))
-    try:
-        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), script],
-                             cwd=folder, capture_output=True, text=True, timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise ExtractError(f"magic did not finish extracting {cell} from {gds} "
-                           f"within {limit} s") from None
-    if run.returncode != 0 or not os.path.isfile(spice):
-        raise ExtractError(f"magic did not extract {cell} from {gds}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return spice
+    return magicext.run(gds, cell, folder, SCRIPT, limit)
 
 
 def parse(path):
