@@ -9,7 +9,11 @@ PY     := $(VENV)/bin/python
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all build test signoff pending bench clean
+# numpy's small eigenvalue problems run no faster on more threads
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
+
+.PHONY: all build test signoff pending bench sizing clean
 
 all: build
 
@@ -20,6 +24,7 @@ $(VENV)/installed: pyproject.toml
 
 build: $(VENV)/installed
 	$(PY) -m inshape.build --out build
+	$(PY) -m inshape.sizing --check
 
 test: build
 	$(PY) -m pytest -q tests
@@ -33,6 +38,10 @@ signoff: build
 bench: build
 	$(PY) benchmarks/build_time.py
 	$(PY) benchmarks/gencell_area.py
+	$(PY) benchmarks/sizing_time.py
+
+sizing: $(VENV)/installed
+	$(PY) -m inshape.sizing --write
 
 clean:
 	rm -rf build

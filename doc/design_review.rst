@@ -69,9 +69,10 @@ one. The table follows "Design review of the plan", Section 1.
      - The sizing model carries both mirror poles and reports the
        closed-loop poles at every load. ``loopgain`` adds a step-equivalent
        margin, and ``pm_min_deg`` takes the lowest.
-     - Sizing-model test with a planted unstable case, and the
-       step-equivalent margin of ``loopgain``
-     - open
+     - Sizing-model test with a planted unstable case
+       (``tests/test_loopmodel.py::test_slow_mirrors_hide_behind_a_good_outer_margin``,
+       in CI), and the step-equivalent margin of ``loopgain``
+     - open (model test in CI, bench not built)
    * - R4
      - high
      - Internal-loop damping is lowest at 130 uA (100 pF) or 0.65 mA
@@ -80,8 +81,11 @@ one. The table follows "Design review of the plan", Section 1.
        first cut. Operating-point cgg leaves out 0.63 pF of Cgd and overlap.
      - Internal-loop Q of at most 0.9 at every load is a constraint.
        Cm + Cgd is set close to K Cc, and capacitances come from .ac runs.
-     - Sizing-model sweep over every load and corner
-     - open
+     - Sizing-model sweep over every load and corner (the internal-loop Q row
+       of ``python -m inshape.sizing``, and
+       ``tests/test_loopmodel.py::test_least_damping_over_load_matches_the_closed_form``),
+       with capacitances from .ac runs (``tests/cases/oppoints_pass.csv``)
+     - closed
    * - R5
      - high
      - CA noise reaches VOUT as K times its input-side noise over gm1.
@@ -91,16 +95,19 @@ one. The table follows "Design review of the plan", Section 1.
      - CA term in the noise budget, the sizing code and the noise hand check.
        Larger gm1, smaller K Ib, or adaptive bias.
      - Noise row at the seven corners, and the noise hand check with the CA
-       term included
-     - open
+       term included. The sizing code's CA term is checked by
+       ``tests/test_sizing.py::test_ca_noise_by_hand``.
+     - open (sizing term in CI, noise bench not built)
    * - R6
      - high
      - CA chain mismatch enters as K sigma(delta I) / gm1. The first cut gave
        630 nA, or 54 mV at VOUT, and Ib = 0.25 uA still gives 11 mV to
        18 mV against the binding 10 mV.
      - Whole-chain term in the sigma budget and in the sizing code.
-     - ``output_sigma`` row with 40 mismatch samples
-     - open
+     - ``output_sigma`` row with 40 mismatch samples. The sizing code's
+       whole-chain term is checked by
+       ``tests/test_sizing.py::test_ca_offset_by_hand``.
+     - open (sizing term in CI, dc bench not built)
    * - R7
      - high
      - At gm1 = 17.4 uS and K = 8 no CA point meets noise, sigma, load
@@ -109,9 +116,11 @@ one. The table follows "Design review of the plan", Section 1.
      - The sizing code sets the design point under every constraint at once.
        gm1 is raised to 60 uS to 100 uS, with adaptive CA bias as the first
        alternative. The 4 pF stretch row is expected unmet and is listed.
-     - Design-point table of the sizing code, and every binding row after
-       extraction
-     - open
+     - Design-point table of the sizing code (``inshape/design_point.toml``,
+       held by ``python -m inshape.sizing --check`` in ``make`` and by
+       ``tests/test_sizing.py::test_committed_point_holds_every_constraint_but_the_gate_gain``),
+       and every binding row after extraction
+     - open (the gate-node gain is unmet, Section 6)
    * - R8
      - high
      - At ss_hot and VIN = 2.1 V the gate moves 0.671 V from 50 uA to
@@ -140,8 +149,8 @@ one. The table follows "Design review of the plan", Section 1.
        only the AC gain. The sizing code prints the margin at K/4. A fault
        that still passes is listed as a miss.
      - ``mirror_ratio_quarter`` fault entry, and the K/4 margin printed by
-       the sizing code
-     - open
+       the sizing code (``tests/test_sizing.py::test_quarter_ratio_loses_margin``)
+     - open (K/4 margin in CI, fault entry not built)
    * - R11
      - medium
      - ``feedback_tap_open`` cut at the divider middle leaves an NMOS gate
@@ -367,3 +376,31 @@ behavioural run of the loop. "Design review of the plan", Section 4, holds
 the record of these readings. Every one of these rows lands on a part that is
 not built yet (the benches, the sequencer and the level shifters), so each is
 open, and each part's row in signoff/pending stays until its test exists.
+
+
+6. Findings of the sizing code
+==============================
+
+The sizing code (``python -m inshape.sizing``) models the regulator with the
+pass device and unit devices of the kit at the seven corners, VIN of 2.1 V and
+3.6 V, five loads and both load capacitances. Its report is
+doc/sizing_report.rst, and the figures below are from that run.
+
+The search found no EA size in its grid that holds the gate-node gain at 100.
+The best reaches 88.9, and the chosen design point 87.8, at ss_hot, VIN = 2.1 V
+and 20 mA. The CA output devices take little of it (their conductance is under
+a tenth of the node's). At that point the gate sits at 0.76 V and the EA tail
+at 0.53 V, so the EA input device has 0.23 V across it (0.29 V at tt_hot) and
+its output conductance rises. The operating-point tables start at 0.3 V, and
+the model takes 0.3 V there, so the figure is if anything high. R8 therefore stays open, and its fix reaches the EA
+(an input stage whose drain does not sit on the gate node), which is a change
+of the plan that needs its own review.
+
+Every other constraint holds at the design point. The lowest phase margin is
+55.4 degrees (ff_hot, 3.6 V, 50 uA, 500 pF), the internal-loop Q is at most
+0.71, and K cut to a quarter gives 39.7 degrees, so the model expects
+``mirror_ratio_quarter`` to fail the phase-margin row. A plain Miller capacitor
+would need 32.7 pF for the same margin, against 12.9 pF of Cc and Cm. The CA
+output current's own return ratio stays under 0.71 at every point, because Cm
+is close to K Cc, so the mirror poles are held against the lower of the
+internal loop's crossover and the CA input pole gca / Cc.

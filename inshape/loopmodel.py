@@ -1,0 +1,401 @@
+# =============================================================================
+# loopmodel.py : small-signal model of the current-amplifier LDO
+# =============================================================================
+"""Two-loop model of the regulator, derived from its nodal equations.
+
+The circuit has five nodes: the pass gate (g), the CA input (x), VOUT (o),
+the gate of the PMOS fold (p) and the gate of the NMOS 1:K mirror (n). The
+outer loop is broken at the EA input, where a test voltage drives gm1 into
+the gate node and the divider returns beta times VOUT.
+
+Signs follow the circuit. A rise of the gate turns the pass device off, so
+VOUT falls. A rise of VOUT raises x through Cc, which cuts the current of the
+common-gate input, the fold and the 1:K mirror, so the sink on the gate node
+falls and the gate rises, as through a Miller capacitor of K Cc. The element
+sense is +1 for that order of inversions and -1 for a CA with one inversion
+too many.
+"""
+
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+import sympy as sp
+
+# -----------------------------------------------------------------------------
+# Symbols
+# -----------------------------------------------------------------------------
+
+S = sp.Symbol("s")
+NAMES = ["gm1", "R1", "C1", "gca", "Cx", "K", "gmp", "Cp", "gmn", "Cn",
+         "Cc", "Cm", "gm2", "R2", "C2", "Cgd", "beta", "sense", "Cdg"]
+SYMBOL = {name: sp.Symbol(name, real=True) if name == "sense" else sp.Symbol(name, positive=True) for name in NAMES}
+NODES = ["g", "x", "o", "p", "n"]
+
+
+@dataclass
+class Elements:
+    """Element values in SI units at one operating point.
+
+    Cgd is the gate's capacitance to the drain and Cdg the drain's to the
+    gate. The kit's models are not reciprocal there, and Cdg is taken equal
+    to Cgd where it is not given.
+    """
+    gm1: float
+    R1: float
+    C1: float
+    gca: float
+    Cx: float
+    K: float
+    gmp: float
+    Cp: float
+    gmn: float
+    Cn: float
+    Cc: float
+    Cm: float
+    gm2: float
+    R2: float
+    C2: float
+    Cgd: float
+    beta: float = 2 / 3
+    sense: float = 1.0
+    Cdg: float = None
+
+    def values(self):
+        values = [getattr(self, field.name) for field in fields(self)]
+        return values[:-1] + [self.Cgd if self.Cdg is None else self.Cdg]
+
+
+class ModelError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Nodal equations
+# -----------------------------------------------------------------------------
+
+def _equations(test_gm1=1, test_gm2=None, test_ca=None):
+    """Admittance matrix and source vector, currents into each node summing to zero.
+
+    test_gm1 scales the EA drive (gm1 times a test voltage of 1). With
+    test_gm2 or test_ca set, the control voltage of the pass device or of the
+    CA's output current is replaced by a test voltage, so that the return
+    ratio of that source can be taken.
+    """
+    e = SYMBOL
+    s = S
+    miller = e["Cm"] + e["Cgd"]
+    unknown = {node: sp.Symbol(f"V{node}") for node in NODES}
+    g, x, o, p, n = (unknown[node] for node in NODES)
+    pass_drive = g if test_gm2 is None else test_gm2
+    ca_drive = n if test_ca is None else test_ca
+
+    into = {
+        "g": e["gm1"] * test_gm1 - g * (1 / e["R1"] + s * e["C1"]) + s * miller * (o - g)
+             - e["sense"] * e["K"] * e["gmn"] * ca_drive,
+        "x": s * e["Cc"] * (o - x) - e["gca"] * x - s * e["Cx"] * x,
+        "p": -e["gmp"] * p - s * e["Cp"] * p + e["gca"] * x,
+        "n": -e["gmp"] * p - e["gmn"] * n - s * e["Cn"] * n,
+        "o": -e["gm2"] * pass_drive - o * (1 / e["R2"] + s * e["C2"]) + s * e["Cm"] * (g - o)
+             + s * (e["Cdg"] * g - e["Cgd"] * o) + s * e["Cc"] * (x - o),
+    }
+    matrix = sp.Matrix([[sp.diff(into[row], unknown[column]) for column in NODES] for row in NODES])
+    rest = sp.Matrix([into[row].subs({unknown[node]: 0 for node in NODES}) for row in NODES])
+    return matrix, -rest
+
+
+def _ratio_polynomials(expression):
+    numerator, denominator = sp.fraction(sp.together(sp.expand(expression)))
+    numerator = sp.Poly(sp.expand(numerator), S)
+    denominator = sp.Poly(sp.expand(denominator), S)
+    return numerator, denominator
+
+
+def _derive():
+    matrix, source = _equations()
+    determinant = sp.expand(matrix.det(method="berkowitz"))
+    output = matrix.copy()
+    output[:, NODES.index("o")] = source
+    vout = sp.expand(output.det(method="berkowitz"))
+    # loop gain T = -beta Vo / Vt, positive at dc for negative feedback
+    loop_numerator = sp.Poly(sp.expand(-SYMBOL["beta"] * vout), S)
+    loop_denominator = sp.Poly(determinant, S)
+
+    # return ratio of the pass device with the EA off: RR = -Vg / Vtest
+    inner, inner_source = _equations(test_gm1=0, test_gm2=1)
+    inner_determinant = sp.expand(inner.det(method="berkowitz"))
+    gate = inner.copy()
+    gate[:, NODES.index("g")] = inner_source
+    inner_numerator = sp.Poly(sp.expand(-gate.det(method="berkowitz")), S)
+    inner_denominator = sp.Poly(inner_determinant, S)
+
+    # return ratio of the CA's output current with the EA off: RR = -Vn / Vtest
+    amplifier, amplifier_source = _equations(test_gm1=0, test_ca=1)
+    amplifier_determinant = sp.expand(amplifier.det(method="berkowitz"))
+    mirror = amplifier.copy()
+    mirror[:, NODES.index("n")] = amplifier_source
+    amplifier_numerator = sp.Poly(sp.expand(-mirror.det(method="berkowitz")), S)
+    amplifier_denominator = sp.Poly(amplifier_determinant, S)
+    return {
+        "loop": _positive(loop_numerator, loop_denominator),
+        "inner": _positive(inner_numerator, inner_denominator),
+        "ca": _positive(amplifier_numerator, amplifier_denominator),
+    }
+
+
+def _positive(numerator, denominator):
+    """Both polynomials negated where the denominator's constant term is negative."""
+    sample = {symbol: 1 for symbol in SYMBOL.values()}
+    if denominator.as_expr().subs(S, 0).subs(sample) < 0:
+        return -numerator, -denominator
+    return numerator, denominator
+
+
+_DERIVED = None
+_COEFFICIENTS = None
+
+
+def derived():
+    """Polynomials in s of the loop gain and of the pass device's return ratio."""
+    global _DERIVED
+    if _DERIVED is None:
+        _DERIVED = _derive()
+    return _DERIVED
+
+
+def _coefficients():
+    """Numeric functions of the element values for every polynomial, highest power first."""
+    global _COEFFICIENTS
+    if _COEFFICIENTS is None:
+        symbols = [SYMBOL[name] for name in NAMES]
+        _COEFFICIENTS = {}
+        for key, polynomials in derived().items():
+            _COEFFICIENTS[key] = tuple(sp.lambdify(symbols, polynomial.all_coeffs(), "numpy")
+                                       for polynomial in polynomials)
+    return _COEFFICIENTS
+
+
+def polynomials(elements, which="loop"):
+    """Numerator and denominator coefficients, highest power first, as numpy arrays."""
+    top, bottom = batch_polynomials(stack([elements]), which)
+    return np.trim_zeros(top[0], "f"), np.trim_zeros(bottom[0], "f")
+
+
+def stack(items):
+    """One Elements whose fields are arrays, one entry for each point."""
+    items = list(items)
+    if not items:
+        raise ModelError("no operating points to stack")
+    columns = {name: np.array([value for value in column], dtype=float)
+               for name, column in zip(NAMES, zip(*(item.values() for item in items)))}
+    return Elements(**columns)
+
+
+def batch_polynomials(elements, which="loop"):
+    """Coefficient arrays of shape (points, degree + 1), highest power first."""
+    numerator, denominator = _coefficients()[which]
+    values = elements.values()
+    count = np.size(values[0])
+    arrays = []
+    for function in (numerator, denominator):
+        coefficients = [np.broadcast_to(np.asarray(value, dtype=float), (count,)) for value in function(*values)]
+        arrays.append(np.stack(coefficients, axis=1))
+    top, bottom = arrays
+    bad = ~(np.all(np.isfinite(top), axis=1) & np.all(np.isfinite(bottom), axis=1) & np.any(bottom != 0, axis=1))
+    if np.any(bad):
+        raise ModelError(f"element values give no finite transfer function at point {int(np.argmax(bad))}")
+    return top, bottom
+
+
+def batch_roots(coefficients):
+    """Roots of each row of coefficients, highest power first, as a (points, degree) array."""
+    coefficients = np.asarray(coefficients, dtype=float)
+    if np.any(coefficients[:, 0] == 0):
+        width = coefficients.shape[1] - 1
+        rows = []
+        for row in coefficients:
+            found = np.roots(row)
+            rows.append(np.pad(found.astype(complex), (0, width - len(found)), constant_values=np.nan))
+        return np.array(rows)
+    degree = coefficients.shape[1] - 1
+    companion = np.zeros((len(coefficients), degree, degree))
+    companion[:, 0, :] = -coefficients[:, 1:] / coefficients[:, :1]
+    companion[:, 1:, :-1] = np.eye(degree - 1)
+    return np.linalg.eigvals(companion)
+
+
+# -----------------------------------------------------------------------------
+# Dominant pole and internal loop
+# -----------------------------------------------------------------------------
+
+def internal_loop_symbolic():
+    """Dominant pole and internal-loop polynomial of the three-node model.
+
+    With the CA mirrors ideal (Cp = Cn = 0) and Cx = 0, the denominator of the
+    loop gain is a0 + a1 s + a2 s^2 + a3 s^3. With the dominant pole far below
+    the rest it factors as a0 (1 + s a1 / a0)(1 + s a2 / a1 + s^2 a3 / a1),
+    which gives the dominant pole a0 / a1 and the internal loop's natural
+    frequency w0 = sqrt(a1 / a3) and quality factor Q = sqrt(a1 a3) / a2.
+    """
+    _, denominator = derived()["loop"]
+    reduced = denominator.as_expr().subs({SYMBOL["Cp"]: 0, SYMBOL["Cn"]: 0, SYMBOL["Cx"]: 0})
+    reduced = sp.Poly(sp.expand(reduced), S)
+    coefficients = list(reversed(reduced.all_coeffs()))
+    # mirror gains gmp, gmn cancel once their capacitances are zero
+    a0, a1, a2, a3 = (sp.factor(coefficient) for coefficient in coefficients[:4])
+    return {
+        "dominant_pole": sp.simplify(a0 / a1),
+        "w0": sp.sqrt(sp.simplify(a1 / a3)),
+        "q": sp.sqrt(sp.simplify(a1 * a3)) / a2,
+        "coefficients": (a0, a1, a2, a3),
+    }
+
+
+# -----------------------------------------------------------------------------
+# Numeric figures
+# -----------------------------------------------------------------------------
+
+FREQUENCIES = np.logspace(0, 10, 801) * 2 * math.pi
+
+
+def batch_response(elements, which="loop", omega=FREQUENCIES):
+    """Transfer function at each angular frequency, shape (points, frequencies)."""
+    top, bottom = batch_polynomials(elements, which)
+    powers = (1j * omega)[None, :] ** np.arange(top.shape[1] - 1, -1, -1)[:, None]
+    value = (top @ powers) / (bottom @ (1j * omega)[None, :] ** np.arange(bottom.shape[1] - 1, -1, -1)[:, None])
+    if not np.all(np.isfinite(value)):
+        raise ModelError("transfer function is not finite over frequency")
+    return value
+
+
+def response(elements, which="loop", omega=FREQUENCIES):
+    return batch_response(stack([elements]), which, omega)[0]
+
+
+def crossovers(omega, value):
+    """Angular frequencies where |value| falls through 1, refined by interpolation in log."""
+    magnitude = np.log(np.abs(value))
+    found = []
+    for i in np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]:
+        share = magnitude[i] / (magnitude[i] - magnitude[i + 1])
+        found.append(math.exp(math.log(omega[i]) + share * (math.log(omega[i + 1]) - math.log(omega[i]))))
+    return found
+
+
+def batch_phase_margin(elements, which="loop"):
+    """Lowest phase margin in degrees at each point, and the crossover it is at.
+
+    The phase is unwrapped from dc, where a loop gain of negative feedback
+    has zero phase. A loop gain that never reaches 1 has no crossover, and
+    the margin is then reported as 180 degrees at a crossover of 0.
+    """
+    value = batch_response(elements, which)
+    phase = np.unwrap(np.angle(value), axis=1)
+    phase -= 2 * math.pi * np.round(phase[:, :1] / (2 * math.pi))
+    magnitude = np.log(np.abs(value))
+    rows, columns = np.nonzero((magnitude[:, :-1] > 0) & (magnitude[:, 1:] <= 0))
+    share = magnitude[rows, columns] / (magnitude[rows, columns] - magnitude[rows, columns + 1])
+    logs = np.log(FREQUENCIES)
+    crossing = logs[columns] + share * (logs[columns + 1] - logs[columns])
+    angle = phase[rows, columns] + share * (phase[rows, columns + 1] - phase[rows, columns])
+    found = 180.0 + np.degrees(angle)
+    margins = np.full(len(value), 180.0)
+    where = np.zeros(len(value))
+    for row, margin, log in zip(rows, found, crossing):
+        if margin < margins[row]:
+            margins[row], where[row] = margin, math.exp(log)
+    return margins, where
+
+
+def phase_margin(elements, which="loop"):
+    """Lowest phase margin over every crossover and the crossover it is at (None without one)."""
+    margins, where = batch_phase_margin(stack([elements]), which)
+    return float(margins[0]), (float(where[0]) if where[0] else None)
+
+
+def batch_loop_poles(elements):
+    _, bottom = batch_polynomials(elements, "loop")
+    return batch_roots(bottom)
+
+
+def loop_poles(elements):
+    """Poles of the loop gain: the dominant pole and the internal loop's closed-loop poles."""
+    poles = batch_loop_poles(stack([elements]))[0]
+    return poles[np.isfinite(poles)]
+
+
+def batch_closed_loop_poles(elements):
+    top, bottom = batch_polynomials(elements, "loop")
+    size = max(top.shape[1], bottom.shape[1])
+    total = np.pad(bottom, ((0, 0), (size - bottom.shape[1], 0))) + np.pad(top, ((0, 0), (size - top.shape[1], 0)))
+    return batch_roots(total)
+
+
+def closed_loop_poles(elements):
+    """Poles of the whole regulator with the outer loop closed (roots of D + N)."""
+    poles = batch_closed_loop_poles(stack([elements]))[0]
+    return poles[np.isfinite(poles)]
+
+
+def quality(poles):
+    """Largest Q of any complex pair, 0.5 for real poles only, infinity for a pole on or right of the axis."""
+    poles = np.asarray(poles)
+    poles = poles[np.isfinite(poles)]
+    if np.any(poles.real >= 0):
+        return math.inf
+    complex_poles = poles[np.abs(poles.imag) > 1e-9 * np.abs(poles)]
+    if not len(complex_poles):
+        return 0.5
+    return float(np.max(np.abs(complex_poles) / (2 * np.abs(complex_poles.real))))
+
+
+def batch_quality(poles):
+    """quality() of each row of a (points, count) pole array; nan marks no pole."""
+    poles = np.asarray(poles, dtype=complex)
+    present = np.isfinite(poles)
+    size = np.abs(np.where(present, poles, 1.0))
+    paired = present & (np.abs(poles.imag) > 1e-9 * size)
+    values = np.where(paired, size / (2 * np.abs(np.where(paired, poles.real, 1.0))), 0.5)
+    found = np.max(values, axis=1)
+    unstable = np.any(present & (poles.real >= 0), axis=1)
+    return np.where(unstable, math.inf, found)
+
+
+def batch_internal_quality(elements):
+    return batch_quality(batch_loop_poles(elements))
+
+
+def internal_quality(elements):
+    """Q of the internal loop: the largest Q among the loop gain's poles."""
+    return float(batch_internal_quality(stack([elements]))[0])
+
+
+def damping(poles):
+    """Least damping ratio of a set of poles, negative for a pole in the right half plane."""
+    poles = np.asarray(poles)
+    poles = poles[np.isfinite(poles)]
+    return float(np.min(-poles.real / np.abs(poles)))
+
+
+def stable(poles):
+    poles = np.asarray(poles)
+    return bool(np.all(poles[np.isfinite(poles)].real < 0))
+
+
+def batch_internal_crossover(elements, which="inner"):
+    """Highest unity-gain angular frequency of a return ratio at each point.
+
+    which is "inner" for the pass device's return ratio, the whole internal
+    loop through Cm and the CA, or "ca" for the CA's output current alone.
+    """
+    value = batch_response(elements, which)
+    return np.array([max(crossovers(FREQUENCIES, row), default=0.0) for row in value])
+
+
+def internal_crossover(elements, which="inner"):
+    return float(batch_internal_crossover(stack([elements]), which)[0])
+
+
+def mirror_poles(elements):
+    """Angular frequencies of the PMOS fold and NMOS 1:K mirror poles."""
+    return elements.gmp / elements.Cp, elements.gmn / elements.Cn

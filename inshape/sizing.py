@@ -1,0 +1,838 @@
+# =============================================================================
+# sizing.py : design point of the current-amplifier LDO
+# =============================================================================
+
+import argparse
+import functools
+import math
+import os
+import sys
+import tomllib
+from dataclasses import asdict, dataclass, replace
+
+import numpy as np
+
+from inshape import loopmodel, oppoints
+from inshape.loopmodel import Elements
+
+# -----------------------------------------------------------------------------
+# Operating conditions
+# -----------------------------------------------------------------------------
+
+VINS = (2.1, 3.6)
+LOADS = (50e-6, 200e-6, 1e-3, 5e-3, 20e-3)
+CLOADS = (100e-12, 500e-12)
+VOUT = 1.8
+VREF = 1.2
+BETA = 2 / 3
+DIVIDER = 360e3
+
+# xhigh_po is 2 kOhm per square, +-15 % at the corners
+RESISTOR = {"typ": 1.0, "high": 1.15, "low": 0.85}
+
+# Bias current at each corner over its value at tt. The bias generator is not
+# designed yet, so these follow a generator whose current rises with
+# temperature and falls with sheet resistance, with a spread of 2 end to end.
+BIAS_SPREAD = {"tt": 1.0, "tt_cold": 0.85, "tt_hot": 1.2, "ss_cold": 0.71,
+               "ss_hot": 1.0, "ff_cold": 1.0, "ff_hot": 1.41}
+
+# fixed consumers at tt, before the bias spread
+BIAS_GENERATOR = 2.5e-6
+DETECTOR = 1e-6
+
+# mismatch of the threshold, V m
+AVT = {"nfet": 8.2e-9, "pfet": 12e-9}
+
+# characterised drain-source voltages
+VDS_LOW, VDS_HIGH = 0.3, 1.2
+
+# -----------------------------------------------------------------------------
+# Fixed devices
+# -----------------------------------------------------------------------------
+
+# EA input finger: kind, w and l (um)
+EA_PAIR = ("nfet", 10, 4)
+CG_FINGERS = 2
+FOLD_FINGERS = 4
+
+# -----------------------------------------------------------------------------
+# Constraints
+# -----------------------------------------------------------------------------
+
+PM_LOWEST_LOAD = 55.0
+PM_EVERY_LOAD = 45.0
+Q_MAX = 0.9
+Q_FLAT = 1 / math.sqrt(2)
+MIRROR_OVER_INTERNAL = 5.0
+GATE_GAIN_MIN = 100.0
+NOISE_MAX = 200e-9
+OFFSET_MAX = 6e-3
+IQ_MAX = 70e-6
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Design:
+    i_ea: float               # EA tail current at tt, A
+    k: int                    # CA mirror ratio
+    ib: float                 # CA input branch current at tt, A
+    unit: tuple               # CA finger (w, l), um
+    cc: float = 0.0           # F
+    cm: float = 0.0           # F
+    pair_fingers: int = 4     # EA input fingers a side, 10 um by 4 um
+    load_unit: tuple = (4, 4) # EA load finger (w, l), um
+    load_fingers: int = 4     # EA load fingers a side
+
+    def inputs(self):
+        """Fingers of the 1:K mirror's input side: one pair for an even ratio, two for an odd one."""
+        return 2 if self.k % 2 == 0 else 4
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    vin: float
+    load: float
+    cload: float
+
+    def __str__(self):
+        return f"{self.corner}, {self.vin:g} V, {_si(self.load, 'A')}, {_si(self.cload, 'F')}"
+
+
+# -----------------------------------------------------------------------------
+# Device look-ups
+# -----------------------------------------------------------------------------
+
+class Kit:
+    """The committed operating-point tables, with cached look-ups."""
+
+    def __init__(self, folder=None):
+        self.folder = folder or os.path.join(_root(), "tests", "cases")
+        self.pass_table, self.unit_table = oppoints.load(self.folder)
+        self.corners = sorted({row["corner"] for row in _rows(self.pass_table)}, key=_corner_order)
+        self.resistor = {row["corner"]: RESISTOR[_corner_res(row["corner"])] for row in _rows(self.pass_table)}
+        missing = sorted(set(self.corners) ^ set(BIAS_SPREAD))
+        if missing:
+            raise SizingError(f"{self.folder}: corners {', '.join(missing)} are not both in the table "
+                              f"and in the bias spread")
+
+    @functools.lru_cache(maxsize=None)
+    def passing(self, corner, vin, load):
+        return dict(oppoints.pass_point(self.pass_table, corner, vin, load))
+
+    @functools.lru_cache(maxsize=None)
+    def unit(self, corner, kind, w, l, current, vds):
+        return dict(oppoints.unit_point(self.unit_table, corner, kind, w, l, current, vds))
+
+
+def _rows(table):
+    return table if isinstance(table, list) else [dict(zip(table.dtype.names, row)) for row in table]
+
+
+def _root():
+    return os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def _limits():
+    path = os.path.join(_root(), "signoff", "ldo.limits.toml")
+    with open(path, "rb") as stream:
+        return tomllib.load(stream)
+
+
+def _corner_res(name):
+    for corner in _limits()["corner"]:
+        if corner["name"] == name:
+            return corner.get("res", "typ")
+    raise SizingError(f"corner {name} is not in the specification's corner list")
+
+
+def _corner_order(name):
+    names = [corner["name"] for corner in _limits()["corner"]]
+    if name not in names:
+        raise SizingError(f"corner {name} is not in the specification's corner list")
+    return names.index(name)
+
+
+def _clamp(vds, notes):
+    if vds < VDS_LOW:
+        notes.add(f"drain-source voltage {vds:.2f} V taken at {VDS_LOW} V, which understates its gds")
+        return VDS_LOW
+    return min(vds, VDS_HIGH)
+
+
+# -----------------------------------------------------------------------------
+# Element values
+# -----------------------------------------------------------------------------
+
+def elements(kit, design, point, ratio=None, notes=None):
+    """Loop elements at one point; ratio replaces K, as the mirror fault does.
+
+    A ratio of 0 removes the CA from the gate node, which gives the
+    plain-Miller comparison.
+    """
+    notes = set() if notes is None else notes
+    k = design.k if ratio is None else ratio
+    spread = BIAS_SPREAD[point.corner]
+    corner = point.corner
+    passing = kit.passing(corner, point.vin, point.load)
+    vgate = passing["vgate"]
+
+    # error amplifier
+    kind, w, l = EA_PAIR
+    fingers = design.pair_fingers
+    pair_current = design.i_ea / 2 * spread / fingers
+    tail = VREF - kit.unit(corner, kind, w, l, pair_current, 0.6)["vgs"]
+    pair = kit.unit(corner, kind, w, l, pair_current, _clamp(vgate - tail, notes))
+    load_fingers = design.load_fingers
+    load_current = design.i_ea / 2 * spread / load_fingers
+    mirror = kit.unit(corner, "pfet", *design.load_unit, load_current, _clamp(point.vin - vgate, notes))
+    gm1 = fingers * pair["gm"]
+    conductance = fingers * pair["gds"] + load_fingers * mirror["gds"]
+    capacitance = fingers * pair["cdd"] + load_fingers * mirror["cdd"]
+
+    # current amplifier
+    w, l = design.unit
+    ib = design.ib * spread
+    inputs = design.inputs()
+    cg = kit.unit(corner, "nfet", w, l, ib / CG_FINGERS, 0.6)
+    fold_vgs = kit.unit(corner, "pfet", w, l, ib / FOLD_FINGERS, 0.6)["vgs"]
+    fold = kit.unit(corner, "pfet", w, l, ib / FOLD_FINGERS, _clamp(fold_vgs, notes))
+    sink_vgs = kit.unit(corner, "nfet", w, l, ib / inputs, 0.6)["vgs"]
+    sink = kit.unit(corner, "nfet", w, l, ib / inputs, _clamp(sink_vgs, notes))
+    gca = CG_FINGERS * (cg["gm"] + cg["gmb"])
+    cx = CG_FINGERS * (cg["cgg"] - cg["cgd_gate"] + cg["cdd"])
+    gmp = FOLD_FINGERS * fold["gm"]
+    cp = (2 * FOLD_FINGERS * fold["cgg"] + FOLD_FINGERS * (fold["cdd"] - fold["cgd_gate"])
+          + CG_FINGERS * cg["cdd"])
+    gmn = inputs * sink["gm"]
+    cn = (inputs * (1 + k) * sink["cgg"] + inputs * (sink["cdd"] - sink["cgd_gate"])
+          + FOLD_FINGERS * fold["cdd"])
+    if k:
+        output = kit.unit(corner, "nfet", w, l, ib / inputs, _clamp(vgate, notes))
+        cancel = kit.unit(corner, "pfet", w, l, ib / FOLD_FINGERS, _clamp(point.vin - vgate, notes))
+        conductance += inputs * k * output["gds"] + FOLD_FINGERS * k * cancel["gds"]
+        capacitance += inputs * k * output["cdd"] + FOLD_FINGERS * k * cancel["cdd"]
+
+    # pass device and load
+    divider = DIVIDER * kit.resistor[corner]
+    return Elements(
+        gm1=gm1, R1=1 / conductance, C1=passing["cgg"] - passing["cgd_gate"] + capacitance,
+        gca=gca, Cx=cx, K=k, gmp=gmp, Cp=cp, gmn=gmn, Cn=cn,
+        Cc=design.cc if k else 0.0, Cm=design.cm,
+        gm2=passing["gm"], R2=1 / (passing["gds"] + 1 / divider),
+        C2=point.cload + passing["cdd"] - passing["cgd_gate"], Cgd=passing["cgd_gate"], beta=BETA,
+        Cdg=passing["cgd"])
+
+
+def points(kit):
+    return [Point(corner, vin, load, cload) for corner in kit.corners for vin in VINS
+            for load in LOADS for cload in CLOADS]
+
+
+# -----------------------------------------------------------------------------
+# Figures over every point
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Figure:
+    value: float
+    where: object
+
+    def __str__(self):
+        return f"{self.value:.4g} at {self.where}"
+
+
+def lowest(pairs):
+    """The least value and where it occurs, from (value, where) pairs."""
+    pairs = list(pairs)
+    if not pairs:
+        raise SizingError("no figures to choose from")
+    value, where = min(pairs, key=lambda pair: pair[0])
+    return Figure(value, where)
+
+
+def highest(pairs):
+    pairs = list(pairs)
+    if not pairs:
+        raise SizingError("no figures to choose from")
+    value, where = max(pairs, key=lambda pair: pair[0])
+    return Figure(value, where)
+
+
+def batch(kit, design, at, ratio=None):
+    """Elements at every point as one array-valued Elements."""
+    return loopmodel.stack(elements(kit, design, point, ratio) for point in at)
+
+
+def with_capacitors(values, design):
+    """Array elements with the design's Cc and Cm, Cc dropped where K is 0."""
+    return replace(values, Cc=np.where(values.K > 0, design.cc, 0.0), Cm=np.full_like(values.Cm, design.cm))
+
+
+def margins(kit, design, at, ratio=None, values=None):
+    values = batch(kit, design, at, ratio) if values is None else with_capacitors(values, design)
+    found, _ = loopmodel.batch_phase_margin(values)
+    return list(zip(found.tolist(), at))
+
+
+def qualities(kit, design, at, values=None):
+    values = batch(kit, design, at) if values is None else with_capacitors(values, design)
+    return list(zip(loopmodel.batch_internal_quality(values).tolist(), at))
+
+
+def mirror_room(kit, design, at):
+    """Lower CA mirror pole over the internal loop's crossover.
+
+    Above its input pole gca / Cc the CA's current falls with frequency. At
+    heavy loads the internal loop crosses over far above that pole, carried
+    by Cm, and there the CA input pole is the frequency that the mirror poles
+    are measured against.
+    """
+    values = batch(kit, design, at)
+    crossover = loopmodel.batch_internal_crossover(values, "inner")
+    reach = np.minimum(np.where(crossover > 0, crossover, np.inf), values.gca / np.where(values.Cc > 0, values.Cc, 1e-30))
+    pole = np.minimum(*loopmodel.mirror_poles(values))
+    return list(zip((pole / reach).tolist(), at))
+
+
+def ca_return_ratio(kit, design, at):
+    """Largest magnitude over frequency of the CA output current's return ratio.
+
+    Under 1 the CA's own loop has no crossover, so its mirror poles cannot
+    make it ring, and mirror_room measures them against the stricter of the
+    internal loop's crossover and the CA input pole.
+    """
+    values = batch(kit, design, at)
+    found = np.abs(loopmodel.batch_response(values, "ca")).max(axis=1)
+    return list(zip(found.tolist(), at))
+
+
+def closed_loop_damping(kit, design, at):
+    """Least damping ratio of the closed-loop poles, negative for a pole in the right half plane."""
+    poles = loopmodel.batch_closed_loop_poles(batch(kit, design, at))
+    return [(loopmodel.damping(row), point) for row, point in zip(poles, at)]
+
+
+def gate_gains(kit, design):
+    """EA gain to the gate at VIN = 2.1 V, ss_hot and ff_hot, CA output devices included."""
+    found = []
+    for corner in ("ss_hot", "ff_hot"):
+        for load in LOADS:
+            point = Point(corner, 2.1, load, CLOADS[0])
+            values = elements(kit, design, point)
+            found.append((values.gm1 * values.R1, point))
+    return found
+
+
+def ca_noise(kit, design, corner, vin=2.1):
+    """CA noise at VOUT at 10 kHz, 1.5 sqrt(K^2 sum(i_in^2) + sum(i_out^2)) / gm1, V/rtHz.
+
+    The input side is the bias sink of the common-gate branch, both sides of
+    the PMOS fold and the 1:K mirror's input, each multiplied by K at the
+    gate. The common-gate device's own noise is left out, because its source
+    sees the high impedance of the sink and Cc at 10 kHz.
+    """
+    spread = BIAS_SPREAD[corner]
+    w, l = design.unit
+    ib = design.ib * spread
+    inputs = design.inputs()
+
+    def density(kind, fingers, current):
+        return fingers * kit.unit(corner, kind, w, l, current / fingers, 0.6)["noise_10k"] ** 2
+
+    input_side = (density("nfet", CG_FINGERS, ib) + 2 * density("pfet", FOLD_FINGERS, ib)
+                  + density("nfet", inputs, ib))
+    output_side = (density("nfet", inputs * design.k, design.k * ib)
+                   + density("pfet", FOLD_FINGERS * design.k, design.k * ib))
+    point = Point(corner, vin, LOADS[0], CLOADS[0])
+    gm1 = elements(kit, design, point).gm1
+    return 1 / BETA * math.sqrt(design.k ** 2 * input_side + output_side) / gm1
+
+
+def ca_offset(kit, design, corner="tt", vin=3.6):
+    """Sigma of VOUT from CA mismatch, 1.5 K sigma(delta I) / gm1, V.
+
+    Four current copies set the net current into the gate: the sink of the
+    common-gate branch against its reference, the PMOS fold, the 1:K mirror
+    and the cancelling source against its reference. The references are
+    taken as large as the devices they feed.
+    """
+    w, l = design.unit
+    area = w * l * 1e-12
+    ib = design.ib * BIAS_SPREAD[corner]
+    inputs = design.inputs()
+
+    def relative(kind, fingers_in, fingers_out, current):
+        unit = kit.unit(corner, kind, w, l, current, 0.6)
+        return unit["gm"] / current * AVT[kind] * math.sqrt(1 / (fingers_in * area) + 1 / (fingers_out * area))
+
+    errors = [relative("nfet", CG_FINGERS, CG_FINGERS, ib / CG_FINGERS),
+              relative("pfet", FOLD_FINGERS, FOLD_FINGERS, ib / FOLD_FINGERS),
+              relative("nfet", inputs, inputs * design.k, ib / inputs),
+              relative("pfet", FOLD_FINGERS, FOLD_FINGERS * design.k, ib / FOLD_FINGERS)]
+    sigma = design.k * ib * math.sqrt(sum(error ** 2 for error in errors))
+    gm1 = elements(kit, design, Point(corner, vin, LOADS[0], CLOADS[0])).gm1
+    return 1 / BETA * sigma / gm1
+
+
+def quiescent(kit, design, corner="ff_hot", vin=3.6):
+    """VIN current at 50 uA of load less the load, A."""
+    spread = BIAS_SPREAD[corner]
+    divider = VOUT / (DIVIDER * kit.resistor[corner])
+    return spread * (BIAS_GENERATOR + DETECTOR + design.i_ea + (design.k + 2) * design.ib) + divider
+
+
+# -----------------------------------------------------------------------------
+# Design procedure
+# -----------------------------------------------------------------------------
+
+def flat_cm(values, design, target=Q_FLAT, high=80e-12, steps=10):
+    """Least Cm that holds the internal loop's Q at or under target at every point, or None."""
+    def worst(cm):
+        return float(np.max(loopmodel.batch_internal_quality(with_capacitors(values, replace(design, cm=cm)))))
+
+    if worst(high) > target:
+        return None
+    low = 0.0
+    if worst(low) <= target:
+        return low
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if worst(middle) <= target:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def starting_cc(kit, design, margin=PM_LOWEST_LOAD):
+    """Cc from the no-buffer design equations at 50 uA and 500 pF.
+
+    The outer loop's second pole is gm2 / CL once the internal loop has
+    closed, and its unity-gain frequency is beta gm1 / Ceq, so a margin PM
+    needs Ceq = beta gm1 CL tan(PM) / gm2. A flat internal loop takes
+    Cm + Cgd = K Cc, so Ceq = 2 K Cc.
+    """
+    needed = []
+    for corner in kit.corners:
+        for vin in VINS:
+            point = Point(corner, vin, LOADS[0], CLOADS[-1])
+            values = elements(kit, design, point)
+            needed.append(BETA * values.gm1 * values.C2 * math.tan(math.radians(margin)) / values.gm2)
+    return max(needed) / (2 * design.k)
+
+
+def size(kit, design, at=None, margin=PM_LOWEST_LOAD, steps=6):
+    """Cc and Cm of one CA operating point: the least Cc whose flat Cm meets the margin.
+
+    Returns the design with cc and cm set, or None where no Cc up to four
+    times the starting value meets it.
+    """
+    at = at or points(kit)
+    values = batch(kit, design, at)
+    lowest_load = np.array([point.load == LOADS[0] and point.cload == CLOADS[-1] for point in at])
+    start = starting_cc(kit, design, margin)
+    low, high = start / 4, start * 4
+
+    def trial(cc):
+        cm = flat_cm(values, replace(design, cc=cc))
+        if cm is None:
+            return None
+        sized = replace(design, cc=cc, cm=cm)
+        found, _ = loopmodel.batch_phase_margin(with_capacitors(values, sized))
+        ok = found[lowest_load].min() >= margin and found.min() >= PM_EVERY_LOAD
+        return sized if ok else None
+
+    best = trial(high)
+    if best is None:
+        return None
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        found = trial(middle)
+        if found is None:
+            low = middle
+        else:
+            high, best = middle, found
+    return best
+
+
+def plain_miller(kit, design, target, at=None, steps=30):
+    """Cm with no CA (K = 0) whose lowest margin equals target, or None above 1 nF."""
+    at = at or points(kit)
+    values = batch(kit, design, at, ratio=0)
+
+    def worst(cm):
+        found, _ = loopmodel.batch_phase_margin(with_capacitors(values, replace(design, cc=0.0, cm=cm)))
+        return float(found.min())
+
+    low, high = 0.0, 1e-9
+    if worst(high) < target:
+        return None
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if worst(middle) >= target:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+# -----------------------------------------------------------------------------
+# Check of a sized design
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Row:
+    name: str
+    figure: Figure
+    limit: str
+    passed: bool
+
+
+def check(kit, design, at=None):
+    """Every constraint of the design point, with its worst value and where it occurs."""
+    at = at or points(kit)
+    notes = set()
+    for point in at:
+        elements(kit, design, point, notes=notes)
+    lowest_load = [point for point in at if point.load == LOADS[0] and point.cload == CLOADS[-1]]
+    rows = []
+
+    figure = lowest(margins(kit, design, lowest_load))
+    rows.append(Row("phase margin, 50 uA and 500 pF", figure, f">= {PM_LOWEST_LOAD:g} deg",
+                    figure.value >= PM_LOWEST_LOAD))
+    figure = lowest(margins(kit, design, at))
+    rows.append(Row("phase margin, every point", figure, f">= {PM_EVERY_LOAD:g} deg",
+                    figure.value >= PM_EVERY_LOAD))
+    figure = highest(qualities(kit, design, at))
+    rows.append(Row("internal-loop Q", figure, f"<= {Q_MAX:g}", figure.value <= Q_MAX))
+    figure = lowest(closed_loop_damping(kit, design, at))
+    rows.append(Row("closed-loop damping ratio", figure, "> 0 (stable)", figure.value > 0))
+    figure = lowest(mirror_room(kit, design, at))
+    rows.append(Row("CA mirror pole over internal crossover", figure, f">= {MIRROR_OVER_INTERNAL:g}",
+                    figure.value >= MIRROR_OVER_INTERNAL))
+    figure = lowest(gate_gains(kit, design))
+    rows.append(Row("gate-node gain", figure, f">= {GATE_GAIN_MIN:g}", figure.value >= GATE_GAIN_MIN))
+    figure = highest((ca_noise(kit, design, corner, vin), f"{corner}, {vin:g} V")
+                     for corner in kit.corners for vin in VINS)
+    rows.append(Row("CA noise at VOUT, 10 kHz (V/rtHz)", figure, f"< {NOISE_MAX:g}", figure.value < NOISE_MAX))
+    figure = Figure(ca_offset(kit, design), "tt, 3.6 V")
+    rows.append(Row("CA offset sigma at VOUT (V)", figure, f"< {OFFSET_MAX:g}", figure.value < OFFSET_MAX))
+    figure = Figure(quiescent(kit, design), "ff_hot, 3.6 V")
+    rows.append(Row("quiescent current (A)", figure, f"< {IQ_MAX:g}", figure.value < IQ_MAX))
+    return rows, sorted(notes)
+
+
+# -----------------------------------------------------------------------------
+# Search
+# -----------------------------------------------------------------------------
+
+EA_SEARCH = {
+    "i_ea": (6e-6, 8e-6, 10e-6, 12e-6),
+    "pair_fingers": (4, 8),
+    "load": (((4, 4), 4), ((4, 4), 8), ((4, 8), 8)),
+}
+CA_SEARCH = {
+    "k": (2, 4, 6, 8),
+    "ib": (0.15e-6, 0.25e-6, 0.5e-6, 1e-6),
+    "unit": ((4, 4), (2, 4), (4, 8)),
+}
+AMPLIFIERS_KEPT = 2
+CAPACITANCE_STEP = 0.5e-12
+
+
+def cheap_rows(kit, design):
+    """Constraints that do not depend on Cc and Cm, as (name, value, passed)."""
+    noise = max(ca_noise(kit, design, corner, vin) for corner in kit.corners for vin in VINS)
+    offset = ca_offset(kit, design)
+    gain = lowest(gate_gains(kit, design)).value
+    current = quiescent(kit, design)
+    return [("CA noise", noise, noise < NOISE_MAX), ("CA offset", offset, offset < OFFSET_MAX),
+            ("gate-node gain", gain, gain >= GATE_GAIN_MIN), ("quiescent current", current, current < IQ_MAX)]
+
+
+def amplifiers(kit, grid=EA_SEARCH):
+    """EA sizes by their least gate-node gain, best first, with a nominal CA on the node."""
+    found = []
+    for i_ea in grid["i_ea"]:
+        for fingers in grid["pair_fingers"]:
+            for unit, count in grid["load"]:
+                design = Design(i_ea, 4, 0.25e-6, (4, 4), pair_fingers=fingers, load_unit=unit,
+                                load_fingers=count)
+                found.append((lowest(gate_gains(kit, design)).value, design))
+    found.sort(key=lambda pair: -pair[0])
+    return found
+
+
+def search(kit, ea_grid=EA_SEARCH, ca_grid=CA_SEARCH, log=None):
+    """Sized designs of the grid with the constraints each fails, fewest failures first.
+
+    The EA sizes that meet the gate-node gain are kept, or the best few where
+    none does. Each CA point on each is then sized for Cc and Cm and checked.
+    Among designs that fail the same number of constraints, the least
+    compensation capacitance comes first, counted in steps of 0.5 pF, and
+    then the least quiescent current.
+    """
+    at = points(kit)
+    ranked = amplifiers(kit, ea_grid)
+    kept = [design for gain, design in ranked if gain >= GATE_GAIN_MIN] or \
+        [design for _, design in ranked[:AMPLIFIERS_KEPT]]
+    results = []
+    rejected = {}
+    for amplifier in kept:
+        for k in ca_grid["k"]:
+            for ib in ca_grid["ib"]:
+                for unit in ca_grid["unit"]:
+                    design = replace(amplifier, k=k, ib=ib, unit=unit)
+                    failed = [name for name, _, passed in cheap_rows(kit, design) if not passed]
+                    if set(failed) - {"gate-node gain"}:
+                        for name in failed:
+                            rejected[name] = rejected.get(name, 0) + 1
+                        continue
+                    sized = size(kit, design, at)
+                    if sized is None:
+                        rejected["phase margin"] = rejected.get("phase margin", 0) + 1
+                        continue
+                    rows, _ = check(kit, sized, at)
+                    bad = [row.name for row in rows if not row.passed]
+                    for name in bad:
+                        rejected[name] = rejected.get(name, 0) + 1
+                    results.append((sized, bad))
+                    if log:
+                        log(f"{_describe(design)}: {', '.join(bad) or 'meets every constraint'}")
+    results.sort(key=lambda pair: (len(pair[1]), round((pair[0].cc + pair[0].cm) / CAPACITANCE_STEP),
+                                   quiescent(kit, pair[0])))
+    return results, rejected, ranked
+
+
+def _describe(design):
+    return (f"EA {_si(design.i_ea, 'A')} ({design.pair_fingers} input fingers, {design.load_fingers} load "
+            f"fingers of {design.load_unit[0]:g} by {design.load_unit[1]:g} um), K = {design.k}, "
+            f"Ib = {_si(design.ib, 'A')}, CA fingers {design.unit[0]:g} by {design.unit[1]:g} um")
+
+
+def _si(value, unit):
+    for scale, prefix in ((1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")):
+        if abs(value) < scale * 1000:
+            return f"{value / scale:.3g} {prefix}{unit}"
+    return f"{value:.3g} {unit}"
+
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+
+def report(kit, design, results=None, rejected=None, ranked=None, plain=None):
+    """Lines of the sizing report of one design point."""
+    at = points(kit)
+    rows, notes = check(kit, design, at)
+    typical = elements(kit, design, Point("tt", 3.6, LOADS[0], CLOADS[-1]))
+    worst = lowest(margins(kit, design, at))
+    quarter = lowest(margins(kit, design, at, ratio=design.k / 4))
+    lines = ["Design point", ""]
+    table = [
+        ("EA tail current at tt", _si(design.i_ea, "A")),
+        ("EA input fingers a side", f"{design.pair_fingers} of 10 um by 4 um"),
+        ("EA load fingers a side", f"{design.load_fingers} of {design.load_unit[0]:g} um by "
+                                   f"{design.load_unit[1]:g} um"),
+        ("gm1 at tt, 3.6 V", _si(typical.gm1, "S")),
+        ("CA mirror ratio K", f"{design.k}"),
+        ("CA input branch current at tt", _si(design.ib, "A")),
+        ("CA finger", f"{design.unit[0]:g} um by {design.unit[1]:g} um"),
+        ("gca at tt", _si(typical.gca, "S")),
+        ("Cc", _si(design.cc, "F")),
+        ("Cm", _si(design.cm, "F")),
+        ("K Cc + Cm + Cgd at tt", _si(design.k * design.cc + design.cm + typical.Cgd, "F")),
+        ("drawn compensation, Cc + Cm", _si(design.cc + design.cm, "F")),
+    ]
+    lines += [f"  {name:<34} {value}" for name, value in table]
+    lines += ["", "Outer loop", ""]
+    lines.append(f"  {'lowest phase margin':<34} {worst.value:.1f} deg at {worst.where}")
+    lines.append(f"  {'lowest margin with K / 4':<34} {quarter.value:.1f} deg at {quarter.where}")
+    if plain is not None:
+        lines.append(f"  {'plain Miller Cm, same margin':<34} {_si(plain, 'F')}, against "
+                     f"{_si(design.cc + design.cm, 'F')} drawn here")
+    ca_loop = highest(ca_return_ratio(kit, design, at))
+    lines.append(f"  {'largest CA return ratio':<34} {ca_loop.value:.2f} at {ca_loop.where}")
+    lines += ["", "Constraints", ""]
+    lines.append(f"  {'constraint':<40} {'worst':>10}  {'limit':<12} {'result':<6} where")
+    for row in rows:
+        lines.append(f"  {row.name:<40} {row.figure.value:>10.4g}  {row.limit:<12} "
+                     f"{'pass' if row.passed else 'FAIL':<6} {row.figure.where}")
+    lines += ["", "Phase margin and internal-loop Q at each load, worst corner and VIN", ""]
+    lines.append(f"  {'load':>8} {'CL':>7} {'margin deg':>11} {'Q':>6}  where")
+    for load in LOADS:
+        for cload in CLOADS:
+            at_load = [point for point in at if point.load == load and point.cload == cload]
+            margin = lowest(margins(kit, design, at_load))
+            quality = highest(qualities(kit, design, at_load))
+            lines.append(f"  {_si(load, 'A'):>8} {_si(cload, 'F'):>7} {margin.value:>11.1f} "
+                         f"{quality.value:>6.2f}  {margin.where.corner}, {margin.where.vin:g} V")
+    if results is not None:
+        lines += ["", "Search", ""]
+        met = sum(1 for _, bad in results if not bad)
+        lines.append(f"  {len(results)} designs of the grid were sized, and {met} meet every constraint")
+        for name, count in sorted((rejected or {}).items()):
+            lines.append(f"  {count} failed on {name}")
+        for name in unmet_everywhere(results):
+            best = max(ranked, key=lambda pair: pair[0])[0] if name == "gate-node gain" and ranked else None
+            text = f"  no sized design meets {name}"
+            if best is not None:
+                text += f"; the best EA of the grid reaches {best:.1f} against {GATE_GAIN_MIN:g}"
+            lines.append(text)
+    if notes:
+        lines += ["", "Notes", ""]
+        lines += [f"  {note}" for note in notes]
+    lines += ["", "The bias spread over corners is an assumption until the bias generator is "
+              "characterised:",
+              "  " + ", ".join(f"{corner} {factor:g}" for corner, factor in BIAS_SPREAD.items())]
+    return lines
+
+
+def unmet_everywhere(results):
+    """Constraints that every sized design fails."""
+    if not results:
+        return []
+    common = set(results[0][1])
+    for _, bad in results[1:]:
+        common &= set(bad)
+    return sorted(common)
+
+
+def write_point(path, design, command):
+    text = ["# " + "=" * 77,
+            f"# {os.path.basename(path)} : regulator design point",
+            "# " + "=" * 77,
+            f"# generated by {command}; do not edit",
+            "",
+            "[design]",
+            f"i_ea = {design.i_ea!r}",
+            f"k    = {design.k!r}",
+            f"ib   = {design.ib!r}",
+            f"unit = [{design.unit[0]!r}, {design.unit[1]!r}]",
+            f"cc   = {design.cc!r}",
+            f"cm   = {design.cm!r}",
+            "",
+            "[error_amplifier]",
+            f"pair_fingers = {design.pair_fingers!r}",
+            f"load_unit    = [{design.load_unit[0]!r}, {design.load_unit[1]!r}]",
+            f"load_fingers = {design.load_fingers!r}",
+            ""]
+    temporary = path + ".tmp"
+    with open(temporary, "w") as stream:
+        stream.write("\n".join(text))
+    os.replace(temporary, path)
+
+
+def read_point(path):
+    """The committed design point, or a clear error."""
+    try:
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream)
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such design-point file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: unreadable design point ({error})") from None
+    values = table.get("design")
+    needed = ["i_ea", "k", "ib", "unit", "cc", "cm"]
+    if not isinstance(values, dict) or any(name not in values for name in needed):
+        raise SizingError(f"{path}: the [design] table needs {', '.join(needed)}")
+    amplifier = table.get("error_amplifier")
+    wanted = ["pair_fingers", "load_unit", "load_fingers"]
+    if not isinstance(amplifier, dict) or any(name not in amplifier for name in wanted):
+        raise SizingError(f"{path}: the [error_amplifier] table needs {', '.join(wanted)}")
+    return Design(values["i_ea"], values["k"], values["ib"], tuple(values["unit"]), values["cc"], values["cm"],
+                  amplifier["pair_fingers"], tuple(amplifier["load_unit"]), amplifier["load_fingers"])
+
+
+def compare(committed, found, tolerance=1e-3):
+    """Fields in which two design points differ; capacitors within a relative tolerance."""
+    differences = []
+    for name, value in asdict(committed).items():
+        other = asdict(found)[name]
+        if name in ("cc", "cm"):
+            same = math.isclose(value, other, rel_tol=tolerance)
+        else:
+            same = tuple(value) == tuple(other) if isinstance(value, (tuple, list)) else value == other
+        if not same:
+            differences.append(f"{name} {value!r} against {other!r}")
+    return differences
+
+
+POINT_FILE = os.path.join(_root(), "inshape", "design_point.toml")
+REPORT_FILE = os.path.join(_root(), "doc", "sizing_report.rst")
+
+
+def write_report(path, lines, command):
+    revision = _revision()
+    title = "Sizing report"
+    text = [title, "=" * len(title), "",
+            f"This report was generated by ``{command}`` on commit {revision}, from the",
+            "operating-point tables in tests/cases/. It is replaced whole on every run.", "",
+            "::", ""]
+    text += [f"  {line}" if line else "" for line in lines]
+    temporary = path + ".tmp"
+    with open(temporary, "w") as stream:
+        stream.write("\n".join(text) + "\n")
+    os.replace(temporary, path)
+
+
+def _revision():
+    import subprocess
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=_root(), capture_output=True,
+                               text=True, timeout=20)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=_root(),
+                               capture_output=True, text=True, timeout=20)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown (git did not answer)"
+    if found.returncode:
+        return "unknown (not a git tree)"
+    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m inshape.sizing")
+    parser.add_argument("--tables", default=None, help="folder of the operating-point tables")
+    parser.add_argument("--write", action="store_true", help="write the design point and the report")
+    parser.add_argument("--check", action="store_true",
+                        help="fail unless the committed design point is the one found")
+    parser.add_argument("--verbose", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        kit = Kit(args.tables)
+        results, rejected, ranked = search(kit, log=print if args.verbose else None)
+        if not results:
+            print("no CA point of the grid could be sized")
+            for name, count in sorted(rejected.items()):
+                print(f"  {count} rejected on {name}")
+            return 1
+        design, _ = results[0]
+        plain = plain_miller(kit, design, lowest(margins(kit, design, points(kit))).value)
+        lines = report(kit, design, results, rejected, ranked, plain)
+    except (SizingError, oppoints.OpPointError, loopmodel.ModelError) as error:
+        print(f"{parser.prog}: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    if args.check:
+        try:
+            differences = compare(read_point(POINT_FILE), design)
+        except SizingError as error:
+            print(f"{parser.prog}: {error}", file=sys.stderr)
+            return 2
+        if differences:
+            print(f"{parser.prog}: the committed design point differs from the one found: "
+                  + ", ".join(differences), file=sys.stderr)
+            return 1
+        print(f"\nThe committed design point {os.path.relpath(POINT_FILE, _root())} is the one found.")
+    if args.write:
+        write_point(POINT_FILE, design, parser.prog + " --write")
+        write_report(REPORT_FILE, lines, parser.prog + " --write")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,156 @@
+# =============================================================================
+# test_loopmodel.py : loop model against hand calculations
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from inshape import loopmodel
+from inshape.loopmodel import Elements
+
+# pass device at 50 uA and tt (kit notes), first cut of the plan's CA
+FIRST_CUT = dict(gm1=20e-6, R1=20e6, C1=2.1e-12, gca=5e-6, Cx=30e-15, K=8, gmp=5e-6, Cp=1e-15,
+                 gmn=5e-6, Cn=1e-15, Cc=2e-12, Cm=1e-12, gm2=1e-3, R2=1 / (22e-6 + 1 / 360e3),
+                 C2=500e-12, Cgd=0.63e-12)
+
+
+def first_cut(**changes):
+    return Elements(**{**FIRST_CUT, **changes})
+
+
+# -----------------------------------------------------------------------------
+# Two poles in closed form
+# -----------------------------------------------------------------------------
+
+def two_pole(gain, tau1, tau2):
+    """Phase margin of gain / ((1 + s tau1)(1 + s tau2))."""
+    a, b, c = (tau1 * tau2) ** 2, tau1 ** 2 + tau2 ** 2, 1 - gain ** 2
+    omega = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(omega * tau1) + math.atan(omega * tau2)), omega
+
+
+@pytest.mark.parametrize("c2", [100e-12, 500e-12, 2e-9])
+def test_two_pole_margin_matches_closed_form(c2):
+    # no Miller path at all: the gate and VOUT poles stand alone
+    values = first_cut(K=0, Cc=0, Cm=0, Cgd=0, C2=c2)
+    gain = values.beta * values.gm1 * values.R1 * values.gm2 * values.R2
+    expected, omega = two_pole(gain, values.R1 * values.C1, values.R2 * values.C2)
+    margin, crossover = loopmodel.phase_margin(values)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert crossover == pytest.approx(omega, rel=0.02)
+
+
+def test_dc_loop_gain_is_the_product_of_the_stage_gains():
+    values = first_cut()
+    top, bottom = loopmodel.polynomials(values)
+    expected = values.beta * values.gm1 * values.R1 * values.gm2 * values.R2
+    assert top[-1] / bottom[-1] == pytest.approx(expected, rel=1e-9)
+
+
+def test_plain_miller_pole_splitting():
+    # a lone Miller capacitor gives a unity-gain frequency of beta gm1 / Cm
+    values = first_cut(K=0, Cc=0, Cm=40e-12, Cgd=0, gm2=0.1, R2=1e3)
+    _, crossover = loopmodel.phase_margin(values)
+    assert crossover == pytest.approx(values.beta * values.gm1 / 40e-12, rel=0.05)
+
+
+# -----------------------------------------------------------------------------
+# Sense of the current amplifier (design review R1)
+# -----------------------------------------------------------------------------
+
+def test_right_sense_is_stable():
+    assert loopmodel.stable(loopmodel.closed_loop_poles(first_cut()))
+
+
+def test_inverted_sense_is_unstable():
+    values = first_cut(sense=-1)
+    assert not loopmodel.stable(loopmodel.closed_loop_poles(values))
+    assert loopmodel.internal_quality(values) == math.inf
+
+
+def test_ca_acts_as_k_times_cc_at_low_frequency():
+    # with fast mirrors and a fast CA input, K Cc adds to Cm like one capacitor
+    fast = dict(gca=1e-2, gmp=1e-2, gmn=1e-2)
+    with_ca = first_cut(Cc=2e-12, Cm=1e-12, Cgd=0, gm2=0.1, R2=1e3, **fast)
+    plain = first_cut(K=0, Cc=0, Cm=17e-12, Cgd=0, gm2=0.1, R2=1e3, **fast)
+    assert loopmodel.phase_margin(with_ca)[1] == pytest.approx(loopmodel.phase_margin(plain)[1], rel=0.05)
+
+
+# -----------------------------------------------------------------------------
+# Slow CA mirrors (design review R3)
+# -----------------------------------------------------------------------------
+
+def test_slow_mirrors_hide_behind_a_good_outer_margin():
+    # both mirror poles at 1.5 MHz, 200 uA of load and 500 pF
+    pole = 2 * math.pi * 1.5e6
+    values = first_cut(gm2=3.5e-3, R2=1 / (80e-6 + 1 / 360e3), C2=500e-12, gca=2.5e-6,
+                       gmp=2.5e-6, Cp=2.5e-6 / pole, gmn=2.5e-6, Cn=2.5e-6 / pole)
+    assert all(0.3e6 <= omega / (2 * math.pi) <= 3e6 for omega in loopmodel.mirror_poles(values))
+    assert loopmodel.phase_margin(values)[0] > 60
+    assert not loopmodel.stable(loopmodel.closed_loop_poles(values))
+
+
+# -----------------------------------------------------------------------------
+# Internal loop
+# -----------------------------------------------------------------------------
+
+def test_symbolic_internal_loop_matches_the_numeric_poles():
+    # mirrors ideal and no Cx, as the three-node expressions assume
+    values = first_cut(Cp=1e-21, Cn=1e-21, Cx=1e-21, Cm=8e-12)
+    expressions = loopmodel.internal_loop_symbolic()
+    numbers = {loopmodel.SYMBOL[name]: value for name, value in zip(loopmodel.NAMES, values.values())}
+    quality = float(expressions["q"].subs(numbers))
+    dominant = float(expressions["dominant_pole"].subs(numbers))
+    poles = sorted(loopmodel.loop_poles(values), key=abs)
+    assert abs(poles[0].real) == pytest.approx(dominant, rel=0.05)
+    pair = [pole for pole in poles if abs(pole.imag) > 0]
+    assert pair, "expected a complex internal-loop pair"
+    assert abs(pair[0]) / (2 * abs(pair[0].real)) == pytest.approx(quality, rel=0.05)
+
+
+def test_cm_damps_the_internal_loop():
+    values = [loopmodel.internal_quality(first_cut(gm2=3.5e-3, Cm=cm)) for cm in (1e-12, 4e-12, 16e-12)]
+    assert values[0] > values[1] > values[2]
+
+
+def test_quality_of_known_poles():
+    assert loopmodel.quality([-1.0, -2.0]) == 0.5
+    assert loopmodel.quality([complex(-1, 1), complex(-1, -1)]) == pytest.approx(1 / math.sqrt(2))
+    assert loopmodel.quality([complex(0.1, 1), complex(0.1, -1)]) == math.inf
+    # the larger Q is taken whichever pair comes first
+    pairs = [complex(-1, 1), complex(-1, -1), complex(-0.1, 1), complex(-0.1, -1)]
+    assert loopmodel.quality(pairs) == loopmodel.quality(pairs[::-1]) == pytest.approx(math.hypot(0.1, 1) / 0.2)
+
+
+def test_crossovers_of_a_known_curve():
+    omega = np.logspace(0, 4, 401)
+    value = 100 / (1j * omega / 10 + 1)
+    (found,) = loopmodel.crossovers(omega, value)
+    assert found == pytest.approx(10 * math.sqrt(100 ** 2 - 1), rel=0.01)
+
+
+def test_non_finite_elements_fail():
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.polynomials(first_cut(R1=float("nan")))
+
+
+@pytest.mark.parametrize("cm", [1e-12, 5e-12, 15.37e-12])
+def test_least_damping_over_load_matches_the_closed_form(cm):
+    # ideal mirrors: over every gm2 the internal pair's least damping ratio is
+    # 1 / sqrt(1 + K Cc / (Cm + Cgd)) (design review R4)
+    worst = 0.0
+    for gm2 in np.logspace(-3.5, -0.5, 60):
+        values = first_cut(gm1=60e-6, R1=5e6, C1=3e-12, Cx=1e-18, gmp=1, Cp=1e-21, gmn=1, Cn=1e-21,
+                           Cm=cm, gm2=gm2, R2=45 / gm2)
+        worst = max(worst, loopmodel.internal_quality(values))
+    expected = 1 / math.sqrt(1 + 8 * 2e-12 / (cm + 0.63e-12))
+    assert 1 / (2 * worst) == pytest.approx(expected, abs=0.015)
+
+
+def test_batch_quality_agrees_with_quality():
+    rows = [[-1.0, -2.0, np.nan], [complex(-1, 1), complex(-1, -1), -3.0],
+            [complex(0.1, 1), complex(0.1, -1), -1.0], [complex(-0.1, 1), complex(-0.1, -1), complex(-1, 0)]]
+    expected = [loopmodel.quality(row) for row in rows]
+    assert loopmodel.batch_quality(rows).tolist() == pytest.approx(expected)

@@ -1,0 +1,247 @@
+# =============================================================================
+# test_sizing.py : design procedure, figures and the design point
+# =============================================================================
+
+import math
+import os
+import shutil
+from dataclasses import replace
+
+import pytest
+
+from inshape import loopmodel, oppoints, sizing
+from inshape.sizing import Design, Figure, Point, SizingError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+# every per-finger current and drain voltage of this design falls on the table's grid
+ON_GRID = Design(i_ea=8e-6, k=4, ib=1e-6, unit=(4, 4), cc=2e-12, cm=10e-12)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return sizing.Kit()
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return sizing.read_point(sizing.POINT_FILE)
+
+
+def row(kit, kind, w, l, current, corner="tt", vds=0.6):
+    return oppoints.unit_point(kit.unit_table, corner, kind, w, l, current, vds)
+
+
+# -----------------------------------------------------------------------------
+# Worst of several
+# -----------------------------------------------------------------------------
+
+def test_lowest_and_highest_in_both_orders():
+    pairs = [(3.0, "a"), (1.0, "b"), (2.0, "c")]
+    for order in (pairs, pairs[::-1]):
+        assert (sizing.lowest(order).value, sizing.lowest(order).where) == (1.0, "b")
+        assert (sizing.highest(order).value, sizing.highest(order).where) == (3.0, "a")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(SizingError, match="no figures"):
+        sizing.lowest([])
+    with pytest.raises(SizingError, match="no figures"):
+        sizing.highest([])
+
+
+def test_worst_margin_is_found_in_both_orders(kit):
+    at = [Point("tt", 3.6, 50e-6, 500e-12), Point("tt", 3.6, 20e-3, 100e-12)]
+    forward = sizing.lowest(sizing.margins(kit, ON_GRID, at))
+    backward = sizing.lowest(sizing.margins(kit, ON_GRID, at[::-1]))
+    assert forward.where == backward.where == at[0]
+    assert forward.value == pytest.approx(backward.value)
+
+
+def test_unmet_everywhere_takes_only_what_every_design_fails():
+    results = [(None, ["gain", "noise"]), (None, ["gain"]), (None, ["offset", "gain"])]
+    assert sizing.unmet_everywhere(results) == ["gain"]
+    assert sizing.unmet_everywhere(results[::-1]) == ["gain"]
+    assert sizing.unmet_everywhere(results + [(None, [])]) == []
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+def test_points_cover_every_corner_vin_load_and_capacitance(kit):
+    at = sizing.points(kit)
+    assert len(at) == 7 * 2 * 5 * 2
+    assert {point.corner for point in at} == set(sizing.BIAS_SPREAD)
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(oppoints.OpPointError, match="oppoints_pass.csv"):
+        sizing.Kit(str(tmp_path))
+
+
+def test_garbled_table_fails(tmp_path):
+    for name in ("oppoints_pass.csv", "oppoints_unit.csv"):
+        shutil.copy(os.path.join(CASES, name), tmp_path / name)
+    path = tmp_path / "oppoints_pass.csv"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(lines[5].split(",")[6], "many", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(oppoints.OpPointError, match="oppoints_pass.csv"):
+        sizing.Kit(str(tmp_path))
+
+
+def test_a_point_off_the_table_fails(kit):
+    with pytest.raises(oppoints.OpPointError, match="vin"):
+        sizing.elements(kit, ON_GRID, Point("tt", 3.3, 50e-6, 100e-12))
+    with pytest.raises(oppoints.OpPointError, match="id"):
+        sizing.elements(kit, replace(ON_GRID, ib=10e-6), Point("tt", 3.6, 50e-6, 100e-12))
+
+
+# -----------------------------------------------------------------------------
+# Hand values
+# -----------------------------------------------------------------------------
+
+def test_ca_elements_by_hand(kit):
+    values = sizing.elements(kit, ON_GRID, Point("tt", 3.6, 50e-6, 100e-12))
+    cg = row(kit, "nfet", 4, 4, 0.5e-6)
+    assert values.gca == pytest.approx(2 * (cg["gm"] + cg["gmb"]), rel=1e-9)
+    fold = row(kit, "pfet", 4, 4, 0.25e-6, vds=fold_vds(kit))
+    assert values.gmp == pytest.approx(4 * fold["gm"], rel=1e-6)
+    passing = kit.passing("tt", 3.6, 50e-6)
+    assert values.C2 == pytest.approx(100e-12 + passing["cdd"] - passing["cgd_gate"], rel=1e-12)
+    assert values.gm2 == passing["gm"]
+
+
+def fold_vds(kit):
+    return row(kit, "pfet", 4, 4, 0.25e-6)["vgs"]
+
+
+def test_ca_noise_by_hand(kit):
+    # input side: sink (2 fingers at 0.5 uA), fold in and out (4 at 0.25 uA each),
+    # 1:4 input (2 at 0.5 uA); output side: 8 fingers at 0.5 uA, cancel 16 at 0.25 uA
+    n = lambda current: row(kit, "nfet", 4, 4, current)["noise_10k"] ** 2
+    p = lambda current: row(kit, "pfet", 4, 4, current)["noise_10k"] ** 2
+    inputs = 2 * n(0.5e-6) + 2 * 4 * p(0.25e-6) + 2 * n(0.5e-6)
+    outputs = 8 * n(0.5e-6) + 16 * p(0.25e-6)
+    gm1 = sizing.elements(kit, ON_GRID, Point("tt", 2.1, 50e-6, 100e-12)).gm1
+    expected = 1.5 * math.sqrt(16 * inputs + outputs) / gm1
+    assert sizing.ca_noise(kit, ON_GRID, "tt") == pytest.approx(expected, rel=1e-9)
+
+
+def test_ca_offset_by_hand(kit):
+    area = 16e-12
+    relative = lambda kind, current, fingers_in, fingers_out: (
+        row(kit, kind, 4, 4, current)["gm"] / current * sizing.AVT[kind]
+        * math.sqrt(1 / (fingers_in * area) + 1 / (fingers_out * area)))
+    errors = [relative("nfet", 0.5e-6, 2, 2), relative("pfet", 0.25e-6, 4, 4),
+              relative("nfet", 0.5e-6, 2, 8), relative("pfet", 0.25e-6, 4, 16)]
+    sigma = 4 * 1e-6 * math.sqrt(sum(error ** 2 for error in errors))
+    gm1 = sizing.elements(kit, ON_GRID, Point("tt", 3.6, 50e-6, 100e-12)).gm1
+    assert sizing.ca_offset(kit, ON_GRID) == pytest.approx(1.5 * sigma / gm1, rel=1e-9)
+    # the sigma is a few percent of K Ib, as Avt over root area and gm/id give
+    assert 0.01 < sigma / 4e-6 < 0.2
+
+
+def test_quiescent_current_by_hand(kit):
+    divider = 1.8 / (360e3 * 0.85)
+    expected = 1.41 * (2.5e-6 + 1e-6 + 8e-6 + 6 * 1e-6) + divider
+    assert sizing.quiescent(kit, ON_GRID) == pytest.approx(expected, rel=1e-12)
+
+
+def test_gate_gain_is_gm1_r1(kit):
+    gains = sizing.gate_gains(kit, ON_GRID)
+    assert len(gains) == 10
+    value, point = gains[0]
+    values = sizing.elements(kit, ON_GRID, point)
+    assert value == pytest.approx(values.gm1 * values.R1)
+    assert {point.vin for _, point in gains} == {2.1}
+
+
+def test_starting_cc_from_the_design_equation(kit):
+    values = sizing.elements(kit, ON_GRID, Point("ss_cold", 2.1, 50e-6, 500e-12))
+    one = 2 / 3 * values.gm1 * values.C2 * math.tan(math.radians(55)) / values.gm2 / 8
+    assert sizing.starting_cc(kit, ON_GRID) >= one
+
+
+# -----------------------------------------------------------------------------
+# The committed design point
+# -----------------------------------------------------------------------------
+
+def test_committed_point_holds_every_constraint_but_the_gate_gain(kit, committed):
+    rows, _ = sizing.check(kit, committed)
+    failed = {entry.name for entry in rows if not entry.passed}
+    assert failed <= {"gate-node gain"}
+    gain = next(entry for entry in rows if entry.name == "gate-node gain")
+    assert 80 < gain.figure.value < 100
+
+
+def test_sizing_the_committed_ca_gives_its_capacitors(kit, committed):
+    sized = sizing.size(kit, replace(committed, cc=0.0, cm=0.0))
+    assert sized.cc == pytest.approx(committed.cc, rel=0.05)
+    assert sized.cm == pytest.approx(committed.cm, rel=0.05)
+
+
+def test_quarter_ratio_loses_margin(kit, committed):
+    at = sizing.points(kit)
+    full = sizing.lowest(sizing.margins(kit, committed, at)).value
+    quarter = sizing.lowest(sizing.margins(kit, committed, at, ratio=committed.k / 4)).value
+    assert quarter < full - 5
+
+
+def test_plain_miller_needs_more_capacitance(kit, committed):
+    at = sizing.points(kit)
+    target = sizing.lowest(sizing.margins(kit, committed, at)).value
+    plain = sizing.plain_miller(kit, committed, target, at)
+    assert plain > committed.cc + committed.cm
+    values = sizing.elements(kit, committed, at[0])
+    # no more than the CA's equivalent Miller capacitance and its margin's worth more
+    assert plain < 2 * (committed.k * committed.cc + committed.cm + values.Cgd)
+
+
+def test_inverted_sense_at_the_design_point_fails_the_margin(kit, committed):
+    # with Cm close to K Cc an inverted CA leaves only Cm + Cgd - K Cc, so the
+    # loop stays stable here but its margin falls far under the 45 degrees
+    at = sizing.points(kit)
+    values = sizing.batch(kit, committed, at)
+    right, _ = loopmodel.batch_phase_margin(values)
+    inverted, _ = loopmodel.batch_phase_margin(replace(values, sense=values.sense * 0 - 1))
+    assert right.min() >= sizing.PM_EVERY_LOAD > inverted.min()
+
+
+# -----------------------------------------------------------------------------
+# Design-point file
+# -----------------------------------------------------------------------------
+
+def test_design_point_round_trip(tmp_path):
+    path = str(tmp_path / "point.toml")
+    sizing.write_point(path, ON_GRID, "test")
+    assert sizing.read_point(path) == ON_GRID
+
+
+def test_missing_design_point_fails(tmp_path):
+    with pytest.raises(SizingError, match="no such design-point file"):
+        sizing.read_point(str(tmp_path / "none.toml"))
+
+
+def test_garbled_design_point_fails(tmp_path):
+    path = tmp_path / "bad.toml"
+    path.write_text("[design\nk = 4\n")
+    with pytest.raises(SizingError, match="unreadable design point"):
+        sizing.read_point(str(path))
+    path.write_text("[design]\nk = 4\n")
+    with pytest.raises(SizingError, match="needs i_ea"):
+        sizing.read_point(str(path))
+
+
+def test_compare_names_each_difference():
+    assert sizing.compare(ON_GRID, ON_GRID) == []
+    moved = replace(ON_GRID, k=8, cc=ON_GRID.cc * 1.01)
+    assert [text.split()[0] for text in sizing.compare(ON_GRID, moved)] == ["k", "cc"]
+    assert [text.split()[0] for text in sizing.compare(moved, ON_GRID)] == ["k", "cc"]
+    assert sizing.compare(ON_GRID, replace(ON_GRID, cm=ON_GRID.cm * 1.0005)) == []
+
+
+def test_figure_prints_value_and_place():
+    assert str(Figure(1.5, "tt")) == "1.5 at tt"

@@ -6,7 +6,7 @@ inshape is a Python library that draws SKY130 5 V analog layout primitives with 
 
 Two commands are needed.
 
-    make        # virtual environment in .venv, then every layout and netlist into build/
+    make        # virtual environment in .venv, every layout and netlist into build/, sizing report
     make test   # own tests, then signoff run signoff/ldo.toml, then signoff/pending
 
 The project needs the tool `signoff` on PATH, with Magic, Netgen, KLayout and ngspice, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending, which `make test` prints.
@@ -78,7 +78,24 @@ The IN-to-OUT coupling of the mirrors, from `paircheck.coupling` on the same bui
 | mirror_p2     | 2.16 fF   |
 | mirror_p5_min | 6.67 fF   |
 
-## 4. Development notes
+## 4. Sizing
+
+The sizing code sets the regulator's design point from a small-signal model of its two loops. The model has five nodes (the pass gate, the CA input, VOUT and the gates of the PMOS fold and of the NMOS 1:K mirror), and sympy derives from them the loop gain broken at the EA input, the return ratio of the pass device and that of the CA's output current. The element values come from operating-point tables of the kit, so the pass device's gate and drain capacitances are the .ac figures with its drawn junctions, and every unit device has its gm, gds, gmb, capacitances and drain-current noise at each corner.
+
+The commands and files are listed below.
+
+| Command or file                            | Contents                                                                       |
+|--------------------------------------------|--------------------------------------------------------------------------------|
+| `python -m inshape.oppoints`               | runs ngspice once for each of the seven corners and writes the two tables      |
+| `tests/cases/oppoints_pass.csv`            | pass device (300 fingers of 10 um by 0.5 um) at VIN 2.1 V and 3.6 V and the five loads |
+| `tests/cases/oppoints_unit.csv`            | one finger of each kind at four sizes, eight currents and three drain voltages |
+| `python -m inshape.sizing`                 | searches the EA and CA sizes, sizes Cc and Cm, and prints the report           |
+| `python -m inshape.sizing --write`         | also writes `inshape/design_point.toml` and `doc/sizing_report.rst` (`make sizing`) |
+| `python -m inshape.sizing --check`         | fails unless the committed design point is the one found (part of `make`)      |
+
+For each candidate the internal loop is first made maximally flat (Q of 0.71) at the point where it is least damped, by the least Cm that does so. Cc starts from the no-buffer design equation Ceq = beta gm1 CL tan(55 degrees) / gm2 at 50 uA and 500 pF with Cm + Cgd = K Cc, and the least Cc whose flat Cm holds 55 degrees there and 45 degrees at every point is kept. The margins, the internal-loop Q and the closed-loop poles are then computed from the full transfer functions at all 140 points. The report also gives the margin with K cut to a quarter and the plain-Miller capacitance for the same margin. The bias spread over corners is an assumption until the bias generator exists, and the report lists it.
+
+## 5. Development notes
 
 The figures below were measured on this machine (8 cores) on commit 75fe7c4. The two-core figure was taken with the run pinned to two cores by taskset.
 
@@ -90,6 +107,14 @@ The figures below were measured on this machine (8 cores) on commit 75fe7c4. The
 | whole CI run on two cores                        | 51 s   | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`    |
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
+
+The sizing figures below were measured on the same machine, on the commit that added them.
+
+| Figure                                              | Value   | Run                                              |
+|-----------------------------------------------------|---------|--------------------------------------------------|
+| `python -m inshape.sizing`, median of 3             | 18.7 s  | `benchmarks/sizing_time.py` (part of `make bench`) |
+| `python -m inshape.oppoints`, seven corners in parallel | 30 s wall, 174 CPU-s | `python -m inshape.oppoints --out tests/cases` |
+| own tests, `pytest -q tests`                        | 45 s    | with `OPENBLAS_NUM_THREADS=1`, as `make test` sets |
 
 The device cells are compared below with Magic's generator of the kit (`magic::gencell` of sky130_fd_pr__nfet_g5v0d10v5 or pfet_g5v0d10v5 with the same W, L and active fingers, guard ring on, other options at their defaults), by bounding-box area. The dummies' cost is the area that the same row without its two end dummies would save, and the routing's cost is the met2 track band below the row across the ring. The two overlap at the band's ends, so they do not add up exactly. The figures come from `benchmarks/gencell_area.py` (part of `make bench`) on commit 75fe7c4.
 
