@@ -97,14 +97,14 @@ For each candidate the internal loop is first made maximally flat (Q of 0.71) at
 
 ## 5. Development notes
 
-The figures below were measured on this machine (8 cores) on commit 75fe7c4. The two-core figure was taken with the run pinned to two cores by taskset.
+The figures below were measured on this machine (8 cores). The build and area figures are from commit 75fe7c4, and the sign-off and CI figures from commit 1e01eb8, after the sizing code was added. The two-core figure was taken with the run pinned to two cores by taskset.
 
 | Figure                                           | Value  | Run                                                        |
 |--------------------------------------------------|--------|------------------------------------------------------------|
 | `python -m inshape.build`, 16 cells, median of 5 | 0.56 s | `make bench`                                               |
-| `signoff run signoff/ldo.toml`                   | 9.8 s  | in a clean clone after `make`                              |
-| whole CI run, clean clone, empty HOME            | 51 s   | `CI=true HOME=$(mktemp -d) bash .ci/run`                   |
-| whole CI run on two cores                        | 51 s   | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`    |
+| `signoff run signoff/ldo.toml`                   | 7.2 s  | in a clean clone after `make`                              |
+| whole CI run, clean clone, empty HOME            | 98 s   | `CI=true HOME=$(mktemp -d) bash .ci/run`                   |
+| whole CI run on two cores                        | 116 s  | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`    |
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
 
