@@ -111,35 +111,23 @@ def _ratio_polynomials(expression):
     return numerator, denominator
 
 
-def _derive():
-    matrix, source = _equations()
+def _solve(matrix, source, node, scale):
+    """scale times the voltage of node over the test input, as two polynomials in s."""
     determinant = sp.expand(matrix.det(method="berkowitz"))
-    output = matrix.copy()
-    output[:, NODES.index("o")] = source
-    vout = sp.expand(output.det(method="berkowitz"))
-    # loop gain T = -beta Vo / Vt, positive at dc for negative feedback
-    loop_numerator = sp.Poly(sp.expand(-SYMBOL["beta"] * vout), S)
-    loop_denominator = sp.Poly(determinant, S)
+    replaced = matrix.copy()
+    replaced[:, NODES.index(node)] = source
+    numerator = sp.expand(scale * replaced.det(method="berkowitz"))
+    return _positive(sp.Poly(numerator, S), sp.Poly(determinant, S))
 
-    # return ratio of the pass device with the EA off: RR = -Vg / Vtest
-    inner, inner_source = _equations(test_gm1=0, test_gm2=1)
-    inner_determinant = sp.expand(inner.det(method="berkowitz"))
-    gate = inner.copy()
-    gate[:, NODES.index("g")] = inner_source
-    inner_numerator = sp.Poly(sp.expand(-gate.det(method="berkowitz")), S)
-    inner_denominator = sp.Poly(inner_determinant, S)
 
-    # return ratio of the CA's output current with the EA off: RR = -Vn / Vtest
-    amplifier, amplifier_source = _equations(test_gm1=0, test_ca=1)
-    amplifier_determinant = sp.expand(amplifier.det(method="berkowitz"))
-    mirror = amplifier.copy()
-    mirror[:, NODES.index("n")] = amplifier_source
-    amplifier_numerator = sp.Poly(sp.expand(-mirror.det(method="berkowitz")), S)
-    amplifier_denominator = sp.Poly(amplifier_determinant, S)
+def _derive():
     return {
-        "loop": _positive(loop_numerator, loop_denominator),
-        "inner": _positive(inner_numerator, inner_denominator),
-        "ca": _positive(amplifier_numerator, amplifier_denominator),
+        # loop gain T = -beta Vo / Vt, positive at dc for negative feedback
+        "loop": _solve(*_equations(), "o", -SYMBOL["beta"]),
+        # return ratio of the pass device with the EA off, RR = -Vg / Vtest
+        "inner": _solve(*_equations(test_gm1=0, test_gm2=1), "g", -1),
+        # return ratio of the CA's output current with the EA off, RR = -Vn / Vtest
+        "ca": _solve(*_equations(test_gm1=0, test_ca=1), "n", -1),
     }
 
 

@@ -247,18 +247,19 @@ class Figure:
 
 def lowest(pairs):
     """The least value and where it occurs, from (value, where) pairs."""
-    pairs = list(pairs)
-    if not pairs:
-        raise SizingError("no figures to choose from")
-    value, where = min(pairs, key=lambda pair: pair[0])
-    return Figure(value, where)
+    return _pick(pairs, min)
 
 
 def highest(pairs):
+    """The greatest value and where it occurs, from (value, where) pairs."""
+    return _pick(pairs, max)
+
+
+def _pick(pairs, choose):
     pairs = list(pairs)
     if not pairs:
         raise SizingError("no figures to choose from")
-    value, where = max(pairs, key=lambda pair: pair[0])
+    value, where = choose(pairs, key=lambda pair: pair[0])
     return Figure(value, where)
 
 
