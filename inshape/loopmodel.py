@@ -14,6 +14,13 @@ common-gate input, the fold and the 1:K mirror, so the sink on the gate node
 falls and the gate rises, as through a Miller capacitor of K Cc. The element
 sense is +1 for that order of inversions and -1 for a CA with one inversion
 too many.
+
+The reference paper ("Robust Miller Compensation With Current Amplifiers
+Applied to LDO Voltage Regulators", Section II) writes the loop gain as a
+dominant pole times the internal loop's second-order polynomial, which
+internal_loop_symbolic gives here. The stored copy of the paper lost its
+equations, so every expression is derived from the circuit, and only the
+paper's text was compared with it.
 """
 
 import math
