@@ -291,12 +291,11 @@ one. The table follows "Design review of the plan", Section 1.
 2. Closing a finding
 ====================
 
-Every row is open today. The repository holds only layout primitives (the
-rules module, the 5 V device rows, the guard rings, a common-centroid
-differential pair, a ratioed mirror and the guard-ring layout script), and no
-part of the regulator exists yet. A row changes to closed only when the test
-or run that it names exists in the repository and runs in CI. The
-"Covered by" cell of a closed row then gives the file of that test.
+A row changes to closed only when the test or run that it names exists in the
+repository and runs in CI, and the "Covered by" cell of a closed row then
+gives the file of that test. The repository holds the layout primitives and
+the sizing code, but no part of the regulator's netlist, layout or benches,
+so a row whose cover is partly in the sizing code says which part runs.
 
 
 3. Checks of the findings

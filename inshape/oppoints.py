@@ -13,6 +13,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
@@ -28,16 +29,27 @@ class OpPointError(ValueError):
 # Grid
 # -----------------------------------------------------------------------------
 
+# the specification's corner table, kept once in the locked limits file
+LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                      "signoff", "ldo.limits.toml")
+
+
+def spec_corners(path=LIMITS):
+    """The [[corner]] entries of the specification, in its order."""
+    try:
+        with open(path, "rb") as stream:
+            entries = tomllib.load(stream).get("corner")
+    except FileNotFoundError:
+        raise OpPointError(f"{path}: no such limits file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise OpPointError(f"{path}: unreadable limits file ({error})") from None
+    if not entries or any(not {"name", "process", "temp"} <= set(entry) for entry in entries):
+        raise OpPointError(f"{path}: every [[corner]] needs name, process and temp")
+    return entries
+
+
 # name: process, temperature (C)
-CORNERS = {
-    "tt":      ("tt", 27),
-    "tt_cold": ("tt", -40),
-    "tt_hot":  ("tt", 125),
-    "ss_cold": ("ss", -40),
-    "ss_hot":  ("ss", 125),
-    "ff_cold": ("ff", -40),
-    "ff_hot":  ("ff", 125),
-}
+CORNERS = {entry["name"]: (entry["process"], entry["temp"]) for entry in spec_corners()}
 
 PASS_VIN      = (2.1, 3.6)
 PASS_LOADS    = (50e-6, 200e-6, 1e-3, 5e-3, 20e-3)

@@ -136,21 +136,15 @@ def _root():
     return os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def _limits():
-    path = os.path.join(_root(), "signoff", "ldo.limits.toml")
-    with open(path, "rb") as stream:
-        return tomllib.load(stream)
-
-
 def _corner_res(name):
-    for corner in _limits()["corner"]:
+    for corner in oppoints.spec_corners():
         if corner["name"] == name:
             return corner.get("res", "typ")
     raise SizingError(f"corner {name} is not in the specification's corner list")
 
 
 def _corner_order(name):
-    names = [corner["name"] for corner in _limits()["corner"]]
+    names = [corner["name"] for corner in oppoints.spec_corners()]
     if name not in names:
         raise SizingError(f"corner {name} is not in the specification's corner list")
     return names.index(name)

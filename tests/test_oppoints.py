@@ -529,6 +529,8 @@ def faulty_copy(tmp_path, patch):
         assert stream.readline().startswith("# Deliberate test bug")
     shutil.copytree(os.path.join(ROOT, "inshape"), tmp_path / "inshape",
                     ignore=shutil.ignore_patterns("__pycache__"))
+    # the package reads the corners from the project's limits file
+    shutil.copytree(os.path.join(ROOT, "signoff"), tmp_path / "signoff")
     applied = subprocess.run(["git", "apply", "-p1", path], cwd=tmp_path, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stderr
     return tmp_path / "inshape" / "oppoints.py"
@@ -580,3 +582,20 @@ def test_regenerated_corner_matches_the_committed_rows(tables, tmp_path):
         assert len(mine) == len(committed)
         for found, row in zip(mine, committed):
             same(found, row, 1e-6)
+
+
+def test_corners_come_from_the_limits_file():
+    assert [entry["name"] for entry in oppoints.spec_corners()] == list(oppoints.CORNERS)
+
+
+def test_missing_or_garbled_limits_file_fails(tmp_path):
+    with pytest.raises(OpPointError, match="no such limits file"):
+        oppoints.spec_corners(str(tmp_path / "none.toml"))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = 1\n")
+    with pytest.raises(OpPointError, match="unreadable limits file"):
+        oppoints.spec_corners(str(garbled))
+    short = tmp_path / "short.toml"
+    short.write_text('[[corner]]\nname = "tt"\n')
+    with pytest.raises(OpPointError, match="needs name, process and temp"):
+        oppoints.spec_corners(str(short))

@@ -108,7 +108,7 @@ The figures below were measured on this machine (8 cores). The build and area fi
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
 
-The sizing figures below were measured on the same machine, on the commit that added them.
+The sizing figures below were measured on the same machine, on the tree that became commit 4947bcd.
 
 | Figure                                              | Value   | Run                                              |
 |-----------------------------------------------------|---------|--------------------------------------------------|
