@@ -53,9 +53,7 @@ Vkeep xdut.xcontrol.keep 0 {vin}
 .nodeset v(xdut.nb)=0.9 v(xdut.xbias.x)=0.9 v(xdut.xbias.q)=0.9 v(xdut.xbias.su)=0
 .nodeset v(xdut.pb)={vdd-1.2} v(xdut.xbias.pc)={vdd-1.2}
 
-* The default reltol leaves the operating point up to 1 mV off VOUT, which
-* the step shows as a drift before its edge.
-.options reltol=1e-5 noinit
+.options noinit
 
 .control
 set noaskquit
@@ -95,6 +93,7 @@ foreach k 1 2 3 4 5
     if $done = 0
       alterparam drop = $drop
       reset
+      option reltol=1e-3
       op
       let ready = ison(v(xdut.xcontrol.restart), v(xdut.pdh), v(xdut.xcontrol.hold), v(xdut.refss), v(xdut.fbmid), i(vkeep), v(vin))
       if ready
@@ -179,10 +178,14 @@ foreach k 1 2 3 4 5
   end
 
   * Step, checked in ON at both ends. The 5 us after the edge hold the outer
-  * loop's tail, whose slowest time constant is near 2 us (ss, 125 C, 20 mA),
-  * and steps of at most 20 ns resolve ringing up to 5 MHz.
+  * loop's tail, and steps of at most 40 ns resolve ringing up to 3 MHz.
+  * The default reltol lets a 1.8 V node settle only to about 1 mV, as large
+  * as the step's dip at 50 uA, so the tran runs at 1e-4. At 1e-5 its
+  * operating point fails to converge at tt, 125 C, 2.1 V and 50 uA.
   if $done = 1
-    tran 20n 5.2u 0 20n
+    option reltol=1e-4
+    tran 40n 5.2u 0 40n
+    option reltol=1e-3
     let last = length(time) - 1
     let ready = ison(v(xdut.xcontrol.restart)[0], v(xdut.pdh)[0], v(xdut.xcontrol.hold)[0], v(xdut.refss)[0], v(xdut.fbmid)[0], i(vkeep)[0], v(vin)[0])
     let ready = ready and ison(v(xdut.xcontrol.restart)[last], v(xdut.pdh)[last], v(xdut.xcontrol.hold)[last], v(xdut.refss)[last], v(xdut.fbmid)[last], i(vkeep)[last], v(vin)[last])

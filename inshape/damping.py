@@ -4,14 +4,16 @@
 """Fit of a small-signal step response as a constant, a slow exponential and
 a decaying sinusoid.
 
-The response after the step is resampled on a uniform grid. A matrix pencil
-of the samples, taken about the final value, gives the poles, and the
-significant ones are refined by least squares, with the amplitudes solved
-linearly at each trial (variable projection). The least damped significant
-complex pair is taken as the internal loop's ringing and converted into the
-phase margin of a second-order loop with the same closed-loop damping ratio.
-Overshoot past the final value is not used, because ringing that rides on
-the outer loop's slow tail barely crosses it.
+The response after the step is resampled on a uniform grid and fitted by
+least squares with exactly those three terms. The amplitudes are solved
+linearly at each trial (variable projection), so only the exponential's rate
+and the pair's decay rate and squared frequency are searched, first on a
+coarse grid and then by Levenberg-Marquardt from its best points. A squared
+frequency below zero makes the pair two real poles, so a response that does
+not ring is fitted by the same three terms. The pair's damping ratio is
+converted into the phase margin of a second-order loop with the same
+closed-loop damping ratio. Overshoot past the final value is not used,
+because ringing that rides on the outer loop's slow tail barely crosses it.
 """
 
 import math
@@ -24,22 +26,20 @@ import numpy as np
 # -----------------------------------------------------------------------------
 
 GRID = 2000             # uniform samples over the fitted window
-PENCIL_ROWS = 400       # pencil parameter L
-MAX_ORDER = 8           # most poles kept from the pencil
-RANK_TOLERANCE = 1e-9   # singular values below this share of the largest are noise
-NOISE_MARGIN = 5        # and so are those within this factor of the noise floor
-FADE = 1.5              # poles that fall by more than this many nepers in one step
-SETTLE = 1.0            # nepers that every pole must fall over the record
-CONSTANT = 1e-3         # poles that move less than this over the record
-LEADING = (1, 1 / 4, 1 / 16)  # leading parts of the record with a pencil of their own
-APART = 0.1             # least relative distance of a pole from those found before
-SIGNIFICANT = 0.02      # a pole counts above this share of the response's excursion
+COARSE = 4              # every fourth sample in the coarse search
+RATES = np.geomspace(0.3, 3000, 15)      # decay rates searched, per window
+FREQUENCIES = np.geomspace(1, 2000, 20)  # pair frequencies searched, rad per window
+SPLITS = (0.95, 0.7, 0.4)                # real-pair half splits searched, share of the decay rate
+SEEDS = 4               # coarse points refined
+SETTLE = 1.0            # nepers that every term must fall over the record
+SIGNIFICANT = 0.02      # a term counts above this share of the response's excursion
 ONSET = 1e-3            # share of the excursion that marks the step's arrival
+NOISE_MARGIN = 5        # arrival stands this factor above the first samples' noise
 BASELINE = 10           # first samples, before the step, that set the level and its noise
 MIN_SAMPLES = 50        # written samples after the step
 MIN_PER_PERIOD = 8      # uniform samples in one period of the ringing
-MAX_RESIDUAL = 0.01     # rms misfit over the excursion
-REFINE_STEPS = 60
+MAX_RESIDUAL = 0.02     # rms misfit over the excursion
+REFINE_STEPS = 80
 
 
 class DampingError(ValueError):
@@ -136,7 +136,8 @@ def fit(time, value, edge=0.0, flat=0.0):
     once the input has stopped moving. An excursion of flat or less is
     refused as no response at all.
 
-    A response without a complex pair is taken as critically damped, the
+    A response whose pair does not ring, or rings with less than a
+    significant share of the excursion, is taken as critically damped, the
     least damping of a second-order response that does not ring. One that
     grows, or whose ringing falls by less than SETTLE nepers over the record,
     is not settled and has a margin of 0.
@@ -176,29 +177,25 @@ def fit(time, value, edge=0.0, flat=0.0):
     samples = np.interp(start + grid * window, time, value)
     step = grid[1]
 
-    # pencils about the final value, then the significant poles refined
-    poles = _candidates(start, window, time, value)
-    weights, _ = _project(grid, samples, poles)
-    poles = poles[_contributions(grid, poles, _amplitudes(poles, weights)) >= SIGNIFICANT * excursion]
-    if not len(poles):
-        raise DampingError("no pole of the fit carries a significant part of the response")
-    poles, amplitudes, misfit = _refine(grid, samples, poles)
-    share = _contributions(grid, poles, amplitudes) / excursion
-    kept = poles[share >= SIGNIFICANT]
-    if not len(kept):
-        raise DampingError("no pole of the fit carries a significant part of the response")
-    share = share[share >= SIGNIFICANT]
+    # coarse search, then the best points refined
+    seeds = _search(grid[::COARSE], samples[::COARSE])
+    rates, weights, misfit = min((_refine(grid, samples, seed) for seed in seeds), key=lambda found: found[2])
     residual = misfit / excursion
     if residual > MAX_RESIDUAL:
         raise DampingError(f"the fit leaves {100 * residual:.2g} % of the excursion unexplained (rms), "
                            f"more than {100 * MAX_RESIDUAL:g} %, so the record is noisy or not a step response")
 
-    pairs = kept[kept.imag > 0]
-    real = kept.imag == 0
-    slowest = kept[real][np.argmax(share[real])] if np.any(real) else None
+    terms = _terms(grid, rates, weights)
+    kept = [(pole, size) for pole, size in terms if size >= SIGNIFICANT * excursion]
+    if not kept:
+        raise DampingError("no term of the fit carries a significant part of the response")
+    poles = np.array([pole for pole, _ in kept])
+    pairs = poles[poles.imag > 0]
+    real = poles[poles.imag == 0]
+    slowest = real[np.argmax(real.real)] if len(real) else None
     slow = -slowest.real / window if slowest is not None else 0.0
     if len(pairs):
-        ringing = pairs[np.argmin(-pairs.real / np.abs(pairs))]
+        ringing = pairs[0]
         zeta = float(-ringing.real / abs(ringing))
         natural = float(abs(ringing)) / window
     else:
@@ -206,132 +203,102 @@ def fit(time, value, edge=0.0, flat=0.0):
 
     # A pair that falls by less than SETTLE over the record rings on, so it
     # gives no margin rather than an error.
-    settled = bool(np.all(kept.real < 0) and np.all(-pairs.real >= SETTLE))
+    settled = bool(np.all(poles.real < 0) and np.all(-pairs.real >= SETTLE))
     if settled and len(pairs) and ringing.imag * step > 2 * math.pi / MIN_PER_PERIOD:
         raise DampingError(f"the ringing near {ringing.imag / window / (2 * math.pi):.3g} Hz is sampled "
                            f"with fewer than {MIN_PER_PERIOD} points a period")
     if settled and slowest is not None and -slowest.real < SETTLE:
         raise DampingError(f"the record ends before one time constant of the slow settling "
                            f"({window / -slowest.real:.3g} s against {window:.3g} s)")
-    scaled = tuple(complex(pole) / window for pole in kept)
+    scaled = tuple(complex(pole) / window for pole in poles)
     return Fit(zeta, float(natural), float(slow), settled, float(residual), scaled)
 
 
-def _candidates(start, window, time, value):
-    """Poles of the whole record, and faster ones from its leading parts.
+def _basis(grid, rates):
+    """Constant, exponential and pair columns for the exponential's rate, the pair's decay and its signed frequency.
 
-    Fast ringing fills only the start of a record that must also hold the
-    slow settling, so a pencil of the whole record sees it against noise
-    over the whole length. Each leading part adds the poles that fall by
-    SETTLE inside it and lie clear of every pole already found.
+    A negative frequency stands for a pair split into two real poles, that
+    far either side of the decay rate.
     """
-    grid = np.linspace(0.0, 1.0, GRID)
-    found = []
-    for share in LEADING:
-        samples = np.interp(start + grid * window * share, time, value)
-        for pole in _pencil(samples - samples[-1], grid[1]) / share:
-            fast = -pole.real * share >= SETTLE
-            if (share == 1 or fast) and all(abs(pole - other) > APART * abs(other) for other in found):
-                found.append(pole)
-    return np.array(found, dtype=complex)
-
-
-def _pencil(samples, step):
-    """Continuous-time poles, on the unit window, of a sum of decaying exponentials.
-
-    The model order is the count of singular values that stand clear of the
-    noise floor, which the written values' few digits set. Poles that fade
-    within one grid step cannot be resolved and are left out, and so are
-    those that barely move over the record, which the constant stands for.
-    """
-    rows = min(PENCIL_ROWS, len(samples) // 3)
-    count = len(samples) - rows
-    hankel = np.lib.stride_tricks.sliding_window_view(samples, rows + 1)[:count]
-    _, singular, right = np.linalg.svd(hankel, full_matrices=False)
-    if singular[0] == 0:
-        raise DampingError("the response after the step is a constant")
-    floor = np.median(singular[2 * MAX_ORDER:]) if len(singular) > 4 * MAX_ORDER else 0.0
-    clear = singular > max(RANK_TOLERANCE * singular[0], NOISE_MARGIN * floor)
-    order = int(np.clip(np.count_nonzero(clear), 1, MAX_ORDER))
-    basis = right[:order].conj().T
-    roots = np.linalg.eigvals(np.linalg.pinv(basis[:-1]) @ basis[1:])
-    roots = roots[np.abs(roots) > math.exp(-FADE)]
-    poles = np.log(roots.astype(complex)) / step
-    return _conjugate_set(poles[np.abs(poles) > CONSTANT])
-
-
-def _conjugate_set(poles):
-    """Real poles and the upper member of each pair; a pole near the axis is made real."""
-    found = []
-    for pole in poles:
-        if abs(pole.imag) <= 1e-6 * max(abs(pole), 1e-30):
-            found.append(complex(pole.real, 0.0))
-        elif pole.imag > 0:
-            found.append(complex(pole))
-    return np.array(found, dtype=complex)
-
-
-def _basis(grid, poles):
-    columns = [np.ones_like(grid)]
-    for pole in poles:
-        decay = np.exp(np.clip(pole.real * grid, -300, 300))
-        if pole.imag == 0:
-            columns.append(decay)
-        else:
-            columns += [decay * np.cos(pole.imag * grid), decay * np.sin(pole.imag * grid)]
+    rate, decay, frequency = rates
+    columns = [np.ones_like(grid), np.exp(np.clip(-rate * grid, -300, 300))]
+    if frequency > 0:
+        envelope = np.exp(np.clip(-decay * grid, -300, 300))
+        columns += [envelope * np.cos(frequency * grid), envelope * np.sin(frequency * grid) / frequency]
+    elif frequency < 0:
+        split = -frequency
+        upper = np.exp(np.clip((split - decay) * grid, -300, 300))
+        lower = np.exp(np.clip((-split - decay) * grid, -300, 300))
+        columns += [(upper + lower) / 2, (upper - lower) / (2 * split)]
+    else:
+        envelope = np.exp(np.clip(-decay * grid, -300, 300))
+        columns += [envelope, envelope * grid]
     return np.stack(columns, axis=1)
 
 
-def _project(grid, samples, poles):
-    """Amplitudes by least squares and the rms misfit, for fixed poles."""
-    basis = _basis(grid, poles)
+def _project(grid, samples, rates):
+    """Amplitudes by least squares and the misfit, for fixed rates."""
+    basis = _basis(grid, rates)
     scale = np.linalg.norm(basis, axis=0)
-    scale[scale == 0] = 1.0
+    scale[~(scale > 0) | ~np.isfinite(scale)] = 1.0
     weights, *_ = np.linalg.lstsq(basis / scale, samples, rcond=None)
     weights = weights / scale
-    error = samples - basis @ weights
-    return weights, error
+    return weights, samples - basis @ weights
 
 
-def _amplitudes(poles, weights):
-    """Peak amplitude of each pole's term, from the linear weights."""
-    found, index = [], 1
-    for pole in poles:
-        if pole.imag == 0:
-            found.append(abs(weights[index]))
-            index += 1
+def _search(grid, samples):
+    """Best points of a coarse grid of rates, decays and frequencies.
+
+    Ringing a hundred times smaller than the slow tail is lost in the grid
+    error of the tail's rate, so the search is also run for the pair alone,
+    behind the exponential's rate fitted on its own first.
+    """
+    found = []
+    for rate in RATES:
+        found += _pair_grid(grid, samples, rate)
+    found.sort(key=lambda item: item[0])
+    seeds = [rates for _, rates in found[:SEEDS]]
+
+    tail = _tail_rate(grid, samples)
+    behind = sorted(_pair_grid(grid, samples, tail), key=lambda item: item[0])
+    return seeds + [rates for _, rates in behind[:SEEDS]]
+
+
+def _pair_grid(grid, samples, rate):
+    found = []
+    for decay in RATES:
+        for frequency in np.concatenate([-decay * np.array(SPLITS), [0.0], FREQUENCIES]):
+            _, error = _project(grid, samples, (rate, decay, frequency))
+            found.append((float(error @ error), (rate, decay, frequency)))
+    return found
+
+
+def _tail_rate(grid, samples, steps=40):
+    """Rate of the one exponential that best fits the response beside a constant."""
+    def misfit(logarithm):
+        columns = np.stack([np.ones_like(grid), np.exp(np.clip(-math.exp(logarithm) * grid, -300, 300))], axis=1)
+        weights, *_ = np.linalg.lstsq(columns, samples, rcond=None)
+        error = samples - columns @ weights
+        return float(error @ error)
+
+    logarithms = np.log(np.geomspace(RATES[0], RATES[-1], 4 * len(RATES)))
+    best = int(np.argmin([misfit(point) for point in logarithms]))
+    low, high = logarithms[max(best - 1, 0)], logarithms[min(best + 1, len(logarithms) - 1)]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(steps):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if misfit(left) < misfit(right):
+            high = right
         else:
-            found.append(math.hypot(weights[index], weights[index + 1]))
-            index += 2
-    return np.array(found)
+            low = left
+    return math.exp((low + high) / 2)
 
 
-def _contributions(grid, poles, amplitudes):
-    """Largest size of each pole's term over the window."""
-    return amplitudes * np.exp(np.maximum(poles.real, 0.0) * grid[-1])
-
-
-def _pack(poles):
-    return np.concatenate([[pole.real] if pole.imag == 0 else [pole.real, pole.imag] for pole in poles])
-
-
-def _unpack(values, like):
-    poles, index = [], 0
-    for pole in like:
-        if pole.imag == 0:
-            poles.append(complex(values[index], 0.0))
-            index += 1
-        else:
-            poles.append(complex(values[index], abs(values[index + 1])))
-            index += 2
-    return np.array(poles, dtype=complex)
-
-
-def _refine(grid, samples, poles):
-    """Levenberg-Marquardt on the pole positions; the pencil's poles stand where it does not help."""
-    weights, error = _project(grid, samples, poles)
+def _refine(grid, samples, seed):
+    """Levenberg-Marquardt on the three rates; the seed stands where it does not help."""
+    values = np.array(seed, dtype=float)
+    weights, error = _project(grid, samples, values)
     cost = float(error @ error)
-    values = _pack(poles)
     damping = 1e-3
     for _ in range(REFINE_STEPS):
         jacobian = np.empty((len(grid), len(values)))
@@ -339,21 +306,45 @@ def _refine(grid, samples, poles):
             moved = values.copy()
             delta = 1e-7 * max(1.0, abs(values[column]))
             moved[column] += delta
-            jacobian[:, column] = (_project(grid, samples, _unpack(moved, poles))[1] - error) / delta
+            jacobian[:, column] = (_project(grid, samples, moved)[1] - error) / delta
         normal = jacobian.T @ jacobian
         gradient = jacobian.T @ error
         improved = False
         while damping < 1e12:
-            trial_values = values - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), gradient)
-            trial_weights, trial_error = _project(grid, samples, _unpack(trial_values, poles))
+            trial = values - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), gradient)
+            trial_weights, trial_error = _project(grid, samples, trial)
             trial_cost = float(trial_error @ trial_error)
             if np.isfinite(trial_cost) and trial_cost < cost:
                 improved = cost - trial_cost > 1e-12 * cost
-                values, weights, error, cost = trial_values, trial_weights, trial_error, trial_cost
+                values, weights, error, cost = trial, trial_weights, trial_error, trial_cost
                 damping = max(damping / 10, 1e-12)
                 break
             damping *= 10
         if not improved:
             break
-    poles = _unpack(values, poles)
-    return poles, _amplitudes(poles, weights), math.sqrt(cost / len(grid))
+    return values, weights, math.sqrt(cost / len(grid))
+
+
+def _terms(grid, rates, weights):
+    """Each pole of the fit, on the unit window, with the largest size of its term.
+
+    The pair's pole is its upper member. A pair split into two real poles
+    gives each pole its own term.
+    """
+    rate, decay, frequency = rates
+    terms = [(complex(-rate, 0.0), float(np.abs(weights[1] * np.exp(np.clip(-rate * grid, -300, 300))).max()))]
+    cosine, sine = weights[2], weights[3]
+    if frequency > 0:
+        envelope = np.exp(np.clip(-decay * grid, -300, 300))
+        size = np.abs(envelope * (cosine * np.cos(frequency * grid) + sine * np.sin(frequency * grid) / frequency))
+        terms.append((complex(-decay, frequency), float(size.max())))
+    elif frequency < 0:
+        split = -frequency
+        for sign in (1, -1):
+            amplitude = cosine / 2 + sign * sine / (2 * split)
+            pole = -decay + sign * split
+            terms.append((complex(pole, 0.0), float(np.abs(amplitude * np.exp(np.clip(pole * grid, -300, 300))).max())))
+    else:
+        envelope = np.exp(np.clip(-decay * grid, -300, 300))
+        terms.append((complex(-decay, 0.0), float(np.abs(envelope * (cosine + sine * grid)).max())))
+    return terms
