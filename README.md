@@ -184,6 +184,22 @@ The dc bench (benches/dc.sp) takes the block in ON with PD released and SS = 111
 
 Over 40 mismatch samples at tt the sigma of VOUT is 4.06 mV, against the row's 10 mV. The quiescent current, the load regulation and the output sigma are therefore met on the schematic, and they stay on the pending list until the regulator is laid out and extracted. `tests/test_dc_bench.py` compares the quiescent current at tt with the branches counted in bias units plus the divider, bias and control currents, and the load regulation with the gate swing over the EA's gain and the feedback factor, each within a factor of 1.5. The CA's sense is held by `tests/test_ldo.py`, which requires its output current into GATE to lead VOUT by +90 degrees within 20 at 10 kHz (+88.5 degrees at tt), and `tests/faults/ca_sense_inverted.patch` must fail that check.
 
+### 5.1 Loop gain
+
+The loopgain bench (benches/loopgain.sp) takes the block in ON as the dc bench does and opens the outer loop between VOUT and VFB, the only place outside the cell where it can be opened. At each of the five loads (50 uA, 200 uA, 1 mA, 5 mA and 20 mA) it measures the Tian-probe margin, the broken-loop margin (1 MH from VOUT to VFB, 1 F from the test source into VFB) and a load step of a tenth of the load current. Its post script (benches/loopgain_post.py) fits each step as a constant, one exponential and one pair (inshape/damping.py) and converts the pair's damping ratio into the margin of a second-order loop of the same closed-loop damping. A response without ringing reads 76.3 degrees, the margin of critical damping. pm_min_deg is the lowest of the Tian and step margins. The operating points and the .ac runs use the default reltol, and the step runs at 1e-4, because the default lets VOUT settle only to about 1 mV, as large as the dip at 50 uA.
+
+The lowest margins of each kind over the seven corners and both VIN limits are listed below, from runs of the bench at commit 9f03e54 (every point of the row, four runs in parallel, each in its own folder). Every load of every run was found in ON, and every step was fitted within 1.1 % rms of its excursion. The fit refuses a record that it leaves more than 2 % unexplained. That limit was 1 % before these runs, and it was raised because the three terms leave up to 1.06 % of the steps at 1 mA and 5 mA, while white noise of 3 % rms of the excursion is still refused (`tests/test_damping.py`).
+
+| Load   | C      | Tian, lowest | Where               | Step, lowest | Where               | Broken loop against Tian |
+|--------|--------|--------------|---------------------|--------------|---------------------|--------------------------|
+| 50 uA  | 100 pF | 77.7 deg     | ss_cold, 2.1 V      | 43.7 deg     | ff_cold, 3.6 V      | within 0.14 deg          |
+| 50 uA  | 500 pF | 49.0 deg     | ss_cold, 3.6 V      | 35.0 deg     | ss_cold, 3.6 V      | within 0.14 deg          |
+| 200 uA | 100 pF | 85.9 deg     | ss_cold, 2.1 V      | 61.6 deg     | ff_cold, 3.6 V      | within 0.14 deg          |
+| 200 uA | 500 pF | 74.2 deg     | ss_cold, 2.1 V      | 41.2 deg     | ff_cold, 3.6 V      | within 0.14 deg          |
+| 1 mA to 20 mA | both | 85.4 deg | ss_cold, 2.1 V     | 61.7 deg     | ff_cold, 3.6 V, 500 pF | within 0.14 deg       |
+
+The Tian margin meets the phase_margin row's 45 degrees everywhere, but the step does not. At 50 uA and 500 pF the loop phase falls from -128 degrees at the crossover (300 kHz at tt, 3.6 V) to -180 degrees near 680 kHz, so the gain margin is only about 10 dB and the closed loop peaks by 5 dB. The step there rings at 470 kHz with a damping ratio of 0.36, which `tests/test_damping.py` also reads from the decrement of the first two dips (0.39). At 200 uA and 500 pF a pair near 940 kHz rings with a damping ratio near 0.41 although the Tian margin is 80 degrees, which is the internal loop ringing where the outer probe sees a good margin. The sizing model places these pairs higher and better damped (468 kHz and 0.47, 1025 kHz and 0.53 at tt, 3.6 V), and its margin reads 5 to 15 degrees above the Tian margin, most at the cold corners. In the `signoff run` of the CI run at commit 9f03e54, pm_min_deg ranged from 34.4 degrees (ff_cold, 3.6 V, 500 pF) to 56.3 degrees, under 45 degrees at 18 of the 28 points. At that point the runs above gave 36.0 degrees, and the other points of the two sets were not compared. The phase_margin row therefore stays pending, and neither agreement row is listed yet.
+
 ## 6. Development notes
 
 The figures below were measured on this machine (8 cores). The area figures are from commit 75fe7c4, the build figure from commit 8d23e1f, after the pass array, MiM arrays and dividers were added, and the test and CI figures from commit 1a896c4, with the regulator's netlist and dc bench. The two-core figure is from commit 1e01eb8, before those, with the run pinned to two cores by taskset.
@@ -202,9 +218,15 @@ The dc bench was timed on the schematic with `signoff sim signoff/ldo.toml dc --
 | Run                                            | CPU time   | Command options              |
 |------------------------------------------------|------------|------------------------------|
 | one dc run at tt                               | 3.6 s      | `--corner tt --samples 0` (two runs, 7.2 s) |
+| one loopgain run at tt, post script included, commit 9f03e54 | 21 s | `signoff sim signoff/ldo.toml loopgain --schematic --corner tt` (four runs, 84 s) |
+| all 28 loopgain runs, commit 9f03e54, four at a time | 17 min, 71 s the longest | runs of the deck alone, without the post script |
 | one dc run at ss_cold, which tries more starting points | 12 s | `--corner ss_cold --samples 0` (two runs, 24 s) |
 | 40 mismatch samples at tt                      | 2.2 min    | `--corner tt --samples 40`   |
 | every corner and VIN and the 40 samples        | 4.2 min    | no options (36 s wall on 8 cores) |
+
+The 28 loopgain runs take about 17 CPU-minutes, while the loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes, so the bench is over its share. The heavy loads cost most, because each .ac and the tran repeat the operating point, which takes about 1 s at 20 mA against 0.2 s at 50 uA. The post script's fit takes about 1 s a load.
+
+One case of `tests/test_damping.py` is a listed miss, marked xfail. A response with two ringing pairs of similar size is fitted with its one pair between them, so the least damped pair is not found (test_least_damped_pair_is_taken, both orders).
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
 
