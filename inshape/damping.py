@@ -38,7 +38,7 @@ NOISE_MARGIN = 5        # arrival stands this factor above the first samples' no
 BASELINE = 10           # first samples, before the step, that set the level and its noise
 MIN_SAMPLES = 50        # written samples after the step
 MIN_PER_PERIOD = 8      # uniform samples in one period of the ringing
-MAX_RESIDUAL = 0.02     # rms misfit over the excursion
+MAX_RESIDUAL = 0.01     # rms misfit over the excursion
 REFINE_STEPS = 80
 
 

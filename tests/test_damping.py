@@ -266,7 +266,7 @@ def test_lowest_of_nothing_fails():
 # Noise
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("noise, refused", [(0.02, False), (0.03, True)])
+@pytest.mark.parametrize("noise, refused", [(0.005, False), (0.025, True)])
 def test_noise_either_side_of_the_residual_limit(noise, refused):
     # white noise, rms against the 5 mV dip, seed 7
     time, value = record(three_pole_loop(), 10 / CROSSOVER)
@@ -286,6 +286,9 @@ def test_noise_either_side_of_the_residual_limit(noise, refused):
 
 def test_regulator_step_against_its_logarithmic_decrement():
     """Load step of the loopgain bench at tt, 3.6 V, 500 pF and 50 uA.
+
+    The file was written by benches/loopgain.sp as it stood at commit
+    9c72fca (reltol 1e-5, steps of at most 20 ns).
 
     The damping ratio is read a second way from the file, by the decrement
     between the first two dips, which stand one ringing period apart. The

@@ -188,7 +188,7 @@ Over 40 mismatch samples at tt the sigma of VOUT is 4.06 mV, against the row's 1
 
 The loopgain bench (benches/loopgain.sp) takes the block in ON as the dc bench does and opens the outer loop between VOUT and VFB, the only place outside the cell where it can be opened. At each of the five loads (50 uA, 200 uA, 1 mA, 5 mA and 20 mA) it measures the Tian-probe margin, the broken-loop margin (1 MH from VOUT to VFB, 1 F from the test source into VFB) and a load step of a tenth of the load current. Its post script (benches/loopgain_post.py) fits each step as a constant, one exponential and one pair (inshape/damping.py) and converts the pair's damping ratio into the margin of a second-order loop of the same closed-loop damping. A response without ringing reads 76.3 degrees, the margin of critical damping. pm_min_deg is the lowest of the Tian and step margins. The operating points and the .ac runs use the default reltol, and the step runs at 1e-4, because the default lets VOUT settle only to about 1 mV, as large as the dip at 50 uA.
 
-The lowest margins of each kind over the seven corners and both VIN limits are listed below, from runs of the bench at commit 9f03e54 (every point of the row, four runs in parallel, each in its own folder). Every load of every run was found in ON, and every step was fitted within 1.1 % rms of its excursion. The fit refuses a record that it leaves more than 2 % unexplained. That limit was 1 % before these runs, and it was raised because the three terms leave up to 1.06 % of the steps at 1 mA and 5 mA, while white noise of 3 % rms of the excursion is still refused (`tests/test_damping.py`).
+The lowest margins of each kind over the seven corners and both VIN limits are listed below, from runs of the bench at commit 9f03e54 (every point of the row, four runs in parallel, each in its own folder). Every load of every run was found in ON, and every step was fitted within 1.1 % rms of its excursion. The fit refuses a record that it leaves more than 1 % unexplained, and in those runs the steps at 1 mA and 5 mA at 125 C left 1.00 % to 1.06 %, so some of them can be refused and then give no figure for their run.
 
 | Load   | C      | Tian, lowest | Where               | Step, lowest | Where               | Broken loop against Tian |
 |--------|--------|--------------|---------------------|--------------|---------------------|--------------------------|
