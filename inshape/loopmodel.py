@@ -15,6 +15,13 @@ falls and the gate rises, as through a Miller capacitor of K Cc. The element
 sense is +1 for that order of inversions and -1 for a CA with one inversion
 too many.
 
+Three nodes outside the two loops are carried as plain factors of the loop
+gain, because each is driven through a device whose input does not load it:
+the EA's PMOS diode nodes (Pea, a pole in both halves of the balanced OTA),
+its NMOS diode node (Nea, a pole in one half only, so a doublet with its zero
+at twice the pole) and the divider tap at the EA input (Pfb). An infinite
+frequency leaves its factor out.
+
 The reference paper ("Robust Miller Compensation With Current Amplifiers
 Applied to LDO Voltage Regulators", Section II) writes the loop gain as a
 dominant pole times the internal loop's second-order polynomial, which
@@ -46,7 +53,7 @@ class Elements:
 
     Cgd is the gate's capacitance to the drain and Cdg the drain's to the
     gate. The kit's models are not reciprocal there, and Cdg is taken equal
-    to Cgd where it is not given.
+    to Cgd where it is not given. Pea, Nea and Pfb are angular frequencies.
     """
     gm1: float
     R1: float
@@ -67,10 +74,18 @@ class Elements:
     beta: float = 2 / 3
     sense: float = 1.0
     Cdg: float = None
+    Pea: float = math.inf
+    Nea: float = math.inf
+    Pfb: float = math.inf
 
     def values(self):
-        values = [getattr(self, field.name) for field in fields(self)]
+        """The values of NAMES, in order."""
+        values = [getattr(self, name) for name in NAMES]
         return values[:-1] + [self.Cgd if self.Cdg is None else self.Cdg]
+
+    def outside(self):
+        """Pea, Nea and Pfb, the poles outside the nodal model."""
+        return self.Pea, self.Nea, self.Pfb
 
 
 class ModelError(ValueError):
@@ -176,14 +191,40 @@ def polynomials(elements, which="loop"):
     return np.trim_zeros(top[0], "f"), np.trim_zeros(bottom[0], "f")
 
 
+OUTSIDE = ["Pea", "Nea", "Pfb"]
+
+
 def stack(items):
     """One Elements whose fields are arrays, one entry for each point."""
     items = list(items)
     if not items:
         raise ModelError("no operating points to stack")
     columns = {name: np.array([value for value in column], dtype=float)
-               for name, column in zip(NAMES, zip(*(item.values() for item in items)))}
+               for name, column in zip(NAMES + OUTSIDE, zip(*(item.values() + list(item.outside())
+                                                              for item in items)))}
     return Elements(**columns)
+
+
+def _multiply(first, second):
+    """Row by row product of two coefficient arrays, highest power first."""
+    rows = first.shape[0]
+    product = np.zeros((rows, first.shape[1] + second.shape[1] - 1))
+    for i in range(first.shape[1]):
+        product[:, i:i + second.shape[1]] += first[:, i:i + 1] * second
+    return product
+
+
+def _outside_factors(elements, count):
+    """Numerator and denominator of the EA and divider-tap factors, highest power first."""
+    pea, nea, pfb = (np.broadcast_to(np.asarray(value, dtype=float), (count,)) for value in elements.outside())
+    if np.any(~(pea > 0)) or np.any(~(nea > 0)) or np.any(~(pfb > 0)):
+        raise ModelError("Pea, Nea and Pfb must be positive frequencies or infinite")
+    zero = np.zeros(count)
+    one = np.ones(count)
+    numerator = np.stack([zero, 0.5 / nea, one], axis=1)
+    denominator = _multiply(np.stack([1 / pea, one], axis=1), np.stack([1 / nea, one], axis=1))
+    denominator = _multiply(denominator, np.stack([1 / pfb, one], axis=1))
+    return numerator, denominator
 
 
 def batch_polynomials(elements, which="loop"):
@@ -196,6 +237,9 @@ def batch_polynomials(elements, which="loop"):
         coefficients = [np.broadcast_to(np.asarray(value, dtype=float), (count,)) for value in function(*values)]
         arrays.append(np.stack(coefficients, axis=1))
     top, bottom = arrays
+    if which == "loop":
+        numerator, denominator = _outside_factors(elements, count)
+        top, bottom = _multiply(top, numerator), _multiply(bottom, denominator)
     bad = ~(np.all(np.isfinite(top), axis=1) & np.all(np.isfinite(bottom), axis=1) & np.any(bottom != 0, axis=1))
     if np.any(bad):
         raise ModelError(f"element values give no finite transfer function at point {int(np.argmax(bad))}")
@@ -320,10 +364,19 @@ def loop_poles(elements):
 
 
 def batch_closed_loop_poles(elements):
-    top, bottom = batch_polynomials(elements, "loop")
+    return _closed_roots(*batch_polynomials(elements, "loop"))
+
+
+def _closed_roots(top, bottom):
     size = max(top.shape[1], bottom.shape[1])
     total = np.pad(bottom, ((0, 0), (size - bottom.shape[1], 0))) + np.pad(top, ((0, 0), (size - top.shape[1], 0)))
     return batch_roots(total)
+
+
+def batch_quality_and_damping(elements):
+    """Internal-loop Q and least closed-loop damping ratio at each point, from one evaluation."""
+    top, bottom = batch_polynomials(elements, "loop")
+    return batch_quality(batch_roots(bottom)), batch_damping(_closed_roots(top, bottom))
 
 
 def closed_loop_poles(elements):
@@ -370,6 +423,14 @@ def damping(poles):
     poles = np.asarray(poles)
     poles = poles[np.isfinite(poles)]
     return float(np.min(-poles.real / np.abs(poles)))
+
+
+def batch_damping(poles):
+    """damping() of each row of a (points, count) pole array; nan marks no pole."""
+    poles = np.asarray(poles, dtype=complex)
+    present = np.isfinite(poles)
+    ratio = np.where(present, -poles.real / np.where(present, np.abs(poles), 1.0), np.inf)
+    return np.min(ratio, axis=1)
 
 
 def stable(poles):

@@ -11,7 +11,7 @@ from dataclasses import asdict, dataclass, replace
 
 import numpy as np
 
-from inshape import loopmodel, oppoints, point
+from inshape import damping, loopmodel, oppoints, point
 from inshape.loopmodel import Elements
 
 # -----------------------------------------------------------------------------
@@ -28,6 +28,9 @@ DIVIDER = 360e3
 
 # xhigh_po is 2 kOhm per square, +-15 % at the corners
 RESISTOR = {"typ": 1.0, "high": 1.15, "low": 0.85}
+
+# MiM area coefficient at the corners, the kit's sw_cap_mim_ca over 2 fF/um2
+CAPACITOR = {"typ": 1.0, "high": 1.115, "low": 0.89}
 
 # Bias current at each corner over its value at tt: the NMOS unit current of
 # ldo_bias at VIN = 2.1 V, from tests/test_bias.py (test_unit_current_spread).
@@ -62,6 +65,13 @@ FOLD_FINGERS = 4
 PM_LOWEST_LOAD = 55.0
 PM_EVERY_LOAD = 45.0
 Q_MAX = 0.9
+
+# The least closed-loop damping ratio gives the step-equivalent margin that
+# the loopgain bench reads. The schematic is sized for 50 deg of it, and the
+# model's least damping read up to 0.06 above the bench's step fit at 50 uA
+# and 200 uA, so the model is held that much higher.
+STEP_MARGIN = 50.0
+DAMPING_GAP = 0.06
 Q_FLAT = 1 / math.sqrt(2)
 MIRROR_OVER_INTERNAL = 5.0
 DOUBLET_OVER_CROSSOVER = 5.0
@@ -115,6 +125,7 @@ class Kit:
         self.pass_table, self.unit_table = oppoints.load(self.folder)
         self.corners = sorted({row["corner"] for row in _rows(self.pass_table)}, key=_corner_order)
         self.resistor = {row["corner"]: RESISTOR[_corner_res(row["corner"])] for row in _rows(self.pass_table)}
+        self.capacitor = {row["corner"]: CAPACITOR[_corner_cap(row["corner"])] for row in _rows(self.pass_table)}
         missing = sorted(set(self.corners) ^ set(BIAS_SPREAD))
         if missing:
             raise SizingError(f"{self.folder}: corners {', '.join(missing)} are not both in the table "
@@ -138,9 +149,17 @@ def _root():
 
 
 def _corner_res(name):
+    return _corner_setting(name, "res")
+
+
+def _corner_cap(name):
+    return _corner_setting(name, "cap")
+
+
+def _corner_setting(name, key):
     for corner in oppoints.spec_corners():
         if corner["name"] == name:
-            return corner.get("res", "typ")
+            return corner.get(key, "typ")
     raise SizingError(f"corner {name} is not in the specification's corner list")
 
 
@@ -204,15 +223,18 @@ def elements(kit, design, point, ratio=None, notes=None):
         conductance += inputs * k * output["gds"] + FOLD_FINGERS * k * cancel["gds"]
         capacitance += inputs * k * output["cdd"] + FOLD_FINGERS * k * cancel["cdd"]
 
-    # pass device and load
+    # divider tap, loaded by the whole gate of the pair's fingers on FBMID
     divider = DIVIDER * kit.resistor[corner]
+    tap = 1 / (BETA * (1 - BETA) * divider * amplifier["input"])
+
+    # pass device and a resistive load, as the benches draw it
     return Elements(
         gm1=gm1, R1=1 / conductance, C1=passing["cgg"] - passing["cgd_gate"] + capacitance,
         gca=gca, Cx=cx, K=k, gmp=gmp, Cp=cp, gmn=gmn, Cn=cn,
-        Cc=design.cc if k else 0.0, Cm=design.cm,
-        gm2=passing["gm"], R2=1 / (passing["gds"] + 1 / divider),
+        Cc=design.cc * kit.capacitor[corner] if k else 0.0, Cm=design.cm * kit.capacitor[corner],
+        gm2=passing["gm"], R2=1 / (passing["gds"] + 1 / divider + point.load / VOUT),
         C2=point.cload + passing["cdd"] - passing["cgd_gate"], Cgd=passing["cgd_gate"], beta=BETA,
-        Cdg=passing["cgd"])
+        Cdg=passing["cgd"], Pea=amplifier["pmos_pole"], Nea=amplifier["nmos_pole"], Pfb=tap)
 
 
 def balanced_ota(kit, design, point, notes=None):
@@ -220,7 +242,7 @@ def balanced_ota(kit, design, point, notes=None):
 
     Each input drain sits on a PMOS diode. One diode is mirrored 1:1 to the
     PMOS output, the other through a PMOS copy and an NMOS diode to the NMOS
-    output, and both outputs drive the gate node. Returns gm1, the two output
+    output, and both outputs drive the gate node. Returns gm1, the gate capacitance of one input side, the two output
     devices' conductance and capacitance on the gate node, and the angular
     frequencies of the PMOS and NMOS diode nodes.
     """
@@ -257,6 +279,7 @@ def balanced_ota(kit, design, point, notes=None):
                  + fingers * pmos_copy["cdd"])
     return {
         "gm1": design.pair_fingers * pair["gm"],
+        "input": design.pair_fingers * pair["cgg"],
         "conductance": fingers * (pmos_out["gds"] + nmos_out["gds"]),
         "capacitance": fingers * (pmos_out["cdd"] + nmos_out["cdd"]),
         "pmos_pole": fingers * pmos_diode["gm"] / pmos_node,
@@ -305,19 +328,25 @@ def batch(kit, design, at, ratio=None):
     return loopmodel.stack(elements(kit, design, point, ratio) for point in at)
 
 
-def with_capacitors(values, design):
-    """Array elements with the design's Cc and Cm, Cc dropped where K is 0."""
-    return replace(values, Cc=np.where(values.K > 0, design.cc, 0.0), Cm=np.full_like(values.Cm, design.cm))
+def capacitor_scale(kit, at):
+    """MiM value at each point's corner over its nominal value."""
+    return np.array([kit.capacitor[point.corner] for point in at])
+
+
+def with_capacitors(values, design, scale):
+    """Array elements with the design's Cc and Cm at each point's corner, Cc dropped where K is 0."""
+    return replace(values, Cc=np.where(values.K > 0, design.cc * scale, 0.0), Cm=design.cm * scale)
 
 
 def margins(kit, design, at, ratio=None, values=None):
-    values = batch(kit, design, at, ratio) if values is None else with_capacitors(values, design)
+    values = batch(kit, design, at, ratio) if values is None else \
+        with_capacitors(values, design, capacitor_scale(kit, at))
     found, _ = loopmodel.batch_phase_margin(values)
     return list(zip(found.tolist(), at))
 
 
 def qualities(kit, design, at, values=None):
-    values = batch(kit, design, at) if values is None else with_capacitors(values, design)
+    values = batch(kit, design, at) if values is None else with_capacitors(values, design, capacitor_scale(kit, at))
     return list(zip(loopmodel.batch_internal_quality(values).tolist(), at))
 
 
@@ -377,8 +406,26 @@ def ca_return_ratio(kit, design, at):
 
 def closed_loop_damping(kit, design, at):
     """Least damping ratio of the closed-loop poles, negative for a pole in the right half plane."""
-    poles = loopmodel.batch_closed_loop_poles(batch(kit, design, at))
-    return [(loopmodel.damping(row), point) for row, point in zip(poles, at)]
+    return list(zip(batch_damping(batch(kit, design, at)).tolist(), at))
+
+
+def batch_damping(values):
+    return loopmodel.batch_damping(loopmodel.batch_closed_loop_poles(values))
+
+
+def damping_for(margin):
+    """Damping ratio whose step-equivalent margin is margin degrees."""
+    low, high = 0.0, 1.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if damping.equivalent_margin(middle) < margin:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+DAMPING_MIN = damping_for(STEP_MARGIN) + DAMPING_GAP
 
 
 def gate_gains(kit, design):
@@ -458,19 +505,27 @@ def quiescent(kit, design, corner="ff_hot", vin=3.6):
 # Design procedure
 # -----------------------------------------------------------------------------
 
-def flat_cm(values, design, target=Q_FLAT, high=80e-12, steps=10):
-    """Least Cm that holds the internal loop's Q at or under target at every point, or None."""
-    def worst(cm):
-        return float(np.max(loopmodel.batch_internal_quality(with_capacitors(values, replace(design, cm=cm)))))
+def flat_cm(values, design, scale, target=Q_FLAT, least=None, high=80e-12, steps=10):
+    """Least Cm that holds the internal loop's Q at or under target at every point, or None.
 
-    if worst(high) > target:
+    With least set, the closed-loop damping ratio must also reach it at
+    every point.
+    """
+    def holds(cm):
+        sized = with_capacitors(values, replace(design, cm=cm), scale)
+        if least is None:
+            return float(np.max(loopmodel.batch_internal_quality(sized))) <= target
+        quality, damped = loopmodel.batch_quality_and_damping(sized)
+        return float(np.max(quality)) <= target and float(np.min(damped)) >= least
+
+    if not holds(high):
         return None
     low = 0.0
-    if worst(low) <= target:
+    if holds(low):
         return low
     for _ in range(steps):
         middle = (low + high) / 2
-        if worst(middle) <= target:
+        if holds(middle):
             high = middle
         else:
             low = middle
@@ -495,23 +550,24 @@ def starting_cc(kit, design, margin=PM_LOWEST_LOAD):
 
 
 def size(kit, design, at=None, margin=PM_LOWEST_LOAD, steps=6):
-    """Cc and Cm of one CA operating point: the least Cc whose flat Cm meets the margin.
+    """Cc and Cm of one CA operating point: the least Cc whose flat, damped Cm meets the margin.
 
     Returns the design with cc and cm set, or None where no Cc up to four
     times the starting value meets it.
     """
     at = at or points(kit)
     values = batch(kit, design, at)
+    scale = capacitor_scale(kit, at)
     lowest_load = np.array([point.load == LOADS[0] and point.cload == CLOADS[-1] for point in at])
     start = starting_cc(kit, design, margin)
     low, high = start / 4, start * 4
 
     def trial(cc):
-        cm = flat_cm(values, replace(design, cc=cc))
+        cm = flat_cm(values, replace(design, cc=cc), scale, least=DAMPING_MIN)
         if cm is None:
             return None
         sized = replace(design, cc=cc, cm=cm)
-        found, _ = loopmodel.batch_phase_margin(with_capacitors(values, sized))
+        found, _ = loopmodel.batch_phase_margin(with_capacitors(values, sized, scale))
         ok = found[lowest_load].min() >= margin and found.min() >= PM_EVERY_LOAD
         return sized if ok else None
 
@@ -532,9 +588,10 @@ def plain_miller(kit, design, target, at=None, steps=30):
     """Cm with no CA (K = 0) whose lowest margin equals target, or None above 1 nF."""
     at = at or points(kit)
     values = batch(kit, design, at, ratio=0)
+    scale = capacitor_scale(kit, at)
 
     def worst(cm):
-        found, _ = loopmodel.batch_phase_margin(with_capacitors(values, replace(design, cc=0.0, cm=cm)))
+        found, _ = loopmodel.batch_phase_margin(with_capacitors(values, replace(design, cc=0.0, cm=cm), scale))
         return float(found.min())
 
     low, high = 0.0, 1e-9
@@ -585,7 +642,7 @@ def check(kit, design, at=None):
     figure = highest(qualities(kit, design, at))
     rows.append(Row("internal-loop Q", figure, f"<= {Q_MAX:g}", figure.value <= Q_MAX))
     figure = lowest(closed_loop_damping(kit, design, at))
-    rows.append(Row("closed-loop damping ratio", figure, "> 0 (stable)", figure.value > 0))
+    rows.append(Row("closed-loop damping ratio", figure, f">= {DAMPING_MIN:.3g}", figure.value >= DAMPING_MIN))
     figure = lowest(mirror_room(kit, design, at))
     rows.append(Row("CA mirror pole over internal crossover", figure, f">= {MIRROR_OVER_INTERNAL:g}",
                     figure.value >= MIRROR_OVER_INTERNAL))
@@ -619,6 +676,11 @@ CA_SEARCH = {
 AMPLIFIERS_KEPT = 2
 CAPACITANCE_STEP = 0.5e-12
 
+# Designs that leave this share of the CA noise, CA offset and gate-gain
+# budgets free come first. At the least capacitance alone the schematic's
+# output sigma came out at 8 mV of its 10 mV, twice the sizing's CA term.
+BUDGET_SHARE = 0.7
+
 
 def cheap_rows(kit, design):
     """Constraints that do not depend on Cc and Cm, as (name, value, passed)."""
@@ -628,6 +690,12 @@ def cheap_rows(kit, design):
     current = quiescent(kit, design)
     return [("CA noise", noise, noise < NOISE_MAX), ("CA offset", offset, offset < OFFSET_MAX),
             ("gate-node gain", gain, gain >= GATE_GAIN_MIN), ("quiescent current", current, current < IQ_MAX)]
+
+
+def budget_share(kit, design):
+    """Largest share of the CA noise, CA offset and gate-gain budgets that a design uses."""
+    rows = {name: value for name, value, _ in cheap_rows(kit, design)}
+    return max(rows["CA noise"] / NOISE_MAX, rows["CA offset"] / OFFSET_MAX, GATE_GAIN_MIN / rows["gate-node gain"])
 
 
 def amplifiers(kit, grid=EA_SEARCH):
@@ -648,9 +716,10 @@ def search(kit, ea_grid=EA_SEARCH, ca_grid=CA_SEARCH, log=None):
 
     The EA sizes that meet the gate-node gain are kept, or the best few where
     none does. Each CA point on each is then sized for Cc and Cm and checked.
-    Among designs that fail the same number of constraints, the least
-    compensation capacitance comes first, counted in steps of 0.5 pF, and
-    then the least quiescent current.
+    Among designs that fail the same number of constraints, those within
+    BUDGET_SHARE of every budget come first, then the least compensation
+    capacitance, counted in steps of 0.5 pF, and then the least quiescent
+    current.
     """
     at = points(kit)
     ranked = amplifiers(kit, ea_grid)
@@ -679,8 +748,8 @@ def search(kit, ea_grid=EA_SEARCH, ca_grid=CA_SEARCH, log=None):
                     results.append((sized, bad))
                     if log:
                         log(f"{_describe(design)}: {', '.join(bad) or 'meets every constraint'}")
-    results.sort(key=lambda pair: (len(pair[1]), round((pair[0].cc + pair[0].cm) / CAPACITANCE_STEP),
-                                   quiescent(kit, pair[0])))
+    results.sort(key=lambda pair: (len(pair[1]), budget_share(kit, pair[0]) > BUDGET_SHARE,
+                                   round((pair[0].cc + pair[0].cm) / CAPACITANCE_STEP), quiescent(kit, pair[0])))
     return results, rejected, ranked
 
 
@@ -756,6 +825,16 @@ def report(kit, design, results=None, rejected=None, ranked=None, plain=None):
         lines.append(f"  {len(results)} designs of the grid were sized, and {met} meet every constraint")
         for name, count in sorted((rejected or {}).items()):
             lines.append(f"  {count} failed on {name}")
+        passing = [sized for sized, bad in results if not bad]
+        within = [sized for sized in passing if budget_share(kit, sized) <= BUDGET_SHARE]
+        lines.append(f"  {len(within)} of those use at most {BUDGET_SHARE:g} of the CA noise, CA offset and "
+                     f"gate-gain budgets")
+        if passing:
+            least = min(passing, key=lambda sized: sized.cc + sized.cm)
+            lines += ["  least capacitance of any design that meets every constraint:",
+                      f"    {_describe(least)}",
+                      f"    Cc {_si(least.cc, 'F')}, Cm {_si(least.cm, 'F')}, budget share "
+                      f"{budget_share(kit, least):.2f}"]
         for name in unmet_everywhere(results):
             best = max(ranked, key=lambda pair: pair[0])[0] if name == "gate-node gain" and ranked else None
             text = f"  no sized design meets {name}"
@@ -841,8 +920,8 @@ POINT_FILE = os.path.join(_root(), "inshape", "design_point.toml")
 REPORT_FILE = os.path.join(_root(), "doc", "sizing_report.rst")
 
 
-def write_report(path, lines, command):
-    revision = _revision()
+def write_report(path, lines, command, revision=None):
+    revision = revision or _revision()
     title = "Sizing report"
     text = [title, "=" * len(title), "",
             f"This report was generated by ``{command}`` on commit {revision}, from the",
@@ -904,8 +983,10 @@ def main(argv=None):
             return 1
         print(f"\nThe committed design point {os.path.relpath(POINT_FILE, _root())} is the one found.")
     if args.write:
+        # the revision is read before the point file changes the tree
+        revision = _revision()
         write_point(POINT_FILE, design, parser.prog + " --write")
-        write_report(REPORT_FILE, lines, parser.prog + " --write")
+        write_report(REPORT_FILE, lines, parser.prog + " --write", revision)
     return 0
 
 

@@ -154,3 +154,55 @@ def test_batch_quality_agrees_with_quality():
             [complex(0.1, 1), complex(0.1, -1), -1.0], [complex(-0.1, 1), complex(-0.1, -1), complex(-1, 0)]]
     expected = [loopmodel.quality(row) for row in rows]
     assert loopmodel.batch_quality(rows).tolist() == pytest.approx(expected)
+
+
+# -----------------------------------------------------------------------------
+# Nodes outside the nodal model
+# -----------------------------------------------------------------------------
+
+def test_outside_factors_by_hand():
+    # the EA's PMOS pole in both halves, its NMOS pole in one, and the tap pole
+    pea, nea, pfb = 2 * math.pi * np.array([4.8e6, 5.5e6, 6.2e6])
+    omega = 2 * math.pi * np.array([3e5, 3e6])
+    plain = loopmodel.response(first_cut(), omega=omega)
+    found = loopmodel.response(first_cut(Pea=pea, Nea=nea, Pfb=pfb), omega=omega)
+    s = 1j * omega
+    expected = plain / (1 + s / pea) * (1 + 1 / (1 + s / nea)) / 2 / (1 + s / pfb)
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
+def test_infinite_outside_poles_leave_the_loop_as_it_was():
+    plain = loopmodel.polynomials(first_cut())
+    same = loopmodel.polynomials(first_cut(Pea=math.inf, Nea=math.inf, Pfb=math.inf))
+    for first, second in zip(plain, same):
+        assert np.trim_zeros(second, "f") == pytest.approx(first, rel=1e-12)
+
+
+def test_outside_poles_cost_their_phase_at_the_crossover():
+    values = first_cut(Cm=8e-12)
+    margin, crossover = loopmodel.phase_margin(values)
+    pole = 10 * crossover
+    slower, _ = loopmodel.phase_margin(first_cut(Cm=8e-12, Pfb=pole))
+    assert margin - slower == pytest.approx(math.degrees(math.atan(0.1)), abs=0.6)
+
+
+@pytest.mark.parametrize("name", ["Pea", "Nea", "Pfb"])
+@pytest.mark.parametrize("value", [0.0, -1e6, float("nan")])
+def test_outside_poles_must_be_positive(name, value):
+    with pytest.raises(loopmodel.ModelError, match="Pea, Nea and Pfb"):
+        loopmodel.polynomials(first_cut(**{name: value}))
+
+
+def test_stack_keeps_the_outside_poles():
+    stacked = loopmodel.stack([first_cut(Pfb=1e7), first_cut(Pfb=2e7)])
+    assert stacked.Pfb.tolist() == [1e7, 2e7]
+    assert np.isinf(stacked.Pea).all()
+
+
+def test_batch_damping_agrees_with_damping_in_both_orders():
+    rows = [[complex(-1, 2), complex(-1, -2), -5.0], [-5.0, complex(-0.3, 1), complex(-0.3, -1)],
+            [complex(0.1, 1), complex(0.1, -1), np.nan]]
+    expected = [loopmodel.damping(row) for row in rows]
+    assert loopmodel.batch_damping(rows).tolist() == pytest.approx(expected)
+    assert loopmodel.batch_damping([row[::-1] for row in rows]).tolist() == pytest.approx(expected)
+    assert expected[2] < 0

@@ -150,6 +150,55 @@ def test_ea_diode_poles_by_hand(kit):
         assert 1e6 < pole / (2 * math.pi) < 1e8
 
 
+def test_load_divider_tap_and_mim_corner_by_hand(kit):
+    # the benches load VOUT with a resistor, and MiM follows the corner's cap
+    for corner, scale in (("tt", 1.0), ("ss_cold", 1.115), ("ff_cold", 0.89)):
+        point = Point(corner, 2.1, 200e-6, 100e-12)
+        values = sizing.elements(kit, ON_GRID, point)
+        passing = kit.passing(corner, 2.1, 200e-6)
+        divider = 360e3 * kit.resistor[corner]
+        assert 1 / values.R2 == pytest.approx(passing["gds"] + 1 / divider + 200e-6 / 1.8, rel=1e-9)
+        assert values.Cc == pytest.approx(ON_GRID.cc * scale, rel=1e-9)
+        assert values.Cm == pytest.approx(ON_GRID.cm * scale, rel=1e-9)
+        vsg = row(kit, "pfet", 4, 4, 1e-6 * sizing.BIAS_SPREAD[corner], corner)["vgs"]
+        current = 1e-6 * sizing.BIAS_SPREAD[corner]
+        tail = 1.2 - row(kit, "nfet", 10, 4, current, corner)["vgs"]
+        pair = row(kit, "nfet", 10, 4, current, corner, vds=min(2.1 - vsg - tail, 1.2))
+        expected = 1 / (2 / 9 * divider * 4 * pair["cgg"])
+        assert values.Pfb == pytest.approx(expected, rel=1e-6)
+    ota = sizing.balanced_ota(kit, ON_GRID, point)
+    assert (values.Pea, values.Nea) == (ota["pmos_pole"], ota["nmos_pole"])
+
+
+def test_mim_corner_scales_the_sized_capacitors(kit):
+    at = [Point("ss_cold", 3.6, 50e-6, 500e-12), Point("ff_cold", 3.6, 50e-6, 500e-12)]
+    values = sizing.batch(kit, replace(ON_GRID, cc=0.0, cm=0.0), at)
+    sized = sizing.with_capacitors(values, ON_GRID, sizing.capacitor_scale(kit, at))
+    assert sized.Cm.tolist() == pytest.approx([ON_GRID.cm * 1.115, ON_GRID.cm * 0.89])
+    assert sized.Cc.tolist() == pytest.approx([ON_GRID.cc * 1.115, ON_GRID.cc * 0.89])
+
+
+def test_damping_for_a_margin_inverts_the_conversion():
+    from inshape import damping
+
+    for margin in (45.0, 50.0, 60.0):
+        assert damping.equivalent_margin(sizing.damping_for(margin)) == pytest.approx(margin, abs=0.01)
+    assert sizing.damping_for(45.0) < sizing.damping_for(50.0) < sizing.DAMPING_MIN
+
+
+def test_damped_cm_reaches_the_least_damping_and_no_less_will(kit):
+    at = [point for point in sizing.points(kit) if point.corner in ("tt", "ff_cold") and point.load <= 200e-6]
+    design = replace(ON_GRID, cc=2e-12)
+    values = sizing.batch(kit, design, at)
+    scale = sizing.capacitor_scale(kit, at)
+    least = 0.5
+    cm = sizing.flat_cm(values, design, scale, least=least)
+    assert cm is not None
+    damped = sizing.batch_damping(sizing.with_capacitors(values, replace(design, cm=cm), scale))
+    short = sizing.batch_damping(sizing.with_capacitors(values, replace(design, cm=cm * 0.98), scale))
+    assert damped.min() >= least > short.min()
+
+
 def fold_vds(kit):
     return row(kit, "pfet", 4, 4, 0.25e-6)["vgs"]
 
@@ -242,6 +291,19 @@ def test_doublet_row_of_the_committed_point_flips_at_its_limit(kit, committed, m
     assert not sizing.doublet_row(found).passed
     monkeypatch.setattr(sizing, "DOUBLET_OVER_CROSSOVER", value * 0.999)
     assert sizing.doublet_row(found).passed
+
+
+def test_damping_row_of_the_committed_point_flips_at_its_limit(kit, committed, monkeypatch):
+    value = sizing.lowest(sizing.closed_loop_damping(kit, committed, sizing.points(kit))).value
+
+    def passed():
+        rows, _ = sizing.check(kit, committed)
+        return next(entry for entry in rows if entry.name == "closed-loop damping ratio").passed
+
+    monkeypatch.setattr(sizing, "DAMPING_MIN", value * 1.001)
+    assert not passed()
+    monkeypatch.setattr(sizing, "DAMPING_MIN", value * 0.999)
+    assert passed()
 
 
 def test_starting_cc_from_the_design_equation(kit):
