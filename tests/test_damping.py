@@ -15,6 +15,7 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 CROSSOVER = 2 * math.pi * 300e3
 STEP_AT = 1e-6
 EDGE = 10e-9
+END = 5.2e-6            # end of the loopgain bench's step records
 
 
 # -----------------------------------------------------------------------------
@@ -139,16 +140,53 @@ def test_response_without_ringing_is_taken_as_critically_damped():
     assert fit.margin == pytest.approx(76.3, abs=0.1)
 
 
-# The fit holds one pair, so a response with two pairs of similar size is
-# not separated. Listed as a miss in the README.
-@pytest.mark.xfail(reason="two ringing pairs are beyond the fit's one pair", strict=False)
-@pytest.mark.parametrize("order", [(1.0, 0.25), (0.25, 1.0)])
-def test_least_damped_pair_is_taken(order):
-    poles = [-CROSSOVER] + pair(0.3, 8 * CROSSOVER) + pair(0.6, 3 * CROSSOVER)
-    residues = [-0.5] + [order[0] * (0.3 - 0.2j), order[0] * (0.3 + 0.2j)] \
-        + [order[1] * (0.3 - 0.2j), order[1] * (0.3 + 0.2j)]
+# The order grows to two pairs where the record holds them, and the least
+# damped pair is converted whichever of the two is the larger and whichever
+# rings the faster.
+@pytest.mark.parametrize("sizes", [(1.0, 0.25), (0.25, 1.0)], ids=["least-damped-larger", "least-damped-smaller"])
+@pytest.mark.parametrize("naturals", [(8, 3), (3, 8)], ids=["least-damped-faster", "least-damped-slower"])
+def test_least_damped_pair_is_taken(sizes, naturals):
+    poles = [-CROSSOVER] + pair(0.3, naturals[0] * CROSSOVER) + pair(0.6, naturals[1] * CROSSOVER)
+    residues = [-0.5] + [sizes[0] * (0.3 - 0.2j), sizes[0] * (0.3 + 0.2j)] \
+        + [sizes[1] * (0.3 - 0.2j), sizes[1] * (0.3 + 0.2j)]
     fit = damping.fit(*record(poles, 8 / CROSSOVER, residues=residues))
+    assert fit.order == (1, 2)
     assert fit.zeta == pytest.approx(0.3, abs=0.005)
+    assert fit.natural == pytest.approx(naturals[0] * CROSSOVER, rel=0.01)
+    assert fit.residual < 1e-3
+
+
+@pytest.mark.parametrize("sizes", [(0.25, 1.0), (1.0, 1.0)], ids=["ringing-quarter", "equal"])
+def test_ringing_pair_beside_a_larger_damped_one(sizes):
+    """A pair of 0.41 at 940 kHz beside one of 0.7 at 470 kHz, over the bench's 5 us after the edge.
+
+    A fit of one pair takes the two as one better damped pair, a false pass:
+    on this record it read 1.0 (76.3 deg) with the ringing pair a quarter of
+    the other and 0.73 (66.6 deg) with the two of equal size, as CI's record
+    read 0.89 (73.3 deg) and 55.5 deg. The least damped pair gives 44.0 deg,
+    which fails 45 deg.
+    """
+    poles = [-0.2 * CROSSOVER] + pair(0.41, 2 * math.pi * 940e3) + pair(0.7, 2 * math.pi * 470e3)
+    residues = [-0.5] + [sizes[0] * (0.3 - 0.2j), sizes[0] * (0.3 + 0.2j)] \
+        + [sizes[1] * (0.3 - 0.2j), sizes[1] * (0.3 + 0.2j)]
+    fit = damping.fit(*record(poles, 5e-6, edge=EDGE, residues=residues), edge=EDGE, flat=1e-6)
+    assert damping.equivalent_margin(0.41) == pytest.approx(44.0, abs=0.05)
+    assert fit.zeta == pytest.approx(0.41, abs=0.005)
+    assert fit.natural == pytest.approx(2 * math.pi * 940e3, rel=0.01)
+    assert fit.margin == pytest.approx(44.0, abs=0.5)
+    assert fit.margin < 45
+
+
+def test_two_exponentials_and_a_pair():
+    # a slow and a fast real pole beside the pair: one exponential and a pair cannot hold four poles
+    poles = [-0.3 * CROSSOVER, -3 * CROSSOVER] + pair(0.35, 6 * CROSSOVER)
+    fit = damping.fit(*record(poles, 12 / CROSSOVER, edge=EDGE, residues=[-0.6, -0.8, 0.15 - 0.2j, 0.15 + 0.2j]),
+                      edge=EDGE)
+    assert fit.order == (2, 1)
+    assert fit.zeta == pytest.approx(0.35, abs=0.005)
+    assert fit.natural == pytest.approx(6 * CROSSOVER, rel=0.01)
+    assert fit.slow == pytest.approx(0.3 * CROSSOVER, rel=0.01)
+    assert fit.residual < 1e-3
 
 
 @pytest.mark.parametrize("zeta", [-0.05, 0.0])
@@ -234,17 +272,76 @@ def test_record_shorter_than_the_slow_settling_fails():
 
 
 def test_ringing_sampled_too_coarsely_fails():
-    length = 8 / CROSSOVER
+    # the record's own samples count, evenly spaced here, against the ringing's period
+    length, count = 8 / CROSSOVER, 400
+    spacing = (length - 1e-11) / (count - 1)
     for per_period, refused in ((7, True), (10, False)):
-        natural = 2 * math.pi * (damping.GRID - 1) / (per_period * length)
+        natural = 2 * math.pi / (per_period * spacing) / math.sqrt(1 - 0.3 ** 2)
         poles = [-CROSSOVER] + pair(0.3, natural)
-        time = np.concatenate([np.linspace(0, STEP_AT, 20, endpoint=False), STEP_AT + np.linspace(1e-11, length, 40000)])
+        time = np.concatenate([np.linspace(0, STEP_AT, 20, endpoint=False), STEP_AT + np.linspace(1e-11, length, count)])
         value = 1.8 - 5e-3 * step_response(poles, time, residues=[-1.0, 0.1j, -0.1j])
         if refused:
             with pytest.raises(damping.DampingError, match="fewer than 8 points a period"):
                 damping.fit(time, value)
         else:
             assert damping.fit(time, value).zeta == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("ripple, refused", [(0.0100, False), (0.0103, True)])
+def test_misfit_just_past_the_residual_limit(ripple, refused):
+    # A ripple that changes sign at every written sample follows no sum of
+    # decaying terms, so it is all misfit: 1.00 % and 1.03 % of the dip leave
+    # 0.990 % and 1.02 % of the rippled excursion.
+    time, value = record(three_pole_loop(), 10 / CROSSOVER)
+    sign = np.where(np.arange(len(time)) % 2, 1.0, -1.0)
+    value = value + np.where(time > STEP_AT, ripple * np.abs(value - value[0]).max() * sign, 0.0)
+    if refused:
+        with pytest.raises(damping.DampingError, match=r"leaves 1.02 % of the excursion unexplained"):
+            damping.fit(time, value)
+    else:
+        fit = damping.fit(time, value)
+        assert 0.0098 < fit.residual < damping.MAX_RESIDUAL
+        assert fit.zeta == pytest.approx(0.2911, abs=0.005)
+
+
+def test_garbled_real_record_fails(tmp_path):
+    lines = open(os.path.join(CASES, "step_tt_hot_2v1_100p_1ma.txt")).read().splitlines()
+    lines[60] = lines[60].replace("e-", "x-", 1)
+    path = tmp_path / "step_3.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(damping.DampingError, match=r"step_3.txt, line 61: expected two finite numbers"):
+        damping.fit_file(path, edge=EDGE, flat=1e-6, end=END)
+
+
+def test_cut_real_record_fails(tmp_path):
+    # the first 2500 bytes, as a run stopped while writing; its last line is cut inside a number
+    path = tmp_path / "step_3.txt"
+    path.write_text(open(os.path.join(CASES, "step_tt_hot_2v1_100p_1ma.txt")).read()[:2500])
+    with pytest.raises(damping.DampingError, match=r"step_3.txt: the record ends at .* short of the bench's step window"):
+        damping.fit_file(path, edge=EDGE, flat=1e-6, end=END)
+
+
+def test_record_cut_before_the_window_ends_fails(tmp_path):
+    # zeta = 0.7, 65.2 deg, read from the whole record; cut at 1.5 us it is
+    # refused for its end, before any fit (such a cut record read 59.8 deg)
+    poles = [-0.5 * CROSSOVER] + pair(0.7, 4 * CROSSOVER)
+    time, value = record(poles, END - STEP_AT, edge=EDGE, residues=[-0.5, -0.25 + 0.1j, -0.25 - 0.1j])
+    whole = damping.fit_file(write(tmp_path / "whole.txt", time, value), edge=EDGE, flat=1e-6, end=END)
+    assert whole.margin == pytest.approx(damping.equivalent_margin(0.7), abs=0.5)
+    cut = time <= 1.5e-6
+    with pytest.raises(damping.DampingError, match=r"cut.txt: the record ends at 1.4\d*e-06 s, short of"):
+        damping.fit_file(write(tmp_path / "cut.txt", time[cut], value[cut]), edge=EDGE, flat=1e-6, end=END)
+
+
+def test_record_end_just_past_one_sample_short():
+    # written every 40 ns as the bench does; one sample short is taken, a little more is refused
+    poles = [-0.5 * CROSSOVER] + pair(0.5, 4 * CROSSOVER)
+    time = np.arange(131) * 40e-9
+    value = 1.8 - 5e-3 * step_response(poles, time, edge=EDGE, residues=[-0.5, -0.25 + 0.1j, -0.25 - 0.1j])
+    assert time[-1] == pytest.approx(END)
+    assert damping.fit(time[:-1], value[:-1], edge=EDGE, end=END).zeta == pytest.approx(0.5, abs=0.01)
+    with pytest.raises(damping.DampingError, match="short of the bench's step window"):
+        damping.fit(time[:-1], value[:-1], edge=EDGE, end=END + 1e-9)
 
 
 # -----------------------------------------------------------------------------
@@ -310,3 +407,39 @@ def test_regulator_step_against_its_logarithmic_decrement():
     assert fit.zeta == pytest.approx(zeta, abs=0.05)
     assert fit.natural * math.sqrt(1 - fit.zeta ** 2) == pytest.approx(2 * math.pi / period, rel=0.1)
     assert fit.margin < 45
+
+
+# -----------------------------------------------------------------------------
+# Regulator steps that one exponential and one pair did not explain
+# -----------------------------------------------------------------------------
+
+# file: (corner, vdd, cload, step file of the run, its fitted damping ratio)
+REAL_STEPS = {
+    "step_tt_hot_2v1_100p_1ma.txt": ("tt_hot", "2.1", "100p", "step_3.txt", 0.77),
+    "step_ss_hot_2v1_500p_5ma.txt": ("ss_hot", "2.1", "500p", "step_4.txt", 0.83),
+    "step_ss_hot_3v6_100p_1ma.txt": ("ss_hot", "3.6", "100p", "step_3.txt", 0.80),
+}
+
+
+@pytest.mark.parametrize("name", sorted(REAL_STEPS))
+def test_regulator_steps_that_failed_fit_within_half_a_percent(name):
+    """Load steps of the loopgain bench at 125 C, at 1 mA and 5 mA.
+
+    The files were written at commit 33156dc (benches/loopgain.sp as last
+    changed at 9f03e54, the schematic netlist of python -m inshape.ldo) by
+
+        signoff sim signoff/ldo.toml loopgain --schematic --corner CORNER \\
+            --at vdd=VDD --at cload=CLOAD -j 1 --out OUT
+
+    as OUT/spec/loopgain/CORNER_cload_CLOAD_vdd_VDD/step_K.txt; the run over
+    all 28 points writes the same bytes. The fit of exactly one exponential
+    and one pair left 1.00 %, 1.03 % and 1.05 % of their excursions
+    unexplained, past the 1 % limit, so CI printed no pm_min_deg at these
+    points. The damping ratio is pinned loosely, against drift of the fit.
+    """
+    corner, vdd, cload, step, zeta = REAL_STEPS[name]
+    fit = damping.fit_file(os.path.join(CASES, name), edge=EDGE, flat=1e-6, end=END)
+    assert fit.residual < 0.005
+    assert fit.order != (1, 1)
+    assert fit.settled
+    assert fit.zeta == pytest.approx(zeta, abs=0.05)
