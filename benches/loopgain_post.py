@@ -19,6 +19,7 @@ from inshape import damping  # noqa: E402
 
 LOADS = (50e-6, 200e-6, 1e-3, 5e-3, 20e-3)
 EDGE = 10e-9              # edge of the load step, s
+END = 5.2e-6              # end of the deck's tran, where every step record must reach, s
 FLAT = 1e-6               # least excursion of a step response, V
 OFF_AGREEMENT = 180.0     # agreement figure of a load that is not in ON
 
@@ -97,7 +98,7 @@ def step_margins(folder, figures, count=len(LOADS)):
             continue
         path = os.path.join(folder, f"step_{load}.txt")
         try:
-            fit = damping.fit_file(path, edge=EDGE, flat=FLAT)
+            fit = damping.fit_file(path, edge=EDGE, flat=FLAT, end=END)
         except damping.DampingError as error:
             raise PostError(str(error)) from None
         found[load] = (fit.zeta, fit.margin)

@@ -145,9 +145,26 @@ def test_flat_step_fails(folder, capsys):
 
 
 def test_short_step_fails(folder, capsys):
+    # every hundredth sample, to the record's end
     lines = (folder / "step_4.txt").read_text().splitlines()
-    (folder / "step_4.txt").write_text("\n".join(lines[:20] + lines[20::100]) + "\n")
+    (folder / "step_4.txt").write_text("\n".join(lines[:20] + lines[20:-1:100] + lines[-1:]) + "\n")
     refused(folder, capsys, r"step_4\.txt: only \d+ samples after the step")
+
+
+@pytest.mark.parametrize("cut", [2500, 0.6])
+def test_cut_step_fails(folder, capsys, cut):
+    # the first 2500 bytes, or the first 60 % of the lines, as a run stopped while writing
+    text = (folder / "step_2.txt").read_text()
+    lines = text.splitlines(keepends=True)
+    (folder / "step_2.txt").write_text(text[:cut] if isinstance(cut, int) else "".join(lines[:int(cut * len(lines))]))
+    refused(folder, capsys, r"step_2\.txt: the record ends at \S+ s, short of the bench's step window, "
+                            r"which ends at 5\.2e-06 s")
+
+
+def test_step_window_end_is_the_decks():
+    with open(os.path.join(ROOT, "benches", "loopgain.sp")) as stream:
+        assert re.search(r"^\s*tran\s+40n\s+5\.2u\b", stream.read(), re.M)
+    assert post.END == pytest.approx(5.2e-6)
 
 
 def test_garbled_number_fails(folder, capsys):
