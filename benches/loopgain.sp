@@ -53,6 +53,13 @@ Vkeep xdut.xcontrol.keep 0 {vin}
 .nodeset v(xdut.nb)=0.9 v(xdut.xbias.x)=0.9 v(xdut.xbias.q)=0.9 v(xdut.xbias.su)=0
 .nodeset v(xdut.pb)={vdd-1.2} v(xdut.xbias.pc)={vdd-1.2}
 
+* EA and CA nets near their ON levels. Without them the first Newton run
+* from the gate alone fails, and source stepping at ss, -40 C and 2.1 V
+* either overflows the soft-start ladder's resistor model or lands the tran
+* off ON.
+.nodeset v(xdut.ead1)={vdd-1.26} v(xdut.ead2)={vdd-1.26} v(xdut.eatail)=0.2 v(xdut.eanx)=0.95
+.nodeset v(xdut.caf)={vdd-1.22} v(xdut.cab)=1.4 v(xdut.cax)=0.32 v(xdut.cam)=0.95
+
 .options noinit
 
 .control
@@ -87,13 +94,21 @@ foreach k 1 2 3 4 5
     set drops = ( $start 1.3 1.05 1.5 0.8 )
   end
 
-  * operating point
+  * Operating point. Every analysis runs at a reltol of 1e-4, because the
+  * default lets a 1.8 V node settle only to about 1 mV, as large as the
+  * step's dip at 50 uA, and the tran's own operating point must land where
+  * the checked one did (at 2.1 V and -40 C a tighter tran alone landed off
+  * ON). At 1e-5 the operating point fails to converge at tt, 125 C, 2.1 V
+  * and 50 uA. At 2.1 V and -40 C Newton's method fails from every start at
+  * 50 uA, and ngspice's default of 10 source steps also fails, so its last
+  * resort, a 10 us transient, landed off ON in the broken loop's set-up.
+  * A hundred source steps reach the point.
   set done = 0
   foreach drop $drops
     if $done = 0
       alterparam drop = $drop
       reset
-      option reltol=1e-3
+      option reltol=1e-4 srcsteps=100
       op
       let ready = ison(v(xdut.xcontrol.restart), v(xdut.pdh), v(xdut.xcontrol.hold), v(xdut.refss), v(xdut.fbmid), i(vkeep), v(vin))
       if ready
@@ -179,13 +194,8 @@ foreach k 1 2 3 4 5
 
   * Step, checked in ON at both ends. The 5 us after the edge hold the outer
   * loop's tail, and steps of at most 40 ns resolve ringing up to 3 MHz.
-  * The default reltol lets a 1.8 V node settle only to about 1 mV, as large
-  * as the step's dip at 50 uA, so the tran runs at 1e-4. At 1e-5 its
-  * operating point fails to converge at tt, 125 C, 2.1 V and 50 uA.
   if $done = 1
-    option reltol=1e-4
     tran 40n 5.2u 0 40n
-    option reltol=1e-3
     let last = length(time) - 1
     let ready = ison(v(xdut.xcontrol.restart)[0], v(xdut.pdh)[0], v(xdut.xcontrol.hold)[0], v(xdut.refss)[0], v(xdut.fbmid)[0], i(vkeep)[0], v(vin)[0])
     let ready = ready and ison(v(xdut.xcontrol.restart)[last], v(xdut.pdh)[last], v(xdut.xcontrol.hold)[last], v(xdut.refss)[last], v(xdut.fbmid)[last], i(vkeep)[last], v(vin)[last])
