@@ -31,8 +31,8 @@ The signed-off cells are listed below, each with its use in the regulator.
 | mirror_p5_min  | mirror        | pfet 1:5, units of 0.42 um by 0.5 um | IN OUT S B      | smallest size         |
 | passarray      | passarray     | pfet, 300 fingers of 10 um by 0.5 um in 6 rows, 25 mA | D G S B | pass device   |
 | passarray_w5f24 | passarray    | pfet, 24 fingers of 5 um by 0.5 um in 2 rows, 2 mA | D G S B    | second size           |
-| mimarray_cc    | mimarray      | Cc of the design point, 1 by 2 units of 22.67 um by 22.67 um | TOP BOT | Cc         |
-| mimarray_cm    | mimarray      | Cm of the design point, 2 by 3 units of 29.93 um by 29.935 um | TOP BOT | Cm        |
+| mimarray_cc    | mimarray      | Cc of the design point, 1 by 1 unit of 27.43 um by 27.435 um | TOP BOT | Cc         |
+| mimarray_cm    | mimarray      | Cm of the design point, 3 by 4 units of 28.49 um by 28.49 um | TOP BOT | Cm         |
 | mimarray_2x3_dummy | mimarray  | 2 by 3 units of 5 um by 5 um, dummy ring | TOP BOT     | second size           |
 | divider        | divider       | ratio 2/3, 6 under 3 units of 2.85 um by 55.81 um | TOP MID BOT B | feedback divider |
 | divider_1_2    | divider       | ratio 1/2, 2 under 2 units of 1.41 um by 6.735 um | TOP MID BOT B | second ratio   |
@@ -68,15 +68,15 @@ Straps and buses are sized for the design current at 125 C. The kit gives DC lim
 
 A MiM array is a grid of cap_mim_m3_1 units of one size in one met3 bottom plate (BOT), with the capm plates 0.84 um apart. Each top plate is contacted by a full via3 array, and one met4 sheet over the active units joins the top plates (TOP). Separate straps across the gaps are not used, because Magic's wide-metal spacing (met4.5a) around the plates leaves no room for them. With the dummy ring on, units of the same size surround the array, and each dummy's top plate is tied to BOT by a via3 row outside its capm. Signoff's lvs drops such shorted devices, so the subcircuit lists only the active units, top plate first.
 
-A unit's value is 2 fF/um2 times (w + 0.15 um)(l + 0.15 um), from the kit's nominal area coefficient and width offset. `mimarray.choose` picks the fewest square or nearly square units, in a nearly square array, that come within 0.5 % of a target, and the Cc and Cm cells are chosen this way from the design point when they are built. The values are listed below (nominal, from the coefficients).
+A unit's value is 2 fF/um2 times (w + 0.15 um)(l + 0.15 um), from the kit's nominal area coefficient and width offset. `mimarray.choose` picks the fewest square or nearly square units, in a nearly square array, that come within 0.5 % of a target, and the Cc and Cm cells are chosen this way from the design point when they are built. The values are listed below (nominal, from the coefficients) for the design point of commit fdd678d.
 
 | Cell               | Units     | Nominal    | Design point | Error    |
 |--------------------|-----------|------------|--------------|----------|
-| mimarray_cc        | 1 by 2    | 2.0830 pF  | 2.0828 pF    | +0.008 % |
-| mimarray_cm        | 2 by 3    | 10.8595 pF | 10.8594 pF   | +0.001 % |
+| mimarray_cc        | 1 by 1    | 1.5216 pF  | 1.5215 pF    | +0.005 % |
+| mimarray_cm        | 3 by 4    | 19.6860 pF | 19.6875 pF   | -0.008 % |
 | mimarray_2x3_dummy | 2 by 3    | 0.3183 pF  |              |          |
 
-Note that signoff's extracted netlist carries about 4.4 % more TOP-to-BOT capacitance than the units (92 fF on mimarray_cc and 475 fF on mimarray_cm, in `signoff run` on the commit that added this section), because Magic's extraction counts the met4-to-met3 overlap across the capm plate that lies between the two metals.
+Note that signoff's extracted netlist carries about 4.4 % more TOP-to-BOT capacitance than the units (92 fF on a 2.08 pF mimarray_cc and 475 fF on a 10.86 pF mimarray_cm, the cells of an earlier design point, in `signoff run` on the commit that added this section), because Magic's extraction counts the met4-to-met3 overlap across the capm plate that lies between the two metals.
 
 ### 2.3 Divider
 
@@ -134,7 +134,7 @@ The IN-to-OUT coupling of the mirrors, from `paircheck.coupling` on the same bui
 
 ## 4. Sizing
 
-The sizing code sets the regulator's design point from a small-signal model of its two loops. The model has five nodes (the pass gate, the CA input, VOUT and the gates of the PMOS fold and of the NMOS 1:K mirror), and sympy derives from them the loop gain broken at the EA input, the return ratio of the pass device and that of the CA's output current. The element values come from operating-point tables of the kit, so the pass device's gate and drain capacitances are the .ac figures with its drawn junctions, and every unit device has its gm, gds, gmb, capacitances and drain-current noise at each corner.
+The sizing code sets the regulator's design point from a small-signal model of its two loops. The model has five nodes (the pass gate, the CA input, VOUT and the gates of the PMOS fold and of the NMOS 1:K mirror), and sympy derives from them the loop gain broken at the EA input, the return ratio of the pass device and that of the CA's output current. Three nodes outside the loops multiply the loop gain as plain factors: the EA's PMOS diode nodes, a pole in both halves of the balanced OTA, its NMOS diode node, a doublet because only one half passes it, and the divider tap, whose 80 kOhm (at tt) drives the whole gate capacitance of the EA's input fingers. The load is a resistor, as the benches draw it, and Cc and Cm follow the corner's MiM coefficient (2.23 fF/um2 at the high corner and 1.78 fF/um2 at the low one, against 2 fF/um2). The element values come from operating-point tables of the kit, so the pass device's gate and drain capacitances are the .ac figures with its drawn junctions, and every unit device has its gm, gds, gmb, capacitances and drain-current noise at each corner.
 
 The commands and files are listed below.
 
@@ -147,7 +147,9 @@ The commands and files are listed below.
 | `python -m inshape.sizing --write`         | also writes `inshape/design_point.toml` and `doc/sizing_report.rst` (`make sizing`) |
 | `python -m inshape.sizing --check`         | fails unless the committed design point is the one found (part of `make`)      |
 
-For each candidate the internal loop is first made maximally flat (Q of 0.71) at the point where it is least damped, by the least Cm that does so. Cc starts from the no-buffer design equation Ceq = beta gm1 CL tan(55 degrees) / gm2 at 50 uA and 500 pF with Cm + Cgd = K Cc, and the least Cc whose flat Cm holds 55 degrees there and 45 degrees at every point is kept. The margins, the internal-loop Q and the closed-loop poles are then computed from the full transfer functions at all 140 points. The report also gives the margin with K cut to a quarter and the plain-Miller capacitance for the same margin. The EA is modelled as a balanced OTA, and the poles of its two mirror nodes must lie at least five times above the outer loop's crossover. The bias current at each corner is taken from the bias generator's own test, relative to tt, and the report lists it.
+For each candidate Cm is the least that holds the internal loop's Q at 0.71 (maximally flat) and the least closed-loop damping ratio at 0.538 at all 140 points. A damping ratio of 0.478 gives the 50 degrees of step-equivalent margin that the schematic is sized for, and 0.06 is added because the model's least damping read up to that much above the loopgain bench's step fit at 50 uA and 200 uA. Cc starts from the no-buffer design equation Ceq = beta gm1 CL tan(55 degrees) / gm2 at 50 uA and 500 pF with Cm + Cgd = K Cc, and the least Cc whose Cm holds 55 degrees there and 45 degrees at every point is kept. The margins, the internal-loop Q and the closed-loop poles are then computed from the full transfer functions at all 140 points. Among the designs that meet every constraint, those that use at most 0.7 of the CA noise, CA offset and gate-gain budgets come first, and then the least capacitance, because at the least capacitance alone (Ib of 500 nA, 16.7 pF) the dc bench's output sigma came out at 7.97 mV of its 10 mV. The report also gives the margin with K cut to a quarter, the plain-Miller capacitance for the same margin and the least-capacitance design. The bias current at each corner is taken from the bias generator's own test, relative to tt, and the report lists it.
+
+The model's margins were compared with the loopgain bench's Tian margins at all 140 points of the design point first chosen (Cm of 9.92 pF), from `signoff sim signoff/ldo.toml loopgain --schematic` on commit 33156dc. Without the three outer nodes, the resistive load and the MiM corner the model read up to 16 degrees high. With them it lies within 2.7 degrees everywhere, and its least closed-loop damping ratio lies within 0.06 of the step fit at 50 uA and 200 uA with 500 pF.
 
 ## 5. Regulator
 
@@ -163,42 +165,49 @@ For each candidate the internal loop is first made maximally flat (Q of 0.71) at
 
 The ports are VIN VSS VOUT VFB VREF DVDD PD SS3 SS2 SS1 SS0 VINOK, and the benches probe the inner nets GATE, REFSS, FBMID, CAX, PDH, NB and PB.
 
-The dc bench (benches/dc.sp) takes the block in ON with PD released and SS = 1111, VFB joined to VOUT, and loads of 36 kOhm and 90 Ohm (50 uA and 20 mA at 1.8 V). The RESTART latch is bistable with PD released, so the bench holds its KEEP node at VIN, the value that a PD pulse leaves, and keeps an operating point only where that source carries under 1 nA, RESTART, PDH and the hold are low, REFSS is near 1.2 V and the EA's inputs agree within 20 mV. The kit's xhigh_po model loses resistance at tens of volts, which gives the soft-start ladder false roots far above VREF, so the bench sets starting points near ON and tries up to four starting points for the pass gate at each load. A run that finds no such point prints failing figures. The gate-node gain is read from an ac load current, because an ac reference would also drive the EA's common mode. The figures below are from `signoff sim signoff/ldo.toml dc --schematic` on the commit that added this section.
+The dc bench (benches/dc.sp) takes the block in ON with PD released and SS = 1111, VFB joined to VOUT, and loads of 36 kOhm and 90 Ohm (50 uA and 20 mA at 1.8 V). The RESTART latch is bistable with PD released, so the bench holds its KEEP node at VIN, the value that a PD pulse leaves, and keeps an operating point only where that source carries under 1 nA, RESTART, PDH and the hold are low, REFSS is near 1.2 V and the EA's inputs agree within 20 mV. The kit's xhigh_po model loses resistance at tens of volts, which gives the soft-start ladder false roots far above VREF, so the bench sets starting points near ON and tries up to four starting points for the pass gate at each load. A run that finds no such point prints failing figures. The gate-node gain is read from an ac load current, because an ac reference would also drive the EA's common mode. The figures below are from `signoff sim signoff/ldo.toml dc --schematic` on commit fdd678d, with the design point of Section 4.
 
 | Corner  | VIN   | VOUT, 50 uA | Iq       | Load regulation | Bias unit | Gate gain, 50 uA / 20 mA |
 |---------|-------|-------------|----------|-----------------|-----------|--------------------------|
-| tt      | 2.1 V | 1800.6 mV   | 21.12 uA | 2.37 mV         | 255 nA    | 350 / 300                |
-| tt      | 3.6 V | 1806.0 mV   | 21.75 uA | 1.79 mV         | 261 nA    | 363 / 408                |
-| tt_cold | 2.1 V | 1799.8 mV   | 22.28 uA | 1.83 mV         | 279 nA    | 388 / 325                |
-| tt_cold | 3.6 V | 1804.7 mV   | 22.97 uA | 1.34 mV         | 285 nA    | 425 / 453                |
-| tt_hot  | 2.1 V | 1802.1 mV   | 19.08 uA | 3.39 mV         | 218 nA    | 276 / 268                |
-| tt_hot  | 3.6 V | 1808.4 mV   | 19.67 uA | 2.71 mV         | 222 nA    | 257 / 347                |
-| ss_cold | 2.1 V | 1799.5 mV   | 19.57 uA | 1.94 mV         | 247 nA    | 381 / 305                |
-| ss_cold | 3.6 V | 1804.6 mV   | 20.17 uA | 1.38 mV         | 253 nA    | 425 / 447                |
-| ss_hot  | 2.1 V | 1801.9 mV   | 16.82 uA | 3.52 mV         | 194 nA    | 282 / 254                |
-| ss_hot  | 3.6 V | 1808.3 mV   | 17.32 uA | 2.71 mV         | 198 nA    | 271 / 345                |
-| ff_cold | 2.1 V | 1800.0 mV   | 25.95 uA | 1.76 mV         | 322 nA    | 395 / 343                |
-| ff_cold | 3.6 V | 1804.8 mV   | 26.76 uA | 1.31 mV         | 329 nA    | 424 / 458                |
-| ff_hot  | 2.1 V | 1802.2 mV   | 22.18 uA | 3.29 mV         | 251 nA    | 263 / 280                |
-| ff_hot  | 3.6 V | 1808.4 mV   | 22.86 uA | 2.72 mV         | 256 nA    | 235 / 348                |
+| tt      | 2.1 V | 1801.0 mV   | 21.13 uA | 2.74 mV         | 255 nA    | 292 / 266                |
+| tt      | 3.6 V | 1806.8 mV   | 21.76 uA | 2.01 mV         | 261 nA    | 311 / 374                |
+| tt_cold | 2.1 V | 1800.0 mV   | 22.30 uA | 2.06 mV         | 279 nA    | 342 / 294                |
+| tt_cold | 3.6 V | 1805.2 mV   | 22.98 uA | 1.45 mV         | 285 nA    | 386 / 430                |
+| tt_hot  | 2.1 V | 1803.3 mV   | 19.09 uA | 4.21 mV         | 218 nA    | 207 / 230                |
+| tt_hot  | 3.6 V | 1810.1 mV   | 19.68 uA | 3.34 mV         | 222 nA    | 197 / 299                |
+| ss_cold | 2.1 V | 1799.7 mV   | 19.59 uA | 2.14 mV         | 247 nA    | 340 / 277                |
+| ss_cold | 3.6 V | 1804.9 mV   | 20.18 uA | 1.45 mV         | 253 nA    | 394 / 430                |
+| ss_hot  | 2.1 V | 1802.9 mV   | 16.83 uA | 4.27 mV         | 194 nA    | 217 / 221                |
+| ss_hot  | 3.6 V | 1809.8 mV   | 17.33 uA | 3.25 mV         | 198 nA    | 213 / 304                |
+| ff_cold | 2.1 V | 1800.2 mV   | 25.97 uA | 2.00 mV         | 322 nA    | 340 / 306                |
+| ff_cold | 3.6 V | 1805.4 mV   | 26.77 uA | 1.44 mV         | 329 nA    | 375 / 427                |
+| ff_hot  | 2.1 V | 1803.6 mV   | 22.19 uA | 4.20 mV         | 251 nA    | 193 / 235                |
+| ff_hot  | 3.6 V | 1810.3 mV   | 22.88 uA | 3.46 mV         | 256 nA    | 178 / 291                |
 
-Over 40 mismatch samples at tt the sigma of VOUT is 4.06 mV, against the row's 10 mV. The quiescent current, the load regulation and the output sigma are therefore met on the schematic, and they stay on the pending list until the regulator is laid out and extracted. `tests/test_dc_bench.py` compares the quiescent current at tt with the branches counted in bias units plus the divider, bias and control currents, and the load regulation with the gate swing over the EA's gain and the feedback factor, each within a factor of 1.5. The CA's sense is held by `tests/test_ldo.py`, which requires its output current into GATE to lead VOUT by +90 degrees within 20 at 10 kHz (+88.5 degrees at tt), and `tests/faults/ca_sense_inverted.patch` must fail that check.
+Over 40 mismatch samples at tt the sigma of VOUT is 4.67 mV, against the row's 10 mV, in the same run. The quiescent current, the load regulation and the output sigma are therefore met on the schematic, and they stay on the pending list until the regulator is laid out and extracted. `tests/test_dc_bench.py` compares the quiescent current at tt with the branches counted in bias units plus the divider, bias and control currents, and the load regulation with the gate swing over the EA's gain and the feedback factor, each within a factor of 1.5. The CA's sense is held by `tests/test_ldo.py`, which requires its output current into GATE to lead VOUT by +90 degrees within 20 at 10 kHz (+88.5 degrees at tt), and `tests/faults/ca_sense_inverted.patch` must fail that check.
 
 ### 5.1 Loop gain
 
-The loopgain bench (benches/loopgain.sp) takes the block in ON as the dc bench does and opens the outer loop between VOUT and VFB, the only place outside the cell where it can be opened. At each of the five loads (50 uA, 200 uA, 1 mA, 5 mA and 20 mA) it measures the Tian-probe margin, the broken-loop margin (1 MH from VOUT to VFB, 1 F from the test source into VFB) and a load step of a tenth of the load current. Its post script (benches/loopgain_post.py) fits each step as a constant, one exponential and one pair (inshape/damping.py) and converts the pair's damping ratio into the margin of a second-order loop of the same closed-loop damping. A response without ringing reads 76.3 degrees, the margin of critical damping. pm_min_deg is the lowest of the Tian and step margins. The operating points and the .ac runs use the default reltol, and the step runs at 1e-4, because the default lets VOUT settle only to about 1 mV, as large as the dip at 50 uA.
+The loopgain bench (benches/loopgain.sp) takes the block in ON as the dc bench does and opens the outer loop between VOUT and VFB, the only place outside the cell where it can be opened. At each of the five loads (50 uA, 200 uA, 1 mA, 5 mA and 20 mA) it measures the Tian-probe margin, the broken-loop margin (1 MH from VOUT to VFB, 1 F from the test source into VFB) and a load step of a tenth of the load current. Every analysis runs at a reltol of 1e-4, because the default lets VOUT settle only to about 1 mV, as large as the dip at 50 uA, and the tran's own operating point must land where the checked one did. At 2.1 V and -40 C Newton's method finds no operating point from any start at 50 uA, so the deck allows a hundred source steps. Its post script (benches/loopgain_post.py) fits each step in inshape/damping.py as a constant, one or two exponentials and one or two pairs, the order read from the record, and converts the least damped pair's damping ratio into the margin of a second-order loop of the same closed-loop damping. A response without ringing reads 76.3 degrees, the margin of critical damping, and a record that does not reach the end of the deck's 5.2 us window fails. pm_min_deg is the lowest of the Tian and step margins, agree_deg the largest Tian-to-broken-loop difference and model_agree_deg the largest Tian-to-model difference over the five loads.
 
-The lowest margins of each kind over the seven corners and both VIN limits are listed below, from runs of the bench at commit 9f03e54 (every point of the row, four runs in parallel, each in its own folder). Every load of every run was found in ON, and every step was fitted within 1.1 % rms of its excursion. The fit refuses a record that it leaves more than 1 % unexplained, and in those runs the steps at 1 mA and 5 mA at 125 C left 1.00 % to 1.06 %, so some of them can be refused and then give no figure for their run.
+The lowest margins at each load over the seven corners and both VIN limits are listed below, with the damping ratio of the step, from `signoff sim signoff/ldo.toml loopgain --schematic` on commit ac6ef58. Every load of every point was found in ON, and the largest misfit of the 140 steps was 0.31 % of its excursion (ss_hot, 3.6 V, 500 pF, 1 mA).
 
-| Load   | C      | Tian, lowest | Where               | Step, lowest | Where               | Broken loop against Tian |
-|--------|--------|--------------|---------------------|--------------|---------------------|--------------------------|
-| 50 uA  | 100 pF | 77.7 deg     | ss_cold, 2.1 V      | 43.7 deg     | ff_cold, 3.6 V      | within 0.14 deg          |
-| 50 uA  | 500 pF | 49.0 deg     | ss_cold, 3.6 V      | 35.0 deg     | ss_cold, 3.6 V      | within 0.14 deg          |
-| 200 uA | 100 pF | 85.9 deg     | ss_cold, 2.1 V      | 61.6 deg     | ff_cold, 3.6 V      | within 0.14 deg          |
-| 200 uA | 500 pF | 74.2 deg     | ss_cold, 2.1 V      | 41.2 deg     | ff_cold, 3.6 V      | within 0.14 deg          |
-| 1 mA to 20 mA | both | 85.4 deg | ss_cold, 2.1 V     | 61.7 deg     | ff_cold, 3.6 V, 500 pF | within 0.14 deg       |
+| Load   | C      | Tian, lowest | Where          | Step, lowest     | Where          |
+|--------|--------|--------------|----------------|------------------|----------------|
+| 50 uA  | 100 pF | 79.9 deg     | ff_cold, 3.6 V | 61.6 deg (0.64)  | ff_cold, 2.1 V |
+| 50 uA  | 500 pF | 56.5 deg     | ff_cold, 3.6 V | 57.3 deg (0.57)  | ff_cold, 3.6 V |
+| 200 uA | 100 pF | 86.4 deg     | ff_cold, 2.1 V | 62.7 deg (0.66)  | ss_cold, 2.1 V |
+| 200 uA | 500 pF | 77.6 deg     | ff_cold, 3.6 V | 59.8 deg (0.61)  | ff_cold, 3.6 V |
+| 1 mA   | 100 pF | 88.4 deg     | ff_cold, 2.1 V | 72.6 deg (0.87)  | tt, 2.1 V      |
+| 1 mA   | 500 pF | 86.2 deg     | ff_cold, 2.1 V | 65.7 deg (0.71)  | ss_cold, 2.1 V |
+| 5 mA   | 100 pF | 88.7 deg     | ff_cold, 2.1 V | 49.5 deg (0.47)  | ss_cold, 2.1 V |
+| 5 mA   | 500 pF | 88.0 deg     | ff_cold, 2.1 V | 74.8 deg (0.94)  | ff_hot, 3.6 V  |
+| 20 mA  | 100 pF | 88.6 deg     | ff_cold, 2.1 V | 68.4 deg (0.77)  | ff_cold, 2.1 V |
+| 20 mA  | 500 pF | 88.3 deg     | ff_cold, 2.1 V | 73.2 deg (0.89)  | tt, 3.6 V      |
 
-The Tian margin meets the phase_margin row's 45 degrees everywhere, but the step does not. At 50 uA and 500 pF the loop phase falls from -128 degrees at the crossover (300 kHz at tt, 3.6 V) to -180 degrees near 680 kHz, so the gain margin is only about 10 dB and the closed loop peaks by 5 dB. The step there rings at 470 kHz with a damping ratio of 0.36, which `tests/test_damping.py` also reads from the decrement of the first two dips (0.39). At 200 uA and 500 pF a pair near 940 kHz rings with a damping ratio near 0.41 although the Tian margin is 80 degrees, which is the internal loop ringing where the outer probe sees a good margin. The sizing model places these pairs higher and better damped (468 kHz and 0.47, 1025 kHz and 0.53 at tt, 3.6 V), and its margin reads 5 to 15 degrees above the Tian margin, most at the cold corners. In the `signoff run` of the CI run at commit 9f03e54, pm_min_deg ranged from 34.4 degrees (ff_cold, 3.6 V, 500 pF) to 56.3 degrees, under 45 degrees at 18 of the 28 points. At that point the runs above gave 36.0 degrees, and the other points of the two sets were not compared. The phase_margin row therefore stays pending, and neither agreement row is listed yet.
+The phase_margin row is met on the schematic at all 28 points, with pm_min_deg of 49.5 deg at the lowest (ss_cold, 2.1 V, 100 pF). The broken loop agrees with Tian within 0.12 deg and the sizing model within 2.1 deg, so margin_agreement and model_agreement hold too. The three rows stay pending for the layout item only. The light-load pairs that rang at a damping ratio of 0.31 to 0.36 with the former point (Cm of 9.92 pF) now have 0.57 or more. The lowest figure is the step at 5 mA at ss_cold, 2.1 V and 100 pF, a pair at 0.89 MHz with a damping ratio of 0.47 beside a Tian margin of 89 deg. At such well-damped loads the fitted pair moves by up to about 0.1 in damping ratio with the order that the fit takes, so the figure there is less firm than at 50 uA and 200 uA.
+
+The fault `mirror_ratio_quarter` (tests/faults/mirror_ratio_quarter.patch, K cut from 4 to 1 with the cancelling source) is a listed miss. On a patched copy of commit ac6ef58 the same `signoff sim` gave a lowest pm_min_deg of 47.1 deg (ff_cold, 3.6 V, 500 pF), so the design still meets the row with the cut, and the sizing model gives 46.0 deg at K/4. The design is not weakened to catch it, so it has no [[fault]] entry, and its unbuilt row in signoff/pending carries these figures.
 
 ## 6. Development notes
 
@@ -211,22 +220,21 @@ The figures below were measured on this machine (8 cores). The area figures are 
 | whole CI run, clean clone, empty HOME            | 434 s  | `CI=true HOME=$(mktemp -d) bash .ci/run`                   |
 | whole CI run on two cores, commit 1e01eb8        | 116 s  | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`    |
 
-The CI run holds `make`, whose check of the design point repeats the sizing search (about 2.3 minutes). The slowest own tests are the regeneration of one corner of the operating-point tables (24 s), the bias generator's spread over the corners (20 s) and the divider's 40 mismatch samples at five seeds (18 s).
+The CI run holds `make`, whose check of the design point repeats the sizing search (about 5 minutes since the closed-loop damping became a constraint, from the 5 min 16 s of `python -m inshape.sizing --write` on commit 909af0b). The slowest own tests are the regeneration of one corner of the operating-point tables (24 s), the bias generator's spread over the corners (20 s) and the divider's 40 mismatch samples at five seeds (18 s).
 
 The dc bench was timed on the schematic with `signoff sim signoff/ldo.toml dc --schematic` on the commit that added Section 5, against the 36 CPU-minutes that Section 6.1 of "inshape architecture" gives to all benches at seven corners.
 
 | Run                                            | CPU time   | Command options              |
 |------------------------------------------------|------------|------------------------------|
 | one dc run at tt                               | 3.6 s      | `--corner tt --samples 0` (two runs, 7.2 s) |
-| one loopgain run at tt, post script included, commit 9f03e54 | 21 s | `signoff sim signoff/ldo.toml loopgain --schematic --corner tt` (four runs, 84 s) |
-| all 28 loopgain runs, commit 9f03e54, four at a time | 17 min, 71 s the longest | runs of the deck alone, without the post script |
+| one loopgain run at tt, 3.6 V, 500 pF, post script included, commit 2fb617d | 32 s | `signoff sim signoff/ldo.toml loopgain --schematic -j 1 --corner tt --at vdd=3.6 --at cload=500p` |
+| all 28 loopgain runs, post scripts included, commit ac6ef58 | 26 min | `signoff sim signoff/ldo.toml loopgain --schematic -j 7` (5.5 min wall) |
 | one dc run at ss_cold, which tries more starting points | 12 s | `--corner ss_cold --samples 0` (two runs, 24 s) |
 | 40 mismatch samples at tt                      | 2.2 min    | `--corner tt --samples 40`   |
 | every corner and VIN and the 40 samples        | 4.2 min    | no options (36 s wall on 8 cores) |
 
-The 28 loopgain runs take about 17 CPU-minutes, while the loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes, so the bench is over its share. The heavy loads cost most, because each .ac and the tran repeat the operating point, which takes about 1 s at 20 mA against 0.2 s at 50 uA. The post script's fit takes about 1 s a load.
+The 28 loopgain runs take about 26 CPU-minutes, while the loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes, so the bench is over its share by about 3.5 times, and this is not yet mended. A profile of the deck of commit 33156dc at tt, 3.6 V and 500 pF (ngspice's `rusage time` around each analysis) gave about 10 s for loading the kit's models and re-reading the circuit at each load, 11 s for the five trans and 8 s for the .ac runs and operating points, because every .ac repeats its own operating point. The runs at -40 C and 2.1 V take about twice as long, because their operating points need source stepping. The post script's fit takes 0.2 s a record against 2.3 s before its rewrite, and its sizing model spends about 6 s deriving the loop's transfer functions with sympy in every run.
 
-One case of `tests/test_damping.py` is a listed miss, marked xfail. A response with two ringing pairs of similar size is fitted with its one pair between them, so the least damped pair is not found (test_least_damped_pair_is_taken, both orders).
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
 
