@@ -53,7 +53,7 @@ one. The table follows "Design review of the plan", Section 1.
        lead must be +90 degrees within 20) and
        ``tests/test_ldo.py::test_inverted_ca_sense_fails_the_lead_check``
        (``tests/faults/ca_sense_inverted.patch`` on a copy)
-     - closed (+88.5 degrees at tt, 3.3 V)
+     - closed (+88.8 degrees at tt, 3.3 V, design point of commit fdd678d)
    * - R2
      - high
      - The whole loop sits inside the extracted cell, and sign-off drops the

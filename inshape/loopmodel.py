@@ -142,15 +142,18 @@ def _solve(matrix, source, node, scale):
     return _positive(sp.Poly(numerator, S), sp.Poly(determinant, S))
 
 
-def _derive():
-    return {
-        # loop gain T = -beta Vo / Vt, positive at dc for negative feedback
-        "loop": _solve(*_equations(), "o", -SYMBOL["beta"]),
-        # return ratio of the pass device with the EA off, RR = -Vg / Vtest
-        "inner": _solve(*_equations(test_gm1=0, test_gm2=1), "g", -1),
-        # return ratio of the CA's output current with the EA off, RR = -Vn / Vtest
-        "ca": _solve(*_equations(test_gm1=0, test_ca=1), "n", -1),
-    }
+# loop gain T = -beta Vo / Vt, positive at dc for negative feedback; return
+# ratios of the pass device and of the CA's output current with the EA off
+SYSTEMS = {
+    "loop": (dict(), "o", -SYMBOL["beta"]),
+    "inner": (dict(test_gm1=0, test_gm2=1), "g", -1),
+    "ca": (dict(test_gm1=0, test_ca=1), "n", -1),
+}
+
+
+def _derive(key):
+    settings, node, scale = SYSTEMS[key]
+    return _solve(*_equations(**settings), node, scale)
 
 
 def _positive(numerator, denominator):
@@ -161,27 +164,38 @@ def _positive(numerator, denominator):
     return numerator, denominator
 
 
-_DERIVED = None
-_COEFFICIENTS = None
+class _Derived(dict):
+    """Polynomials of each system, derived the first time they are asked for."""
+
+    def __missing__(self, key):
+        if key not in SYSTEMS:
+            raise KeyError(key)
+        self[key] = _derive(key)
+        return self[key]
+
+    def items(self):
+        return [(key, self[key]) for key in SYSTEMS]
+
+
+class _Coefficients(dict):
+    """Numeric functions of the element values for each system, highest power first."""
+
+    def __missing__(self, key):
+        symbols = [SYMBOL[name] for name in NAMES]
+        self[key] = tuple(sp.lambdify(symbols, polynomial.all_coeffs(), "numpy") for polynomial in _DERIVED[key])
+        return self[key]
+
+
+_DERIVED = _Derived()
+_COEFFICIENTS = _Coefficients()
 
 
 def derived():
-    """Polynomials in s of the loop gain and of the pass device's return ratio."""
-    global _DERIVED
-    if _DERIVED is None:
-        _DERIVED = _derive()
+    """Polynomials in s of the loop gain and of the two return ratios, each derived on first use."""
     return _DERIVED
 
 
 def _coefficients():
-    """Numeric functions of the element values for every polynomial, highest power first."""
-    global _COEFFICIENTS
-    if _COEFFICIENTS is None:
-        symbols = [SYMBOL[name] for name in NAMES]
-        _COEFFICIENTS = {}
-        for key, polynomials in derived().items():
-            _COEFFICIENTS[key] = tuple(sp.lambdify(symbols, polynomial.all_coeffs(), "numpy")
-                                       for polynomial in polynomials)
     return _COEFFICIENTS
 
 

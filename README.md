@@ -184,7 +184,7 @@ The dc bench (benches/dc.sp) takes the block in ON with PD released and SS = 111
 | ff_hot  | 2.1 V | 1803.6 mV   | 22.19 uA | 4.20 mV         | 251 nA    | 193 / 235                |
 | ff_hot  | 3.6 V | 1810.3 mV   | 22.88 uA | 3.46 mV         | 256 nA    | 178 / 291                |
 
-Over 40 mismatch samples at tt the sigma of VOUT is 4.67 mV, against the row's 10 mV, in the same run. The quiescent current, the load regulation and the output sigma are therefore met on the schematic, and they stay on the pending list until the regulator is laid out and extracted. `tests/test_dc_bench.py` compares the quiescent current at tt with the branches counted in bias units plus the divider, bias and control currents, and the load regulation with the gate swing over the EA's gain and the feedback factor, each within a factor of 1.5. The CA's sense is held by `tests/test_ldo.py`, which requires its output current into GATE to lead VOUT by +90 degrees within 20 at 10 kHz (+88.5 degrees at tt), and `tests/faults/ca_sense_inverted.patch` must fail that check.
+Over 40 mismatch samples at tt the sigma of VOUT is 4.67 mV, against the row's 10 mV, in the same run. The quiescent current, the load regulation and the output sigma are therefore met on the schematic, and they stay on the pending list until the regulator is laid out and extracted. `tests/test_dc_bench.py` compares the quiescent current at tt with the branches counted in bias units plus the divider, bias and control currents, and the load regulation with the gate swing over the EA's gain and the feedback factor, each within a factor of 1.5. The CA's sense is held by `tests/test_ldo.py`, which requires its output current into GATE to lead VOUT by +90 degrees within 20 at 10 kHz (+88.8 degrees at tt and 3.3 V with the design point of commit fdd678d, from `ldo.run_bench`), and `tests/faults/ca_sense_inverted.patch` must fail that check.
 
 ### 5.1 Loop gain
 
