@@ -205,7 +205,7 @@ The lowest margins at each load over the seven corners and both VIN limits are l
 | 20 mA  | 100 pF | 88.6 deg     | ff_cold, 2.1 V | 68.4 deg (0.77)  | ff_cold, 2.1 V |
 | 20 mA  | 500 pF | 88.3 deg     | ff_cold, 2.1 V | 73.2 deg (0.89)  | tt, 3.6 V      |
 
-The phase_margin row is met on the schematic at all 28 points, with pm_min_deg of 49.5 deg at the lowest (ss_cold, 2.1 V, 100 pF). The broken loop agrees with Tian within 0.12 deg and the sizing model within 2.1 deg, so margin_agreement and model_agreement hold too. The three rows stay pending for the layout item only. The light-load pairs that rang at a damping ratio of 0.31 to 0.36 with the former point (Cm of 9.92 pF) now have 0.57 or more. The lowest figure is the step at 5 mA at ss_cold, 2.1 V and 100 pF, a pair at 0.89 MHz with a damping ratio of 0.47 beside a Tian margin of 89 deg. At such well-damped loads the fitted pair moves by up to about 0.1 in damping ratio with the order that the fit takes, so the figure there is less firm than at 50 uA and 200 uA.
+The phase_margin row is met on the schematic at all 28 points, with pm_min_deg of 49.5 deg at the lowest (ss_cold, 2.1 V, 100 pF). The `signoff run` of `.ci/run` on a clean clone at commit 2fb617d gave the same figures in its report.json (pm_min_deg 49.53 deg to 69.52 deg, agree_deg at most 0.121 deg, model_agree_deg at most 2.075 deg), and the dc figures of Section 5 with them. The broken loop agrees with Tian within 0.12 deg and the sizing model within 2.1 deg, so margin_agreement and model_agreement hold too. The three rows stay pending for the layout item only. The light-load pairs that rang at a damping ratio of 0.31 to 0.36 with the former point (Cm of 9.92 pF) now have 0.57 or more. The lowest figure is the step at 5 mA at ss_cold, 2.1 V and 100 pF, a pair at 0.89 MHz with a damping ratio of 0.47 beside a Tian margin of 89 deg. At such well-damped loads the fitted pair moves by up to about 0.1 in damping ratio with the order that the fit takes, so the figure there is less firm than at 50 uA and 200 uA.
 
 The fault `mirror_ratio_quarter` (tests/faults/mirror_ratio_quarter.patch, K cut from 4 to 1 with the cancelling source) is a listed miss. On a patched copy of commit ac6ef58 the same `signoff sim` gave a lowest pm_min_deg of 47.1 deg (ff_cold, 3.6 V, 500 pF), so the design still meets the row with the cut, and the sizing model gives 46.0 deg at K/4. The design is not weakened to catch it, so it has no [[fault]] entry, and its unbuilt row in signoff/pending carries these figures.
 
@@ -218,6 +218,8 @@ The figures below were measured on this machine (8 cores). The area figures are 
 | `python -m inshape.build`, 23 cells, median of 5 | 1.72 s | `benchmarks/build_time.py` (part of `make bench`)          |
 | own tests, `pytest -q tests`                     | 215 s  | inside the CI run below                                    |
 | whole CI run, clean clone, empty HOME            | 434 s  | `CI=true HOME=$(mktemp -d) bash .ci/run`                   |
+| whole CI run, clean clone, empty HOME, commit 2fb617d | 1137 s, 47 CPU-min | the same, with the loopgain bench and the re-sized point |
+| own tests at commit 2fb617d                      | 459 s  | inside that CI run (772 tests)                             |
 | whole CI run on two cores, commit 1e01eb8        | 116 s  | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`    |
 
 The CI run holds `make`, whose check of the design point repeats the sizing search (about 5 minutes since the closed-loop damping became a constraint, from the 5 min 16 s of `python -m inshape.sizing --write` on commit 909af0b). The slowest own tests are the regeneration of one corner of the operating-point tables (24 s), the bias generator's spread over the corners (20 s) and the divider's 40 mismatch samples at five seeds (18 s).
