@@ -540,9 +540,11 @@ causes of L1. The runs named are ``signoff sim signoff/ldo.toml loopgain
        20 of the 28 points (commit 33156dc, steps read with the fit of
        commit c75e6c3). The sizing model read 7.8 to 16 deg above the Tian
        margin. It left out the EA's PMOS diode pole, which lies in both
-       halves of the balanced OTA (4.8 MHz at tt), the divider tap's pole
-       (6.2 MHz at tt against 5.6 MHz in the model), the resistive load of
-       the benches and the MiM corner (+11.5 % at ss, -11 % at ff).
+       halves of the balanced OTA (4.8 MHz at tt in the model), the divider
+       tap's pole (6.15 MHz at tt, 3.6 V and 50 uA from an .ac of FBMID over
+       VFB in a copy of the deck of commit 33156dc, against 5.6 MHz in the
+       model), the resistive load of the benches and the MiM corner
+       (+11.5 % at ss, -11 % at ff).
      - The model carries all four, and then lies within 2.7 deg of the Tian
        margin at all 140 points of that run and within 0.06 of the step's
        damping ratio at 50 uA and 200 uA with 500 pF. The sizing code holds

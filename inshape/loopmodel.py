@@ -31,7 +31,7 @@ paper's text was compared with it.
 """
 
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 
 import numpy as np
 import sympy as sp
@@ -172,9 +172,6 @@ class _Derived(dict):
             raise KeyError(key)
         self[key] = _derive(key)
         return self[key]
-
-    def items(self):
-        return [(key, self[key]) for key in SYSTEMS]
 
 
 class _Coefficients(dict):
@@ -440,11 +437,14 @@ def damping(poles):
 
 
 def batch_damping(poles):
-    """damping() of each row of a (points, count) pole array; nan marks no pole."""
+    """damping() of each row of a (points, count) pole array; nan marks no pole.
+
+    A row with no pole at all gives nan, so that no bound is met by it.
+    """
     poles = np.asarray(poles, dtype=complex)
     present = np.isfinite(poles)
     ratio = np.where(present, -poles.real / np.where(present, np.abs(poles), 1.0), np.inf)
-    return np.min(ratio, axis=1)
+    return np.where(present.any(axis=1), np.min(ratio, axis=1), np.nan)
 
 
 def stable(poles):

@@ -65,13 +65,6 @@ FOLD_FINGERS = 4
 PM_LOWEST_LOAD = 55.0
 PM_EVERY_LOAD = 45.0
 Q_MAX = 0.9
-
-# The least closed-loop damping ratio gives the step-equivalent margin that
-# the loopgain bench reads. The schematic is sized for 50 deg of it, and the
-# model's least damping read up to 0.06 above the bench's step fit at 50 uA
-# and 200 uA, so the model is held that much higher.
-STEP_MARGIN = 50.0
-DAMPING_GAP = 0.06
 Q_FLAT = 1 / math.sqrt(2)
 MIRROR_OVER_INTERNAL = 5.0
 DOUBLET_OVER_CROSSOVER = 5.0
@@ -79,6 +72,13 @@ GATE_GAIN_MIN = 100.0
 NOISE_MAX = 200e-9
 OFFSET_MAX = 6e-3
 IQ_MAX = 70e-6
+
+# The least closed-loop damping ratio gives the step-equivalent margin that
+# the loopgain bench reads. The schematic is sized for 50 deg of it, and the
+# model's least damping read up to 0.06 above the bench's step fit at 50 uA
+# and 200 uA, so the model is held that much higher.
+STEP_MARGIN = 50.0
+DAMPING_GAP = 0.06
 
 
 class SizingError(ValueError):
@@ -242,9 +242,10 @@ def balanced_ota(kit, design, point, notes=None):
 
     Each input drain sits on a PMOS diode. One diode is mirrored 1:1 to the
     PMOS output, the other through a PMOS copy and an NMOS diode to the NMOS
-    output, and both outputs drive the gate node. Returns gm1, the gate capacitance of one input side, the two output
-    devices' conductance and capacitance on the gate node, and the angular
-    frequencies of the PMOS and NMOS diode nodes.
+    output, and both outputs drive the gate node. Returns gm1, the gate
+    capacitance of one input side, the two output devices' conductance and
+    capacitance on the gate node, and the angular frequencies of the PMOS and
+    NMOS diode nodes.
     """
     notes = set() if notes is None else notes
     spread = BIAS_SPREAD[point.corner]
@@ -415,6 +416,9 @@ def batch_damping(values):
 
 def damping_for(margin):
     """Damping ratio whose step-equivalent margin is margin degrees."""
+    most = damping.equivalent_margin(1.0)
+    if isinstance(margin, bool) or not isinstance(margin, (int, float)) or not 0 < margin <= most:
+        raise SizingError(f"step-equivalent margin {margin!r} must lie above 0 and at most {most:.1f} deg")
     low, high = 0.0, 1.0
     for _ in range(60):
         middle = (low + high) / 2
@@ -748,9 +752,14 @@ def search(kit, ea_grid=EA_SEARCH, ca_grid=CA_SEARCH, log=None):
                     results.append((sized, bad))
                     if log:
                         log(f"{_describe(design)}: {', '.join(bad) or 'meets every constraint'}")
-    results.sort(key=lambda pair: (len(pair[1]), budget_share(kit, pair[0]) > BUDGET_SHARE,
-                                   round((pair[0].cc + pair[0].cm) / CAPACITANCE_STEP), quiescent(kit, pair[0])))
+    results.sort(key=lambda pair: rank(kit, *pair))
     return results, rejected, ranked
+
+
+def rank(kit, sized, failed):
+    """Sort key of a sized design: failures, then budget room, capacitance and quiescent current."""
+    return (len(failed), budget_share(kit, sized) > BUDGET_SHARE, round((sized.cc + sized.cm) / CAPACITANCE_STEP),
+            quiescent(kit, sized))
 
 
 def _describe(design):

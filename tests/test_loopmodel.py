@@ -206,3 +206,10 @@ def test_batch_damping_agrees_with_damping_in_both_orders():
     assert loopmodel.batch_damping(rows).tolist() == pytest.approx(expected)
     assert loopmodel.batch_damping([row[::-1] for row in rows]).tolist() == pytest.approx(expected)
     assert expected[2] < 0
+
+
+def test_batch_damping_of_a_row_without_poles_meets_no_bound():
+    found = loopmodel.batch_damping([[np.nan, np.nan], [complex(-1, 1), np.nan]])
+    assert math.isnan(found[0])
+    assert found[1] == pytest.approx(1 / math.sqrt(2))
+    assert not found[0] >= 0.5

@@ -394,3 +394,44 @@ def test_compare_names_each_difference():
 
 def test_figure_prints_value_and_place():
     assert str(Figure(1.5, "tt")) == "1.5 at tt"
+
+
+# -----------------------------------------------------------------------------
+# Budget room and ranking
+# -----------------------------------------------------------------------------
+
+def _shares(monkeypatch, noise, offset, gain):
+    rows = [("CA noise", noise, True), ("CA offset", offset, True), ("gate-node gain", gain, True),
+            ("quiescent current", 20e-6, True)]
+    monkeypatch.setattr(sizing, "cheap_rows", lambda kit, design: rows)
+
+
+@pytest.mark.parametrize("noise, offset, gain, share", [
+    (140e-9, 3e-3, 200.0, 0.7),   # noise the largest
+    (100e-9, 4.2e-3, 200.0, 0.7),  # offset the largest
+    (100e-9, 3e-3, 100 / 0.7, 0.7),  # gate gain the largest
+])
+def test_budget_share_takes_the_largest_in_any_order(monkeypatch, noise, offset, gain, share):
+    _shares(monkeypatch, noise, offset, gain)
+    assert sizing.budget_share(None, ON_GRID) == pytest.approx(share)
+
+
+def test_rank_puts_budget_room_before_capacitance_in_both_orders(monkeypatch):
+    roomy = replace(ON_GRID, cc=2e-12, cm=30e-12)
+    tight = replace(ON_GRID, cc=2e-12, cm=10e-12)
+    share = {roomy: 0.69, tight: 0.71}
+    monkeypatch.setattr(sizing, "budget_share", lambda kit, design: share[design])
+    monkeypatch.setattr(sizing, "quiescent", lambda kit, design: 20e-6)
+    for order in ([roomy, tight], [tight, roomy]):
+        assert sorted(order, key=lambda design: sizing.rank(None, design, []))[0] == roomy
+    # just past the share the cheaper design wins again
+    share[roomy] = 0.701
+    assert sorted([roomy, tight], key=lambda design: sizing.rank(None, design, []))[0] == tight
+    # a failed constraint ranks last whatever its room
+    assert sorted([roomy, tight], key=lambda design: sizing.rank(None, design, ["CA noise"] * (design is tight)))[0] == roomy
+
+
+@pytest.mark.parametrize("margin", [0.0, -5.0, 76.4, float("nan"), "50", True])
+def test_damping_for_refuses_a_margin_out_of_reach(margin):
+    with pytest.raises(SizingError, match="step-equivalent margin"):
+        sizing.damping_for(margin)
