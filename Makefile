@@ -24,7 +24,7 @@ $(VENV)/installed: pyproject.toml
 
 build: $(VENV)/installed
 	$(PY) -m inshape.build --out build
-	$(PY) -m inshape.ldo --out build
+	$(PY) -m inshape.regulator.ldo --out build
 	$(PY) -m inshape.sizing --check
 
 test: build

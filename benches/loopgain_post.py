@@ -11,7 +11,7 @@ import sys
 # so a run by hand takes the single thread that signoff sets.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-from inshape import damping  # noqa: E402
+from inshape.sizing import damping  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Bench settings
@@ -107,17 +107,17 @@ def step_margins(folder, figures, count=len(LOADS)):
 
 def model_margins(corner, vin, cload):
     """Outer-loop margin of the sizing model at each load, from the committed design point."""
-    from inshape import loopmodel, oppoints, sizing
+    from inshape.sizing import loopmodel, oppoints, search
 
     try:
-        kit = sizing.Kit()
-        design = sizing.read_point(sizing.POINT_FILE)
+        kit = search.Kit()
+        design = search.read_point(search.POINT_FILE)
         if corner not in kit.corners:
             raise PostError(f"SIGNOFF_CORNER {corner!r} is not a corner of the operating-point tables "
                             f"({', '.join(kit.corners)})")
-        at = [sizing.Point(corner, vin, load, cload) for load in LOADS]
-        return [margin for margin, _ in sizing.margins(kit, design, at)]
-    except (sizing.SizingError, oppoints.OpPointError, loopmodel.ModelError) as error:
+        at = [search.Point(corner, vin, load, cload) for load in LOADS]
+        return [margin for margin, _ in search.margins(kit, design, at)]
+    except (search.SizingError, oppoints.OpPointError, loopmodel.ModelError) as error:
         raise PostError(f"sizing model at {corner}, {vin:g} V: {error}") from None
 
 

@@ -8,7 +8,7 @@ import sys
 import tempfile
 import time
 
-from inshape import cells
+from inshape.primitives import cells
 
 RUNS = 5
 

@@ -10,8 +10,9 @@ import tempfile
 
 import klayout.db as db
 
-from inshape import cells, devices, diffpair, guard, mirror, mos
-from inshape.rules import PDK, layer
+from inshape.primitives import cells, diffpair, mirror, mos
+from inshape.core import devices, guard
+from inshape.core.rules import PDK, layer
 
 MODULES = {mos.build: mos, diffpair.build: diffpair, mirror.build: mirror}
 
@@ -251,7 +252,7 @@ def main():
         print(f"gencell_area: {error}", file=sys.stderr)
         return 1
     if not rows:
-        print("gencell_area: no device cells found in inshape.cells", file=sys.stderr)
+        print("gencell_area: no device cells found in inshape.primitives.cells", file=sys.stderr)
         return 1
 
     print(table_line([title for title, _, _ in COLUMNS]))

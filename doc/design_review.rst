@@ -129,7 +129,7 @@ one. The table follows "Design review of the plan", Section 1.
      - The sizing code sets the design point under every constraint at once.
        gm1 is raised to 60 uS to 100 uS, with adaptive CA bias as the first
        alternative. The 4 pF stretch row is expected unmet and is listed.
-     - Design-point table of the sizing code (``inshape/design_point.toml``,
+     - Design-point table of the sizing code (``inshape/sizing/design_point.toml``,
        held by ``python -m inshape.sizing --check`` in ``make`` and by
        ``tests/test_sizing.py::test_committed_point_holds_every_constraint``),
        and every binding row after extraction

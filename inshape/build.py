@@ -5,15 +5,22 @@
 import argparse
 import sys
 
-from inshape import cells
+from inshape.primitives import cells
+from inshape.sizing import point
+
+
+def build_all(out, path=point.FILE):
+    """Every signed-off cell into out, Cc and Cm from the design point at path."""
+    return cells.build_all(out, point.tables(path), path)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m inshape.build")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--point", default=point.FILE, help="design-point file")
     args = parser.parse_args(argv)
     try:
-        paths = cells.build_all(args.out)
+        paths = build_all(args.out, args.point)
     except (OSError, ValueError) as error:
         print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1

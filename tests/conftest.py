@@ -4,12 +4,13 @@
 
 import pytest
 
-from inshape import cells
+from inshape import build
+from inshape.primitives import cells
 
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     """Every signed-off cell built once into a folder of its own."""
     out = tmp_path_factory.mktemp("built")
-    cells.build_all(str(out))
+    build.build_all(str(out))
     return out

@@ -6,7 +6,9 @@ import math
 
 import pytest
 
-from inshape import bias, ngspice, point, schematic
+from inshape.regulator import bias, schematic
+from inshape.core import ngspice
+from inshape.sizing import point
 
 # slowest start-up: highest thresholds, and the resistor high
 START_CORNER = "ss_cold"

@@ -9,11 +9,12 @@ import sys
 import klayout.db as db
 import pytest
 
-from inshape import build, cells, diffpair, mirror, mos, nwell_ring, ptap_ring
-from inshape.devices import DeviceError, check_size
-from inshape.guard import RingError
-from inshape.rules import NAME_LENGTH, CellNameError, RuleError, check_name, to_nm
-from inshape.spice import WriteError
+from inshape import build
+from inshape.primitives import cells, diffpair, mirror, mos, nwell_ring, ptap_ring
+from inshape.core.devices import DeviceError, check_size
+from inshape.core.guard import RingError
+from inshape.core.rules import NAME_LENGTH, CellNameError, RuleError, check_name, to_nm
+from inshape.core.spice import WriteError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MARK = b"\nstale copy\n"
@@ -113,7 +114,7 @@ def test_failed_gds_write_keeps_the_old_pair(tmp_path, monkeypatch):
     def broken(self, path):
         raise RuntimeError("writer stopped")
 
-    monkeypatch.setattr("inshape.draw.Canvas.write", broken)
+    monkeypatch.setattr("inshape.core.draw.Canvas.write", broken)
     with pytest.raises(WriteError, match=r"gds/pair\.gds: writer stopped"):
         mos.build(str(tmp_path), "pair", w=2)
     assert unmarked(tmp_path) == []
@@ -160,17 +161,17 @@ def test_failed_build_leaves_every_cell_stale(tmp_path, capsys):
 def test_failed_first_build_installs_no_cell(tmp_path):
     os.makedirs(tmp_path / "spice" / "diffpair.spice")
     with pytest.raises(WriteError, match="diffpair.spice"):
-        cells.build_all(str(tmp_path))
+        build.build_all(str(tmp_path))
     assert files_under(tmp_path) == []
 
 
 def test_bad_cell_in_the_set_installs_no_cell(tmp_path, monkeypatch):
-    cells.build_all(str(tmp_path))
+    build.build_all(str(tmp_path))
     mark_every_file(tmp_path)
     before = files_under(tmp_path)
     monkeypatch.setattr(cells, "CELLS", cells.CELLS + [("late", mos.build, dict(w=0.4), "bad size")])
     with pytest.raises(DeviceError, match="w = 0.4 um is under"):
-        cells.build_all(str(tmp_path))
+        build.build_all(str(tmp_path))
     assert unmarked(tmp_path) == []
     assert files_under(tmp_path) == before
     assert sorted(os.listdir(tmp_path)) == ["gds", "spice"]
@@ -271,7 +272,7 @@ def test_both_files_get_the_mode_of_the_umask(tmp_path, mask, mode):
     try:
         gds, spice = mos.build(str(tmp_path), "modes")
         mos.build(str(tmp_path), "modes", w=2)
-        built = cells.build_all(str(tmp_path / "all"))
+        built = build.build_all(str(tmp_path / "all"))
     finally:
         os.umask(old)
     for path in [gds, spice] + [path for pair in built for path in pair]:

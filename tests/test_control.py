@@ -7,8 +7,9 @@ import re
 
 import pytest
 
-from inshape import control, ngspice, schematic
-from inshape.oppoints import CORNERS
+from inshape.regulator import control, schematic
+from inshape.core import ngspice
+from inshape.sizing.oppoints import CORNERS
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 US = 1e-6

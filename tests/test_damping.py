@@ -8,7 +8,7 @@ import os
 import numpy as np
 import pytest
 
-from inshape import damping
+from inshape.sizing import damping
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
@@ -426,7 +426,7 @@ def test_regulator_steps_that_failed_fit_within_half_a_percent(name):
     """Load steps of the loopgain bench at 125 C, at 1 mA and 5 mA.
 
     The files were written at commit 33156dc (benches/loopgain.sp as last
-    changed at 9f03e54, the schematic netlist of python -m inshape.ldo) by
+    changed at 9f03e54, the schematic netlist of python -m inshape.regulator.ldo) by
 
         signoff sim signoff/ldo.toml loopgain --schematic --corner CORNER \\
             --at vdd=VDD --at cload=CLOAD -j 1 --out OUT

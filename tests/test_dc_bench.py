@@ -7,7 +7,9 @@ import re
 
 import pytest
 
-from inshape import ldo, ngspice, point
+from inshape.regulator import ldo
+from inshape.core import ngspice
+from inshape.sizing import point
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "dc.sp")

@@ -9,9 +9,11 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
-from inshape import divider, magicext, ringcheck
-from inshape.divider import CheckError, DividerError
-from inshape.rules import CellNameError
+from inshape.primitives import divider
+from inshape.core import magicext
+from inshape.checks import ringcheck
+from inshape.primitives.divider import CheckError, DividerError
+from inshape.core.rules import CellNameError
 
 REGULATOR = dict(ratio="2/3", w=2.85, l=55.81, m=3)
 SECOND = dict(ratio="1/2", w=1.41, l=6.735, m=2)

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import sys
 
-from inshape import ringcheck
+from inshape.checks import ringcheck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -45,7 +45,7 @@ def _patched_copy(tmp_path, patch):
 
 
 def _ldo_netlist(root, out):
-    run = subprocess.run([sys.executable, "-m", "inshape.ldo", "--out", str(out)], cwd=root,
+    run = subprocess.run([sys.executable, "-m", "inshape.regulator.ldo", "--out", str(out)], cwd=root,
                          capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(root)))
     assert run.returncode == 0, run.stdout + run.stderr
     return (out / "spice" / "ldo.spice").read_text()

@@ -7,7 +7,7 @@ from collections import defaultdict
 
 import pytest
 
-from inshape import magicext
+from inshape.core import magicext
 
 TOLERANCE = 0.05
 

@@ -8,7 +8,8 @@ import re
 
 import pytest
 
-from inshape import ldo, ngspice
+from inshape.regulator import ldo
+from inshape.core import ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "loopgain.sp")

@@ -13,7 +13,7 @@ import sys
 import numpy as np
 import pytest
 
-from inshape import damping
+from inshape.sizing import damping
 from test_damping import CROSSOVER, EDGE, pair, record, write
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -71,11 +71,11 @@ def edit(path, old, new):
 
 @pytest.fixture(scope="module")
 def model():
-    from inshape import sizing
-    kit = sizing.Kit()
-    design = sizing.read_point(sizing.POINT_FILE)
-    at = [sizing.Point("tt", 2.1, load, 100e-12) for load in sizing.LOADS]
-    return [margin for margin, _ in sizing.margins(kit, design, at)]
+    from inshape.sizing import search
+    kit = search.Kit()
+    design = search.read_point(search.POINT_FILE)
+    at = [search.Point("tt", 2.1, load, 100e-12) for load in search.LOADS]
+    return [margin for margin, _ in search.margins(kit, design, at)]
 
 
 # -----------------------------------------------------------------------------

@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from inshape import loopmodel
-from inshape.loopmodel import Elements
+from inshape.sizing import loopmodel
+from inshape.sizing.loopmodel import Elements
 
 # pass device at 50 uA and tt (kit notes), first cut of the plan's CA
 FIRST_CUT = dict(gm1=20e-6, R1=20e6, C1=2.1e-12, gca=5e-6, Cx=30e-15, K=8, gmp=5e-6, Cp=1e-15,

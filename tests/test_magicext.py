@@ -4,7 +4,7 @@
 
 import pytest
 
-from inshape import magicext
+from inshape.core import magicext
 
 
 def test_missing_gds_fails(tmp_path):

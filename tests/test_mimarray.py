@@ -10,9 +10,13 @@ import subprocess
 
 import pytest
 
-from inshape import cells, magicext, mimarray
-from inshape.mimarray import MimError
-from inshape.rules import CellNameError
+from inshape import build
+from inshape.core import magicext
+from inshape.core.rules import CellNameError
+from inshape.primitives import cells, mimarray
+from inshape.primitives.mimarray import MimError
+from inshape.sizing import point
+from inshape.sizing.point import PointError
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
@@ -23,7 +27,7 @@ DESIGN = {"mimarray_cc": "cc", "mimarray_cm": "cm"}
 
 def entry(name):
     found = [(builder, arguments) for cell, builder, arguments, _ in cells.CELLS if cell == name]
-    assert len(found) == 1, f"{name} is not listed once in inshape.cells.CELLS"
+    assert len(found) == 1, f"{name} is not listed once in inshape.primitives.cells.CELLS"
     return found[0]
 
 
@@ -31,7 +35,7 @@ def arguments_of(name):
     """rows, cols, w, l and dummies of a signed-off cell, as built."""
     builder, arguments = entry(name)
     if builder is mimarray.build_design:
-        choice = mimarray.choose(mimarray.design_capacitance(arguments["key"]))
+        choice = mimarray.choose(design_value(arguments["key"]))
         return dict(choice.arguments(), dummies=arguments.get("dummies", False))
     assert builder is mimarray.build
     return dict(dict(rows=1, cols=2, w=10, l=10, dummies=False), **arguments)
@@ -128,26 +132,33 @@ def test_netlist_has_one_line_for_each_active_unit(tmp_path):
 # Design point
 # -----------------------------------------------------------------------------
 
+def design_value(key, path=point.FILE):
+    return mimarray.design_capacitance(key, point.tables(path), path)
+
+
 def test_design_point_errors_name_the_file_and_key(tmp_path):
     garbled = os.path.join(CASES, "mimarray_point_garbled.toml")
     partial = os.path.join(CASES, "mimarray_point_partial.toml")
-    with pytest.raises(MimError, match="mimarray_point_garbled.toml: unreadable design point"):
-        mimarray.design_capacitance("cc", garbled)
+    with pytest.raises(PointError, match="mimarray_point_garbled.toml: unreadable design point"):
+        design_value("cc", garbled)
     with pytest.raises(MimError, match=r"mimarray_point_partial.toml: \[design\] cc = -2e-12 must be a positive capacitance"):
-        mimarray.design_capacitance("cc", partial)
+        design_value("cc", partial)
     with pytest.raises(MimError, match=r"mimarray_point_partial.toml: the \[design\] table has no 'cm'"):
-        mimarray.design_capacitance("cm", partial)
-    with pytest.raises(MimError, match="none.toml: no such design-point file"):
-        mimarray.design_capacitance("cc", str(tmp_path / "none.toml"))
+        design_value("cm", partial)
+    with pytest.raises(PointError, match="none.toml: no such design-point file"):
+        design_value("cc", str(tmp_path / "none.toml"))
     with pytest.raises(MimError, match="key = 'nokit' must be one of cc, cm"):
-        mimarray.design_capacitance("nokit")
+        design_value("nokit")
 
 
 def test_build_from_a_bad_design_point_writes_nothing(tmp_path):
-    with pytest.raises(MimError, match="unreadable design point"):
-        mimarray.build_design(str(tmp_path / "out"), "cc", "cc",
-                              path=os.path.join(CASES, "mimarray_point_garbled.toml"))
+    partial = os.path.join(CASES, "mimarray_point_partial.toml")
+    with pytest.raises(MimError, match="must be a positive capacitance"):
+        mimarray.build_design(str(tmp_path / "out"), "cc", "cc", point.tables(partial), partial)
+    with pytest.raises(PointError, match="unreadable design point"):
+        build.build_all(str(tmp_path / "all"), os.path.join(CASES, "mimarray_point_garbled.toml"))
     assert not os.path.exists(tmp_path / "out")
+    assert not os.path.exists(tmp_path / "all")
 
 
 # -----------------------------------------------------------------------------
@@ -160,7 +171,7 @@ def near_square(choice):
 
 @pytest.mark.parametrize("key", mimarray.KEYS)
 def test_design_point_is_met(key):
-    target = mimarray.design_capacitance(key)
+    target = design_value(key)
     choice = mimarray.choose(target)
     assert abs(choice.value / target - 1) <= 0.005
     assert abs(hand_value(choice.rows, choice.cols, choice.w, choice.l) / target - 1) <= 0.005
@@ -271,7 +282,7 @@ def test_extracted_units_add_up_to_the_hand_value(built, tmp_path, name):
     extracted = sum(area_cap * (d.w + growth) * (d.l + growth) for d in active)
     assert extracted == pytest.approx(hand_value(rows, cols, w, l), rel=0.05)
     if name in DESIGN:
-        target = mimarray.design_capacitance(DESIGN[name])
+        target = design_value(DESIGN[name])
         assert extracted == pytest.approx(target, rel=0.05)
 
 
@@ -322,4 +333,4 @@ def test_ac_capacitance_of_the_extracted_cells(built, tmp_path):
         assert math.isfinite(measured[name])
         assert measured[name] == pytest.approx(hand, rel=0.05), name
         if name in DESIGN:
-            assert measured[name] == pytest.approx(mimarray.design_capacitance(DESIGN[name]), rel=0.05)
+            assert measured[name] == pytest.approx(design_value(DESIGN[name]), rel=0.05)

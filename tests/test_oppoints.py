@@ -11,8 +11,8 @@ import sys
 
 import pytest
 
-from inshape import oppoints
-from inshape.oppoints import OpPointError
+from inshape.sizing import oppoints
+from inshape.sizing.oppoints import OpPointError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -31,7 +31,7 @@ def tables():
 
 
 def command(*argv):
-    return subprocess.run([sys.executable, "-m", "inshape.oppoints", *argv], capture_output=True,
+    return subprocess.run([sys.executable, "-m", "inshape.sizing.oppoints", *argv], capture_output=True,
                           text=True, cwd=ROOT, env=dict(os.environ, PYTHONPATH=ROOT))
 
 
@@ -533,7 +533,7 @@ def faulty_copy(tmp_path, patch):
     shutil.copytree(os.path.join(ROOT, "signoff"), tmp_path / "signoff")
     applied = subprocess.run(["git", "apply", "-p1", path], cwd=tmp_path, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stderr
-    return tmp_path / "inshape" / "oppoints.py"
+    return tmp_path / "inshape" / "sizing" / "oppoints.py"
 
 
 def run_copy(tmp_path, source):
@@ -544,7 +544,7 @@ def run_copy(tmp_path, source):
 def test_linear_id_interpolation_is_caught(tmp_path):
     faulty_copy(tmp_path, "oppoints_linear_in_id.patch")
     middle = math.sqrt(250e-9 * 500e-9)
-    source = (f"from inshape import oppoints\n"
+    source = (f"from inshape.sizing import oppoints\n"
               f"units = oppoints.load({CASES!r}).units\n"
               f"low = oppoints.unit_point(units, 'tt', 'nfet', 4, 4, 250e-9, 0.6)['gm']\n"
               f"high = oppoints.unit_point(units, 'tt', 'nfet', 4, 4, 500e-9, 0.6)['gm']\n"
@@ -559,7 +559,7 @@ def test_unchecked_current_is_caught(tmp_path, tables):
     faulty_copy(tmp_path, "oppoints_current_unchecked.patch")
     points = results_of(tables)
     points["pass", 3.6, 5e-3]["idrain"] = 5e-3 * 1.02
-    source = (f"from inshape import oppoints\n"
+    source = (f"from inshape.sizing import oppoints\n"
               f"points = {points!r}\n"
               f"passes, _ = oppoints.rows_from('tt', points)\n"
               f"print(len(passes))\n")

@@ -9,8 +9,9 @@ import sys
 
 import pytest
 
-from inshape import cells, diffpair, paircheck
-from inshape.magicext import ExtractError
+from inshape.primitives import cells, diffpair
+from inshape.checks import paircheck
+from inshape.core.magicext import ExtractError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PATCH = os.path.join(ROOT, "tests", "faults", "pair_tracks_one_sided.patch")
@@ -23,7 +24,7 @@ MIRROR_COUPLING_FF = 10.0
 
 def command(*argv):
     env = dict(os.environ, PYTHONPATH=ROOT)
-    return subprocess.run([sys.executable, "-m", "inshape.paircheck", *argv],
+    return subprocess.run([sys.executable, "-m", "inshape.checks.paircheck", *argv],
                           capture_output=True, text=True, cwd=ROOT, env=env)
 
 
@@ -60,10 +61,10 @@ def test_one_sided_tracks_fail(tmp_path):
                     ignore=shutil.ignore_patterns("__pycache__"))
     applied = subprocess.run(["git", "apply", "-p1", PATCH], cwd=tmp_path, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stderr
-    assert "D1\", \"D2\", \"S\"" in (tmp_path / "inshape" / "diffpair.py").read_text()
+    assert "D1\", \"D2\", \"S\"" in (tmp_path / "inshape" / "primitives" / "diffpair.py").read_text()
 
     arguments = ", ".join(f"{key}={value!r}" for key, value in ARGUMENTS["diffpair"].items())
-    source = f"from inshape import diffpair; diffpair.build('out', 'diffpair', {arguments})"
+    source = f"from inshape.primitives import diffpair; diffpair.build('out', 'diffpair', {arguments})"
     built = subprocess.run([sys.executable, "-c", source], cwd=tmp_path, capture_output=True, text=True,
                            env=dict(os.environ, PYTHONPATH=str(tmp_path)))
     assert built.returncode == 0, built.stderr

@@ -10,9 +10,10 @@ import sys
 
 import pytest
 
-from inshape import magicext, passarray, rules
-from inshape.passarray import DensityError, PassArrayError
-from inshape.rules import CellNameError
+from inshape.core import magicext, rules
+from inshape.primitives import passarray
+from inshape.primitives.passarray import DensityError, PassArrayError
+from inshape.core.rules import CellNameError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -271,7 +272,7 @@ def test_row_is_split_just_past_the_tap_reach():
 
 @pytest.mark.parametrize("name", [name for name, _ in SIZES])
 def test_ring_check_passes(signed, name):
-    run = subprocess.run([sys.executable, "-m", "inshape.ringcheck", str(signed / "gds" / f"{name}.gds")],
+    run = subprocess.run([sys.executable, "-m", "inshape.checks.ringcheck", str(signed / "gds" / f"{name}.gds")],
                          capture_output=True, text=True, cwd=ROOT)
     assert run.returncode == 0, run.stdout + run.stderr
 

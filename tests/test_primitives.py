@@ -7,9 +7,12 @@ from collections import Counter
 
 import pytest
 
-from inshape import cells, diffpair, magicext, mirror, mos, nwell_ring, ptap_ring, ringnet
-from inshape.devices import DeviceError, palindrome
-from inshape.guard import RingError
+from inshape import build
+from inshape.primitives import cells, diffpair, mirror, mos, nwell_ring, ptap_ring
+from inshape.core import magicext
+from inshape.checks import ringnet
+from inshape.core.devices import DeviceError, palindrome
+from inshape.core.guard import RingError
 
 # -----------------------------------------------------------------------------
 # Bad input
@@ -84,8 +87,8 @@ def test_bad_input_keeps_what_was_written(tmp_path):
 # -----------------------------------------------------------------------------
 
 def test_building_twice_gives_identical_bytes(tmp_path):
-    first = cells.build_all(str(tmp_path / "first"))
-    second = cells.build_all(str(tmp_path / "second"))
+    first = build.build_all(str(tmp_path / "first"))
+    second = build.build_all(str(tmp_path / "second"))
     for (gds_a, spice_a), (gds_b, spice_b) in zip(first, second):
         assert open(gds_a, "rb").read() == open(gds_b, "rb").read(), gds_a
         assert open(spice_a).read() == open(spice_b).read(), spice_a
@@ -162,7 +165,7 @@ def test_ring_is_one_labelled_net(built, name):
 
 def test_ring_net_check_fails_on_a_split_ring(built, tmp_path):
     import klayout.db as db
-    from inshape.rules import LAYERS
+    from inshape.core.rules import LAYERS
     layout = db.Layout()
     layout.read(str(built / "gds" / "ptap_ring.gds"))
     top = layout.top_cell()
@@ -192,5 +195,5 @@ def test_ring_net_check_fails_on_missing_and_garbled_files(tmp_path):
 @pytest.mark.parametrize("name", [name for name in cells.names()
                                   if name not in cells.RINGS + cells.PASSIVE])
 def test_every_device_cell_passes_the_guard_ring_script(built, name):
-    from inshape import ringcheck
+    from inshape.checks import ringcheck
     assert ringcheck.check(str(built / "gds" / f"{name}.gds")) == []

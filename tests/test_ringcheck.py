@@ -9,8 +9,9 @@ import sys
 import klayout.db as db
 import pytest
 
-from inshape import diffpair, mirror, ptap_ring, ringcheck
-from inshape.rules import layer
+from inshape.primitives import diffpair, mirror, ptap_ring
+from inshape.checks import ringcheck
+from inshape.core.rules import layer
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -200,7 +201,7 @@ def test_one_bad_file_fails_the_run(tmp_path, capsys):
 
 def test_command_line(tmp_path):
     environment = dict(os.environ, PYTHONPATH=ROOT)
-    result = subprocess.run([sys.executable, "-m", "inshape.ringcheck", str(tmp_path / "missing.gds")],
+    result = subprocess.run([sys.executable, "-m", "inshape.checks.ringcheck", str(tmp_path / "missing.gds")],
                             capture_output=True, text=True, env=environment, cwd=ROOT)
     assert result.returncode == 2
     assert "missing.gds" in result.stderr

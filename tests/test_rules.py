@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from inshape import rules
+from inshape.core import rules
 
 
 def deck_values():

@@ -6,8 +6,9 @@ import os
 
 import pytest
 
-from inshape import mos, schematic
-from inshape.rules import CellNameError
+from inshape.primitives import mos
+from inshape.regulator import schematic
+from inshape.core.rules import CellNameError
 
 SMALL = dict(kind="nfet", w=2, l=1, fingers=1)
 OTHER = dict(kind="nfet", w=2, l=1, fingers=2)

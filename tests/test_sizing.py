@@ -9,8 +9,8 @@ from dataclasses import replace
 
 import pytest
 
-from inshape import loopmodel, oppoints, sizing
-from inshape.sizing import Design, Figure, Point, SizingError
+from inshape.sizing import loopmodel, oppoints, search
+from inshape.sizing.search import Design, Figure, Point, SizingError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -21,12 +21,12 @@ ON_GRID = Design(i_ea=8e-6, k=4, ib=1e-6, unit=(4, 4), cc=2e-12, cm=10e-12)
 
 @pytest.fixture(scope="module")
 def kit():
-    return sizing.Kit()
+    return search.Kit()
 
 
 @pytest.fixture(scope="module")
 def committed():
-    return sizing.read_point(sizing.POINT_FILE)
+    return search.read_point(search.POINT_FILE)
 
 
 def row(kit, kind, w, l, current, corner="tt", vds=0.6):
@@ -40,30 +40,30 @@ def row(kit, kind, w, l, current, corner="tt", vds=0.6):
 def test_lowest_and_highest_in_both_orders():
     pairs = [(3.0, "a"), (1.0, "b"), (2.0, "c")]
     for order in (pairs, pairs[::-1]):
-        assert (sizing.lowest(order).value, sizing.lowest(order).where) == (1.0, "b")
-        assert (sizing.highest(order).value, sizing.highest(order).where) == (3.0, "a")
+        assert (search.lowest(order).value, search.lowest(order).where) == (1.0, "b")
+        assert (search.highest(order).value, search.highest(order).where) == (3.0, "a")
 
 
 def test_worst_of_nothing_fails():
     with pytest.raises(SizingError, match="no figures"):
-        sizing.lowest([])
+        search.lowest([])
     with pytest.raises(SizingError, match="no figures"):
-        sizing.highest([])
+        search.highest([])
 
 
 def test_worst_margin_is_found_in_both_orders(kit):
     at = [Point("tt", 3.6, 50e-6, 500e-12), Point("tt", 3.6, 20e-3, 100e-12)]
-    forward = sizing.lowest(sizing.margins(kit, ON_GRID, at))
-    backward = sizing.lowest(sizing.margins(kit, ON_GRID, at[::-1]))
+    forward = search.lowest(search.margins(kit, ON_GRID, at))
+    backward = search.lowest(search.margins(kit, ON_GRID, at[::-1]))
     assert forward.where == backward.where == at[0]
     assert forward.value == pytest.approx(backward.value)
 
 
 def test_unmet_everywhere_takes_only_what_every_design_fails():
     results = [(None, ["gain", "noise"]), (None, ["gain"]), (None, ["offset", "gain"])]
-    assert sizing.unmet_everywhere(results) == ["gain"]
-    assert sizing.unmet_everywhere(results[::-1]) == ["gain"]
-    assert sizing.unmet_everywhere(results + [(None, [])]) == []
+    assert search.unmet_everywhere(results) == ["gain"]
+    assert search.unmet_everywhere(results[::-1]) == ["gain"]
+    assert search.unmet_everywhere(results + [(None, [])]) == []
 
 
 # -----------------------------------------------------------------------------
@@ -71,14 +71,14 @@ def test_unmet_everywhere_takes_only_what_every_design_fails():
 # -----------------------------------------------------------------------------
 
 def test_points_cover_every_corner_vin_load_and_capacitance(kit):
-    at = sizing.points(kit)
+    at = search.points(kit)
     assert len(at) == 7 * 2 * 5 * 2
-    assert {point.corner for point in at} == set(sizing.BIAS_SPREAD)
+    assert {point.corner for point in at} == set(search.BIAS_SPREAD)
 
 
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(oppoints.OpPointError, match="oppoints_pass.csv"):
-        sizing.Kit(str(tmp_path))
+        search.Kit(str(tmp_path))
 
 
 def test_garbled_table_fails(tmp_path):
@@ -89,14 +89,14 @@ def test_garbled_table_fails(tmp_path):
     lines[5] = lines[5].replace(lines[5].split(",")[6], "many", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(oppoints.OpPointError, match="oppoints_pass.csv"):
-        sizing.Kit(str(tmp_path))
+        search.Kit(str(tmp_path))
 
 
 def test_a_point_off_the_table_fails(kit):
     with pytest.raises(oppoints.OpPointError, match="vin"):
-        sizing.elements(kit, ON_GRID, Point("tt", 3.3, 50e-6, 100e-12))
+        search.elements(kit, ON_GRID, Point("tt", 3.3, 50e-6, 100e-12))
     with pytest.raises(oppoints.OpPointError, match="id"):
-        sizing.elements(kit, replace(ON_GRID, ib=10e-6), Point("tt", 3.6, 50e-6, 100e-12))
+        search.elements(kit, replace(ON_GRID, ib=10e-6), Point("tt", 3.6, 50e-6, 100e-12))
 
 
 # -----------------------------------------------------------------------------
@@ -104,7 +104,7 @@ def test_a_point_off_the_table_fails(kit):
 # -----------------------------------------------------------------------------
 
 def test_ca_elements_by_hand(kit):
-    values = sizing.elements(kit, ON_GRID, Point("tt", 3.6, 50e-6, 100e-12))
+    values = search.elements(kit, ON_GRID, Point("tt", 3.6, 50e-6, 100e-12))
     cg = row(kit, "nfet", 4, 4, 0.5e-6)
     assert values.gca == pytest.approx(2 * (cg["gm"] + cg["gmb"]), rel=1e-9)
     fold = row(kit, "pfet", 4, 4, 0.25e-6, vds=fold_vds(kit))
@@ -118,7 +118,7 @@ def test_ea_elements_by_hand(kit):
     # 4 input fingers and 4 load fingers of 4 by 4 um, 1 uA in each at tt; at
     # 2.1 V the input drain sits a VSG under VIN, well under the gate
     point = Point("tt", 2.1, 50e-6, 100e-12)
-    values = sizing.elements(kit, ON_GRID, point, ratio=0)
+    values = search.elements(kit, ON_GRID, point, ratio=0)
     vgate = kit.passing("tt", 2.1, 50e-6)["vgate"]
     vsg = row(kit, "pfet", 4, 4, 1e-6)["vgs"]
     tail = 1.2 - row(kit, "nfet", 10, 4, 1e-6)["vgs"]
@@ -133,7 +133,7 @@ def test_ea_elements_by_hand(kit):
 
 
 def test_ea_diode_poles_by_hand(kit):
-    figures = sizing.balanced_ota(kit, ON_GRID, Point("tt", 2.1, 50e-6, 100e-12))
+    figures = search.balanced_ota(kit, ON_GRID, Point("tt", 2.1, 50e-6, 100e-12))
     vsg = row(kit, "pfet", 4, 4, 1e-6)["vgs"]
     vgs = row(kit, "nfet", 4, 4, 1e-6)["vgs"]
     tail = 1.2 - row(kit, "nfet", 10, 4, 1e-6)["vgs"]
@@ -154,48 +154,48 @@ def test_load_divider_tap_and_mim_corner_by_hand(kit):
     # the benches load VOUT with a resistor, and MiM follows the corner's cap
     for corner, scale in (("tt", 1.0), ("ss_cold", 1.115), ("ff_cold", 0.89)):
         point = Point(corner, 2.1, 200e-6, 100e-12)
-        values = sizing.elements(kit, ON_GRID, point)
+        values = search.elements(kit, ON_GRID, point)
         passing = kit.passing(corner, 2.1, 200e-6)
         divider = 360e3 * kit.resistor[corner]
         assert 1 / values.R2 == pytest.approx(passing["gds"] + 1 / divider + 200e-6 / 1.8, rel=1e-9)
         assert values.Cc == pytest.approx(ON_GRID.cc * scale, rel=1e-9)
         assert values.Cm == pytest.approx(ON_GRID.cm * scale, rel=1e-9)
-        vsg = row(kit, "pfet", 4, 4, 1e-6 * sizing.BIAS_SPREAD[corner], corner)["vgs"]
-        current = 1e-6 * sizing.BIAS_SPREAD[corner]
+        vsg = row(kit, "pfet", 4, 4, 1e-6 * search.BIAS_SPREAD[corner], corner)["vgs"]
+        current = 1e-6 * search.BIAS_SPREAD[corner]
         tail = 1.2 - row(kit, "nfet", 10, 4, current, corner)["vgs"]
         pair = row(kit, "nfet", 10, 4, current, corner, vds=min(2.1 - vsg - tail, 1.2))
         expected = 1 / (2 / 9 * divider * 4 * pair["cgg"])
         assert values.Pfb == pytest.approx(expected, rel=1e-6)
-    ota = sizing.balanced_ota(kit, ON_GRID, point)
+    ota = search.balanced_ota(kit, ON_GRID, point)
     assert (values.Pea, values.Nea) == (ota["pmos_pole"], ota["nmos_pole"])
 
 
 def test_mim_corner_scales_the_sized_capacitors(kit):
     at = [Point("ss_cold", 3.6, 50e-6, 500e-12), Point("ff_cold", 3.6, 50e-6, 500e-12)]
-    values = sizing.batch(kit, replace(ON_GRID, cc=0.0, cm=0.0), at)
-    sized = sizing.with_capacitors(values, ON_GRID, sizing.capacitor_scale(kit, at))
+    values = search.batch(kit, replace(ON_GRID, cc=0.0, cm=0.0), at)
+    sized = search.with_capacitors(values, ON_GRID, search.capacitor_scale(kit, at))
     assert sized.Cm.tolist() == pytest.approx([ON_GRID.cm * 1.115, ON_GRID.cm * 0.89])
     assert sized.Cc.tolist() == pytest.approx([ON_GRID.cc * 1.115, ON_GRID.cc * 0.89])
 
 
 def test_damping_for_a_margin_inverts_the_conversion():
-    from inshape import damping
+    from inshape.sizing import damping
 
     for margin in (45.0, 50.0, 60.0):
-        assert damping.equivalent_margin(sizing.damping_for(margin)) == pytest.approx(margin, abs=0.01)
-    assert sizing.damping_for(45.0) < sizing.damping_for(50.0) < sizing.DAMPING_MIN
+        assert damping.equivalent_margin(search.damping_for(margin)) == pytest.approx(margin, abs=0.01)
+    assert search.damping_for(45.0) < search.damping_for(50.0) < search.DAMPING_MIN
 
 
 def test_damped_cm_reaches_the_least_damping_and_no_less_will(kit):
-    at = [point for point in sizing.points(kit) if point.corner in ("tt", "ff_cold") and point.load <= 200e-6]
+    at = [point for point in search.points(kit) if point.corner in ("tt", "ff_cold") and point.load <= 200e-6]
     design = replace(ON_GRID, cc=2e-12)
-    values = sizing.batch(kit, design, at)
-    scale = sizing.capacitor_scale(kit, at)
+    values = search.batch(kit, design, at)
+    scale = search.capacitor_scale(kit, at)
     least = 0.5
-    cm = sizing.flat_cm(values, design, scale, least=least)
+    cm = search.flat_cm(values, design, scale, least=least)
     assert cm is not None
-    damped = sizing.batch_damping(sizing.with_capacitors(values, replace(design, cm=cm), scale))
-    short = sizing.batch_damping(sizing.with_capacitors(values, replace(design, cm=cm * 0.98), scale))
+    damped = search.batch_damping(search.with_capacitors(values, replace(design, cm=cm), scale))
+    short = search.batch_damping(search.with_capacitors(values, replace(design, cm=cm * 0.98), scale))
     assert damped.min() >= least > short.min()
 
 
@@ -210,21 +210,21 @@ def test_ca_noise_by_hand(kit):
     p = lambda current: row(kit, "pfet", 4, 4, current)["noise_10k"] ** 2
     inputs = 2 * n(0.5e-6) + 2 * 4 * p(0.25e-6) + 2 * n(0.5e-6)
     outputs = 8 * n(0.5e-6) + 16 * p(0.25e-6)
-    gm1 = sizing.elements(kit, ON_GRID, Point("tt", 2.1, 50e-6, 100e-12)).gm1
+    gm1 = search.elements(kit, ON_GRID, Point("tt", 2.1, 50e-6, 100e-12)).gm1
     expected = 1.5 * math.sqrt(16 * inputs + outputs) / gm1
-    assert sizing.ca_noise(kit, ON_GRID, "tt") == pytest.approx(expected, rel=1e-9)
+    assert search.ca_noise(kit, ON_GRID, "tt") == pytest.approx(expected, rel=1e-9)
 
 
 def test_ca_offset_by_hand(kit):
     area = 16e-12
     relative = lambda kind, current, fingers_in, fingers_out: (
-        row(kit, kind, 4, 4, current)["gm"] / current * sizing.AVT[kind]
+        row(kit, kind, 4, 4, current)["gm"] / current * search.AVT[kind]
         * math.sqrt(1 / (fingers_in * area) + 1 / (fingers_out * area)))
     errors = [relative("nfet", 0.5e-6, 2, 2), relative("pfet", 0.25e-6, 4, 4),
               relative("nfet", 0.5e-6, 2, 8), relative("pfet", 0.25e-6, 4, 16)]
     sigma = 4 * 1e-6 * math.sqrt(sum(error ** 2 for error in errors))
-    gm1 = sizing.elements(kit, ON_GRID, Point("tt", 3.6, 50e-6, 100e-12)).gm1
-    assert sizing.ca_offset(kit, ON_GRID) == pytest.approx(1.5 * sigma / gm1, rel=1e-9)
+    gm1 = search.elements(kit, ON_GRID, Point("tt", 3.6, 50e-6, 100e-12)).gm1
+    assert search.ca_offset(kit, ON_GRID) == pytest.approx(1.5 * sigma / gm1, rel=1e-9)
     # the sigma is a few percent of K Ib, as Avt over root area and gm/id give
     assert 0.01 < sigma / 4e-6 < 0.2
 
@@ -232,14 +232,14 @@ def test_ca_offset_by_hand(kit):
 def test_quiescent_current_by_hand(kit):
     divider = 1.8 / (360e3 * 0.85)
     expected = 0.986 * (2.5e-6 + 1e-6 + 2 * 8e-6 + 6 * 1e-6) + divider
-    assert sizing.quiescent(kit, ON_GRID) == pytest.approx(expected, rel=1e-12)
+    assert search.quiescent(kit, ON_GRID) == pytest.approx(expected, rel=1e-12)
 
 
 def test_gate_gain_is_gm1_r1(kit):
-    gains = sizing.gate_gains(kit, ON_GRID)
+    gains = search.gate_gains(kit, ON_GRID)
     assert len(gains) == 10
     value, point = gains[0]
-    values = sizing.elements(kit, ON_GRID, point)
+    values = search.elements(kit, ON_GRID, point)
     assert value == pytest.approx(values.gm1 * values.R1)
     assert {point.vin for _, point in gains} == {2.1}
 
@@ -250,15 +250,15 @@ def test_gate_gain_is_gm1_r1(kit):
 
 def test_doublet_ratio_takes_the_lower_pole_in_both_orders():
     crossover = [1e6, 2e6]
-    assert sizing.doublet_ratios([1e7, 8e7], [3e7, 4e7], crossover).tolist() == [10.0, 20.0]
-    assert sizing.doublet_ratios([3e7, 4e7], [1e7, 8e7], crossover).tolist() == [10.0, 20.0]
+    assert search.doublet_ratios([1e7, 8e7], [3e7, 4e7], crossover).tolist() == [10.0, 20.0]
+    assert search.doublet_ratios([3e7, 4e7], [1e7, 8e7], crossover).tolist() == [10.0, 20.0]
 
 
 def test_doublet_row_just_past_and_just_inside_the_limit():
     for value, passed in ((4.99, False), (5.01, True), (5.0, True)):
         pairs = [(value, "near"), (6.0, "far")]
         for order in (pairs, pairs[::-1]):
-            entry = sizing.doublet_row(order)
+            entry = search.doublet_row(order)
             assert (entry.figure.value, entry.figure.where, entry.passed) == (value, "near", passed)
 
 
@@ -267,37 +267,37 @@ def test_doublet_ratio_with_garbled_input_fails():
     for pmos, nmos, crossover in (([math.nan], good, good), (good, [-1e7], good), (good, good, [0.0]),
                                   (good, good, [math.inf]), ([], [], [])):
         with pytest.raises(SizingError, match="positive finite"):
-            sizing.doublet_ratios(pmos, nmos, crossover)
+            search.doublet_ratios(pmos, nmos, crossover)
 
 
 def test_doublet_room_is_the_lower_pole_over_the_loop_crossover(kit):
     at = [Point("ff_cold", 2.1, 50e-6, 100e-12), Point("tt", 3.6, 20e-3, 500e-12)]
-    found = sizing.doublet_room(kit, ON_GRID, at)
+    found = search.doublet_room(kit, ON_GRID, at)
     for (ratio, point), where in zip(found, at):
-        figures = sizing.balanced_ota(kit, ON_GRID, point)
-        crossover = loopmodel.internal_crossover(sizing.elements(kit, ON_GRID, point), "loop")
+        figures = search.balanced_ota(kit, ON_GRID, point)
+        crossover = loopmodel.internal_crossover(search.elements(kit, ON_GRID, point), "loop")
         assert point == where
         assert ratio == pytest.approx(min(figures["pmos_pole"], figures["nmos_pole"]) / crossover, rel=1e-9)
-    forward = sizing.lowest(found)
-    backward = sizing.lowest(sizing.doublet_room(kit, ON_GRID, at[::-1]))
+    forward = search.lowest(found)
+    backward = search.lowest(search.doublet_room(kit, ON_GRID, at[::-1]))
     assert forward.where == backward.where
     assert forward.value == pytest.approx(backward.value)
 
 
 def test_doublet_row_of_the_committed_point_flips_at_its_limit(kit, committed, monkeypatch):
-    found = sizing.doublet_room(kit, committed, sizing.points(kit))
-    value = sizing.lowest(found).value
+    found = search.doublet_room(kit, committed, search.points(kit))
+    value = search.lowest(found).value
     monkeypatch.setattr(sizing, "DOUBLET_OVER_CROSSOVER", value * 1.001)
-    assert not sizing.doublet_row(found).passed
+    assert not search.doublet_row(found).passed
     monkeypatch.setattr(sizing, "DOUBLET_OVER_CROSSOVER", value * 0.999)
-    assert sizing.doublet_row(found).passed
+    assert search.doublet_row(found).passed
 
 
 def test_damping_row_of_the_committed_point_flips_at_its_limit(kit, committed, monkeypatch):
-    value = sizing.lowest(sizing.closed_loop_damping(kit, committed, sizing.points(kit))).value
+    value = search.lowest(search.closed_loop_damping(kit, committed, search.points(kit))).value
 
     def passed():
-        rows, _ = sizing.check(kit, committed)
+        rows, _ = search.check(kit, committed)
         return next(entry for entry in rows if entry.name == "closed-loop damping ratio").passed
 
     monkeypatch.setattr(sizing, "DAMPING_MIN", value * 1.001)
@@ -307,9 +307,9 @@ def test_damping_row_of_the_committed_point_flips_at_its_limit(kit, committed, m
 
 
 def test_starting_cc_from_the_design_equation(kit):
-    values = sizing.elements(kit, ON_GRID, Point("ss_cold", 2.1, 50e-6, 500e-12))
+    values = search.elements(kit, ON_GRID, Point("ss_cold", 2.1, 50e-6, 500e-12))
     one = 2 / 3 * values.gm1 * values.C2 * math.tan(math.radians(55)) / values.gm2 / 8
-    assert sizing.starting_cc(kit, ON_GRID) >= one
+    assert search.starting_cc(kit, ON_GRID) >= one
 
 
 # -----------------------------------------------------------------------------
@@ -317,34 +317,34 @@ def test_starting_cc_from_the_design_equation(kit):
 # -----------------------------------------------------------------------------
 
 def test_committed_point_holds_every_constraint(kit, committed):
-    rows, notes = sizing.check(kit, committed)
+    rows, notes = search.check(kit, committed)
     assert [entry.name for entry in rows if not entry.passed] == []
     assert "EA mirror pole over outer crossover" in {entry.name for entry in rows}
     gain = next(entry for entry in rows if entry.name == "gate-node gain")
-    assert gain.figure.value >= sizing.GATE_GAIN_MIN
+    assert gain.figure.value >= search.GATE_GAIN_MIN
     # every drain-source voltage of the balanced EA is on the table
     assert notes == []
 
 
 def test_sizing_the_committed_ca_gives_its_capacitors(kit, committed):
-    sized = sizing.size(kit, replace(committed, cc=0.0, cm=0.0))
+    sized = search.size(kit, replace(committed, cc=0.0, cm=0.0))
     assert sized.cc == pytest.approx(committed.cc, rel=0.05)
     assert sized.cm == pytest.approx(committed.cm, rel=0.05)
 
 
 def test_quarter_ratio_loses_margin(kit, committed):
-    at = sizing.points(kit)
-    full = sizing.lowest(sizing.margins(kit, committed, at)).value
-    quarter = sizing.lowest(sizing.margins(kit, committed, at, ratio=committed.k / 4)).value
+    at = search.points(kit)
+    full = search.lowest(search.margins(kit, committed, at)).value
+    quarter = search.lowest(search.margins(kit, committed, at, ratio=committed.k / 4)).value
     assert quarter < full - 5
 
 
 def test_plain_miller_needs_more_capacitance(kit, committed):
-    at = sizing.points(kit)
-    target = sizing.lowest(sizing.margins(kit, committed, at)).value
-    plain = sizing.plain_miller(kit, committed, target, at)
+    at = search.points(kit)
+    target = search.lowest(search.margins(kit, committed, at)).value
+    plain = search.plain_miller(kit, committed, target, at)
     assert plain > committed.cc + committed.cm
-    values = sizing.elements(kit, committed, at[0])
+    values = search.elements(kit, committed, at[0])
     # no more than the CA's equivalent Miller capacitance and its margin's worth more
     assert plain < 2 * (committed.k * committed.cc + committed.cm + values.Cgd)
 
@@ -352,11 +352,11 @@ def test_plain_miller_needs_more_capacitance(kit, committed):
 def test_inverted_sense_at_the_design_point_fails_the_margin(kit, committed):
     # with Cm close to K Cc an inverted CA leaves only Cm + Cgd - K Cc, so the
     # loop stays stable here but its margin falls far under the 45 degrees
-    at = sizing.points(kit)
-    values = sizing.batch(kit, committed, at)
+    at = search.points(kit)
+    values = search.batch(kit, committed, at)
     right, _ = loopmodel.batch_phase_margin(values)
     inverted, _ = loopmodel.batch_phase_margin(replace(values, sense=values.sense * 0 - 1))
-    assert right.min() >= sizing.PM_EVERY_LOAD > inverted.min()
+    assert right.min() >= search.PM_EVERY_LOAD > inverted.min()
 
 
 # -----------------------------------------------------------------------------
@@ -365,31 +365,31 @@ def test_inverted_sense_at_the_design_point_fails_the_margin(kit, committed):
 
 def test_design_point_round_trip(tmp_path):
     path = str(tmp_path / "point.toml")
-    sizing.write_point(path, ON_GRID, "test")
-    assert sizing.read_point(path) == ON_GRID
+    search.write_point(path, ON_GRID, "test")
+    assert search.read_point(path) == ON_GRID
 
 
 def test_missing_design_point_fails(tmp_path):
     with pytest.raises(SizingError, match="no such design-point file"):
-        sizing.read_point(str(tmp_path / "none.toml"))
+        search.read_point(str(tmp_path / "none.toml"))
 
 
 def test_garbled_design_point_fails(tmp_path):
     path = tmp_path / "bad.toml"
     path.write_text("[design\nk = 4\n")
     with pytest.raises(SizingError, match="unreadable design point"):
-        sizing.read_point(str(path))
+        search.read_point(str(path))
     path.write_text("[design]\nk = 4\n")
     with pytest.raises(SizingError, match="needs i_ea"):
-        sizing.read_point(str(path))
+        search.read_point(str(path))
 
 
 def test_compare_names_each_difference():
-    assert sizing.compare(ON_GRID, ON_GRID) == []
+    assert search.compare(ON_GRID, ON_GRID) == []
     moved = replace(ON_GRID, k=8, cc=ON_GRID.cc * 1.01)
-    assert [text.split()[0] for text in sizing.compare(ON_GRID, moved)] == ["k", "cc"]
-    assert [text.split()[0] for text in sizing.compare(moved, ON_GRID)] == ["k", "cc"]
-    assert sizing.compare(ON_GRID, replace(ON_GRID, cm=ON_GRID.cm * 1.0005)) == []
+    assert [text.split()[0] for text in search.compare(ON_GRID, moved)] == ["k", "cc"]
+    assert [text.split()[0] for text in search.compare(moved, ON_GRID)] == ["k", "cc"]
+    assert search.compare(ON_GRID, replace(ON_GRID, cm=ON_GRID.cm * 1.0005)) == []
 
 
 def test_figure_prints_value_and_place():
@@ -413,7 +413,7 @@ def _shares(monkeypatch, noise, offset, gain):
 ])
 def test_budget_share_takes_the_largest_in_any_order(monkeypatch, noise, offset, gain, share):
     _shares(monkeypatch, noise, offset, gain)
-    assert sizing.budget_share(None, ON_GRID) == pytest.approx(share)
+    assert search.budget_share(None, ON_GRID) == pytest.approx(share)
 
 
 def test_rank_puts_budget_room_before_capacitance_in_both_orders(monkeypatch):
@@ -423,15 +423,15 @@ def test_rank_puts_budget_room_before_capacitance_in_both_orders(monkeypatch):
     monkeypatch.setattr(sizing, "budget_share", lambda kit, design: share[design])
     monkeypatch.setattr(sizing, "quiescent", lambda kit, design: 20e-6)
     for order in ([roomy, tight], [tight, roomy]):
-        assert sorted(order, key=lambda design: sizing.rank(None, design, []))[0] == roomy
+        assert sorted(order, key=lambda design: search.rank(None, design, []))[0] == roomy
     # just past the share the cheaper design wins again
     share[roomy] = 0.701
-    assert sorted([roomy, tight], key=lambda design: sizing.rank(None, design, []))[0] == tight
+    assert sorted([roomy, tight], key=lambda design: search.rank(None, design, []))[0] == tight
     # a failed constraint ranks last whatever its room
-    assert sorted([roomy, tight], key=lambda design: sizing.rank(None, design, ["CA noise"] * (design is tight)))[0] == roomy
+    assert sorted([roomy, tight], key=lambda design: search.rank(None, design, ["CA noise"] * (design is tight)))[0] == roomy
 
 
 @pytest.mark.parametrize("margin", [0.0, -5.0, 76.4, float("nan"), "50", True])
 def test_damping_for_refuses_a_margin_out_of_reach(margin):
     with pytest.raises(SizingError, match="step-equivalent margin"):
-        sizing.damping_for(margin)
+        search.damping_for(margin)

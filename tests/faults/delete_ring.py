@@ -9,7 +9,7 @@ import sys
 
 import klayout.db as db
 
-from inshape.rules import LAYERS
+from inshape.core.rules import LAYERS
 
 
 def delete_ring(path):

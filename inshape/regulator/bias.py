@@ -6,12 +6,14 @@ import math
 import os
 import re
 
-from inshape import divider, mimarray, mos, oppoints, schematic
+from inshape.primitives import divider, mimarray, mos
+from inshape.sizing import oppoints
+from inshape.regulator import schematic
 
 NAME  = "ldo_bias"
 PORTS = ["VIN", "VSS", "PDH", "NB", "PB"]
 
-ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT   = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TABLES = os.path.join(ROOT, "tests", "cases")
 
 # M1 and the resistor share SOURCE_UNITS PMOS units, of which M1 takes one

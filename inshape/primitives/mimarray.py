@@ -5,10 +5,9 @@
 import math
 from dataclasses import dataclass
 
-from inshape import point
-from inshape.draw import Canvas, cut_array, cuts, snap_down
-from inshape.rules import GRID_NM, RuleError, nm, snap_up, to_nm
-from inshape.spice import subcircuit, write_cell
+from inshape.core.draw import Canvas, cut_array, cuts, snap_down
+from inshape.core.rules import GRID_NM, RuleError, nm, snap_up, to_nm
+from inshape.core.spice import subcircuit, write_cell
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ["TOP", "BOT"]
@@ -26,7 +25,6 @@ MAX_UNITS = 16
 TOLERANCE = 0.005
 
 KEYS = ("cc", "cm")
-POINT_FILE = point.FILE
 
 
 class MimError(ValueError):
@@ -151,20 +149,16 @@ def choose(capacitance, tolerance=TOLERANCE):
                    f"by a near-square array of near-square units")
 
 
-def design_capacitance(key, path=POINT_FILE):
-    """Cc or Cm of the committed design point, in F."""
+def design_capacitance(key, table, source):
+    """Cc or Cm of a design-point table read from source, in F."""
     if key not in KEYS:
         raise MimError(f"key = {key!r} must be one of {', '.join(KEYS)}")
-    try:
-        table = point.tables(path)
-    except point.PointError as error:
-        raise MimError(str(error)) from None
-    design = table.get("design")
+    design = table.get("design") if isinstance(table, dict) else None
     if not isinstance(design, dict) or key not in design:
-        raise MimError(f"{path}: the [design] table has no {key!r}")
+        raise MimError(f"{source}: the [design] table has no {key!r}")
     value = design[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise MimError(f"{path}: [design] {key} = {value!r} must be a positive capacitance in F")
+        raise MimError(f"{source}: [design] {key} = {value!r} must be a positive capacitance in F")
     return float(value)
 
 
@@ -264,7 +258,7 @@ def build(out, name="mimarray", rows=1, cols=2, w=10, l=10, dummies=False):
     return write_cell(out, name, canvas, netlist)
 
 
-def build_design(out, name, key, dummies=False, path=POINT_FILE):
-    """Build the array that choose() gives for Cc or Cm of the design point."""
-    choice = choose(design_capacitance(key, path))
+def build_design(out, name, key, table, source, dummies=False):
+    """Build the array that choose() gives for Cc or Cm of a design-point table."""
+    choice = choose(design_capacitance(key, table, source))
     return build(out, name, dummies=dummies, **choice.arguments())

@@ -6,8 +6,8 @@ import os
 import shutil
 import tempfile
 
-from inshape import diffpair, divider, mimarray, mirror, mos, nwell_ring, passarray, ptap_ring
-from inshape.spice import WriteError, install, make_folder
+from inshape.primitives import diffpair, divider, mimarray, mirror, mos, nwell_ring, passarray, ptap_ring
+from inshape.core.spice import WriteError, install, make_folder
 
 # name, builder, arguments, use in the regulator
 CELLS = [
@@ -45,8 +45,11 @@ def names():
     return [name for name, _, _, _ in CELLS]
 
 
-def build_all(out):
+def build_all(out, design, source):
     """Build every cell, then install them all in out, or leave out as it was.
+
+    design is the design-point table (read from source) that sets the Cc and
+    Cm arrays.
 
     The cells are built into a staging folder inside out first, so a failed
     build or a failed install never leaves new cells mixed with old ones.
@@ -62,6 +65,8 @@ def build_all(out):
         moves = []
         paths = []
         for name, builder, arguments, _ in CELLS:
+            if builder is mimarray.build_design:
+                arguments = dict(arguments, table=design, source=source)
             for new in builder(staging, name, **arguments):
                 moves.append((new, os.path.join(out, os.path.relpath(new, staging))))
             paths.append(tuple(target for _, target in moves[-2:]))

@@ -2,8 +2,8 @@
 # guard.py : p-tap and n-well guard rings
 # =============================================================================
 
-from inshape.draw import cuts
-from inshape.rules import nm
+from inshape.core.draw import cuts
+from inshape.core.rules import nm
 
 # ring tap width, a drawing choice above difftap.1_c
 TAP_WIDTH = 290

@@ -4,9 +4,9 @@
 
 from dataclasses import dataclass, field
 
-from inshape import guard
-from inshape.draw import Canvas, cut_array, cuts, snap_down
-from inshape.rules import GRID_NM, RuleError, nm, nm2, snap_up, to_nm
+from inshape.core import guard
+from inshape.core.draw import Canvas, cut_array, cuts, snap_down
+from inshape.core.rules import GRID_NM, RuleError, nm, nm2, snap_up, to_nm
 
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",

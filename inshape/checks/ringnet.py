@@ -6,8 +6,8 @@ import sys
 
 import klayout.db as db
 
-from inshape.ringcheck import RingCheckError, read_top
-from inshape.rules import layer
+from inshape.checks.ringcheck import RingCheckError, read_top
+from inshape.core.rules import layer
 
 # conductors from the tap up, and the label layer of each metal
 STACK = ["tap", "licon", "li", "mcon", "met1", "via1", "met2"]
@@ -65,7 +65,7 @@ def check(path, port):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: python -m inshape.ringnet FILE.gds PORT", file=sys.stderr)
+        print("usage: python -m inshape.checks.ringnet FILE.gds PORT", file=sys.stderr)
         return 2
     path, port = argv
     try:

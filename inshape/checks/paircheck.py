@@ -9,8 +9,8 @@ import sys
 import tempfile
 from dataclasses import dataclass
 
-from inshape import magicext
-from inshape.magicext import ExtractError
+from inshape.core import magicext
+from inshape.core.magicext import ExtractError
 
 # ext2spice lvs sets the capacitance threshold to infinity, so cthresh 0 must
 # come after it to keep every capacitor.
@@ -28,7 +28,7 @@ ext2spice -o {spice}
 quit -noprompt
 """
 
-USAGE = "usage: python -m inshape.paircheck FILE.gds [CELL]"
+USAGE = "usage: python -m inshape.checks.paircheck FILE.gds [CELL]"
 
 # each half and its partner
 HALVES = {"D1": "D2", "D2": "D1", "G1": "G2", "G2": "G1"}

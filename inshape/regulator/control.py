@@ -5,8 +5,8 @@
 import math
 import re
 
-from inshape import divider, mos
-from inshape.schematic import Block
+from inshape.primitives import divider, mos
+from inshape.regulator.schematic import Block
 
 PORTS = ["VIN", "VSS", "DVDD", "PD", "SS3", "SS2", "SS1", "SS0", "VINOK", "VREF", "REFSS", "GATE",
          "VOUT", "PDH"]

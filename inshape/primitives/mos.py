@@ -2,8 +2,8 @@
 # mos.py : one 5 V transistor of any finger count
 # =============================================================================
 
-from inshape.devices import DeviceError, Row, check_device, check_size, draw_array, spice_devices
-from inshape.spice import subcircuit, write_cell
+from inshape.core.devices import DeviceError, Row, check_device, check_size, draw_array, spice_devices
+from inshape.core.spice import subcircuit, write_cell
 
 PORTS = ["D", "G", "S", "B"]
 

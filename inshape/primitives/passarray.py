@@ -5,11 +5,11 @@
 import math
 from dataclasses import dataclass
 
-from inshape import guard
-from inshape.devices import DeviceError, Row, check_size, sd_width, spice_devices
-from inshape.draw import Canvas, cut_array, cuts, snap_down
-from inshape.rules import RuleError, current_limit, nm, snap_up, to_nm
-from inshape.spice import subcircuit, write_cell
+from inshape.core import guard
+from inshape.core.devices import DeviceError, Row, check_size, sd_width, spice_devices
+from inshape.core.draw import Canvas, cut_array, cuts, snap_down
+from inshape.core.rules import RuleError, current_limit, nm, snap_up, to_nm
+from inshape.core.spice import subcircuit, write_cell
 
 PORTS = ["D", "G", "S", "B"]
 KIND = "pfet"

@@ -2,10 +2,10 @@
 # ptap_ring.py : p-tap guard ring around an NMOS group
 # =============================================================================
 
-from inshape import guard
-from inshape.draw import Canvas
-from inshape.rules import RuleError, to_nm
-from inshape.spice import subcircuit, write_cell
+from inshape.core import guard
+from inshape.core.draw import Canvas
+from inshape.core.rules import RuleError, to_nm
+from inshape.core.spice import subcircuit, write_cell
 
 KIND = "ptap"
 NET = "VSS"

@@ -11,8 +11,8 @@ from dataclasses import asdict, dataclass, replace
 
 import numpy as np
 
-from inshape import damping, loopmodel, oppoints, point
-from inshape.loopmodel import Elements
+from inshape.sizing import damping, loopmodel, oppoints, point
+from inshape.sizing.loopmodel import Elements
 
 # -----------------------------------------------------------------------------
 # Operating conditions
@@ -145,7 +145,7 @@ def _rows(table):
 
 
 def _root():
-    return os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    return os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
 def _corner_res(name):

@@ -5,7 +5,7 @@
 import os
 import secrets
 
-from inshape.rules import check_name
+from inshape.core.rules import check_name
 
 
 class WriteError(OSError):

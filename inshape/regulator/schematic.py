@@ -7,8 +7,8 @@ import re
 import tempfile
 from dataclasses import dataclass, field
 
-from inshape.rules import check_name
-from inshape.spice import WriteError, install, temporary
+from inshape.core.rules import check_name
+from inshape.core.spice import WriteError, install, temporary
 
 INSTANCE = re.compile(r"^X\S+\s")
 
@@ -22,7 +22,7 @@ class Block:
     """One subcircuit of the regulator.
 
     lines are its instance lines. cells maps the name of each library cell
-    that it instantiates to (builder, arguments), as in inshape.cells, and
+    that it instantiates to (builder, arguments), as in inshape.primitives.cells, and
     blocks holds the sub-blocks that it instantiates.
     """
     name: str

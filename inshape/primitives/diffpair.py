@@ -2,8 +2,8 @@
 # diffpair.py : common-centroid 5 V differential pair
 # =============================================================================
 
-from inshape.devices import DeviceError, check_device, check_size, draw_array, palindrome, pair_row, spice_devices
-from inshape.spice import subcircuit, write_cell
+from inshape.core.devices import DeviceError, check_device, check_size, draw_array, palindrome, pair_row, spice_devices
+from inshape.core.spice import subcircuit, write_cell
 
 PORTS = ["D1", "D2", "G1", "G2", "S", "B"]
 # The stack reads the same from both ends with the halves swapped, so each

@@ -2,8 +2,8 @@
 # nwell_ring.py : n-tap guard ring in n-well around a PMOS group
 # =============================================================================
 
-from inshape.ptap_ring import draw as draw_ring
-from inshape.spice import subcircuit, write_cell
+from inshape.primitives.ptap_ring import draw as draw_ring
+from inshape.core.spice import subcircuit, write_cell
 
 KIND = "ntap"
 NET = "VPWR"

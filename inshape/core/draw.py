@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from inshape.rules import GRID_NM, check_name, layer, nm
+from inshape.core.rules import GRID_NM, check_name, layer, nm
 
 
 class Canvas:

@@ -7,12 +7,12 @@ import sys
 
 import klayout.db as db
 
-from inshape.rules import layer
+from inshape.core.rules import layer
 
 # a GDS stream opens with its HEADER record: 6 bytes, record 0x00, data type 0x02
 GDS_HEADER = b"\x00\x06\x00\x02"
 
-USAGE = "usage: python -m inshape.ringcheck FILE.gds [FILE.gds ...]"
+USAGE = "usage: python -m inshape.checks.ringcheck FILE.gds [FILE.gds ...]"
 
 
 class RingCheckError(ValueError):

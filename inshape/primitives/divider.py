@@ -8,11 +8,11 @@ import re
 import statistics
 from fractions import Fraction
 
-from inshape import guard, magicext, ngspice
-from inshape.devices import RING_TRACK_GAP, TRACK_GAP, TRACK_WIDTH, DeviceError, palindrome
-from inshape.draw import Canvas, cut_array, cuts, snap_down
-from inshape.rules import RuleError, nm, to_nm
-from inshape.spice import subcircuit, write_cell
+from inshape.core import guard, magicext, ngspice
+from inshape.core.devices import RING_TRACK_GAP, TRACK_GAP, TRACK_WIDTH, DeviceError, palindrome
+from inshape.core.draw import Canvas, cut_array, cuts, snap_down
+from inshape.core.rules import RuleError, nm, to_nm
+from inshape.core.spice import subcircuit, write_cell
 
 PORTS = ["TOP", "MID", "BOT", "B"]
 MODEL = "sky130_fd_pr__res_xhigh_po"

@@ -2,8 +2,8 @@
 # mirror.py : ratioed 5 V current mirror
 # =============================================================================
 
-from inshape.devices import DeviceError, check_device, check_size, draw_array, palindrome, pair_row, spice_devices
-from inshape.spice import subcircuit, write_cell
+from inshape.core.devices import DeviceError, check_device, check_size, draw_array, palindrome, pair_row, spice_devices
+from inshape.core.spice import subcircuit, write_cell
 
 PORTS = ["IN", "OUT", "S", "B"]
 # IN lies next to the gate row, which is all IN, and S and B keep OUT away from it

@@ -1,0 +1,9 @@
+# =============================================================================
+# __main__.py : python -m inshape.sizing runs the design search
+# =============================================================================
+
+import sys
+
+from inshape.sizing import search
+
+sys.exit(search.main())

@@ -107,13 +107,13 @@ The builders refuse the inputs below with an error that names the argument, and 
 
 A cell's GDS and subcircuit are written to temporary files and put in place together, or the old pair is restored. `python -m inshape.build` builds every cell into a staging folder first and installs them all at once, so a failed build leaves the previous set as it was. A folder that cannot be written gives a one-line message and exit status 1.
 
-Rule values live once in `inshape/rules.py` under the names of the kit's KLayout deck, or under Magic's names for the 5 V rules that the deck does not check. `tests/test_rules.py` compares each value with the deck and with Magic's technology file.
+Rule values live once in `inshape/core/rules.py` under the names of the kit's KLayout deck, or under Magic's names for the 5 V rules that the deck does not check. `tests/test_rules.py` compares each value with the deck and with Magic's technology file.
 
 ## 3. Layout checks
 
-`python -m inshape.ringcheck FILE.gds` confirms that every 5 V device sits inside a closed guard ring of the right type, and exits non-zero otherwise. `python -m inshape.ringnet FILE.gds PORT` confirms that a ring-only cell is one net that carries its port label. It stands in for the lvs item of the ring cells, which signoff refuses because their schematic holds no device. The MiM arrays and the dividers hold no transistor, so the ring script has nothing to judge in them. The divider's ring is the third terminal of every resistor and is matched by signoff's lvs.
+`python -m inshape.checks.ringcheck FILE.gds` confirms that every 5 V device sits inside a closed guard ring of the right type, and exits non-zero otherwise. `python -m inshape.checks.ringnet FILE.gds PORT` confirms that a ring-only cell is one net that carries its port label. It stands in for the lvs item of the ring cells, which signoff refuses because their schematic holds no device. The MiM arrays and the dividers hold no transistor, so the ring script has nothing to judge in them. The divider's ring is the third terminal of every resistor and is matched by signoff's lvs.
 
-`python -m inshape.paircheck FILE.gds [CELL]` extracts a pair with Magic, every capacitor kept, and compares its halves. The totals of D1 and D2 and of G1 and G2, and every coupling of one half against its partner's with the halves swapped, must agree within 5 % or 0.5 fF, whichever is larger. It exits 0 on a pass, 1 on a failure and 2 when it cannot run. The signed-off pairs give the worst differences below (`python -m inshape.paircheck build/gds/CELL.gds` after `make`, on the commit that added this table).
+`python -m inshape.checks.paircheck FILE.gds [CELL]` extracts a pair with Magic, every capacitor kept, and compares its halves. The totals of D1 and D2 and of G1 and G2, and every coupling of one half against its partner's with the halves swapped, must agree within 5 % or 0.5 fF, whichever is larger. It exits 0 on a pass, 1 on a failure and 2 when it cannot run. The signed-off pairs give the worst differences below (`python -m inshape.checks.paircheck build/gds/CELL.gds` after `make`, on the commit that added this table).
 
 | Cell          | Worst comparison       | Difference |
 |---------------|------------------------|------------|
@@ -140,11 +140,11 @@ The commands and files are listed below.
 
 | Command or file                            | Contents                                                                       |
 |--------------------------------------------|--------------------------------------------------------------------------------|
-| `python -m inshape.oppoints`               | runs ngspice once for each of the seven corners and writes the two tables      |
+| `python -m inshape.sizing.oppoints`               | runs ngspice once for each of the seven corners and writes the two tables      |
 | `tests/cases/oppoints_pass.csv`            | pass device (300 fingers of 10 um by 0.5 um) at VIN 2.1 V and 3.6 V and the five loads |
 | `tests/cases/oppoints_unit.csv`            | one finger of each kind at four sizes, eight currents and three drain voltages |
 | `python -m inshape.sizing`                 | searches the EA and CA sizes, sizes Cc and Cm, and prints the report           |
-| `python -m inshape.sizing --write`         | also writes `inshape/design_point.toml` and `doc/sizing_report.rst` (`make sizing`) |
+| `python -m inshape.sizing --write`         | also writes `inshape/sizing/design_point.toml` and `doc/sizing_report.rst` (`make sizing`) |
 | `python -m inshape.sizing --check`         | fails unless the committed design point is the one found (part of `make`)      |
 
 For each candidate Cm is the least that holds the internal loop's Q at 0.71 (maximally flat) and the least closed-loop damping ratio at 0.538 at all 140 points. A damping ratio of 0.478 gives the 50 degrees of step-equivalent margin that the schematic is sized for, and 0.06 is added because the model's least damping read up to that much above the loopgain bench's step fit at 50 uA and 200 uA. Cc starts from the no-buffer design equation Ceq = beta gm1 CL tan(55 degrees) / gm2 at 50 uA and 500 pF with Cm + Cgd = K Cc, and the least Cc whose Cm holds 55 degrees there and 45 degrees at every point is kept. The margins, the internal-loop Q and the closed-loop poles are then computed from the full transfer functions at all 140 points. Among the designs that meet every constraint, those that use at most 0.7 of the CA noise, CA offset and gate-gain budgets come first, and then the least capacitance, because at the least capacitance alone (Ib of 500 nA, 16.7 pF) the dc bench's output sigma came out at 7.97 mV of its 10 mV. The report also gives the margin with K cut to a quarter, the plain-Miller capacitance for the same margin and the least-capacitance design. The bias current at each corner is taken from the bias generator's own test, relative to tt, and the report lists it.
@@ -153,15 +153,15 @@ The model's margins were compared with the loopgain bench's Tian margins at all 
 
 ## 5. Regulator
 
-`python -m inshape.ldo` (part of `make`) writes the regulator's netlist, build/spice/ldo.spice, from the committed design point. Every device sits in a cell built by the library's own builders under a name that starts with ldo_, and no element other than a subcircuit instance stays in the cell. The blocks are listed below.
+`python -m inshape.regulator.ldo` (part of `make`) writes the regulator's netlist, build/spice/ldo.spice, from the committed design point. Every device sits in a cell built by the library's own builders under a name that starts with ldo_, and no element other than a subcircuit instance stays in the cell. The blocks are listed below.
 
 | Block or instance      | Contents                                                                                  |
 |------------------------|-------------------------------------------------------------------------------------------|
 | EA                     | NMOS diffpair, tail from NB units, PMOS diode loads mirrored 1:1 to a PMOS output, and through an NMOS mirror to an NMOS output, both on GATE |
 | CA                     | NMOS common-gate input at CAX biased at about 0.3 V by a replica on xhigh_po units, PMOS 1:1 fold, NMOS 1:K mirror sinking from GATE, PMOS cancelling source of K Ib |
 | XPASS, XCC, XCM, XDIVIDER | the pass array, the Cc and Cm arrays (bottom plates on VOUT) and the divider, with the arguments of the signed-off cells |
-| ldo_bias (inshape/bias.py) | VGS over R reference with start-up and power-down, lines NB and PB for unit sinks and sources of Ib |
-| ldo_ctrl (inshape/control.py) | five DVDD-to-VIN level shifters with a VIN-side default, the VIN detector, the RESTART latch, VINOK, the gate hold, the soft-start ladder and the VOUT discharge |
+| ldo_bias (inshape/regulator/bias.py) | VGS over R reference with start-up and power-down, lines NB and PB for unit sinks and sources of Ib |
+| ldo_ctrl (inshape/regulator/control.py) | five DVDD-to-VIN level shifters with a VIN-side default, the VIN detector, the RESTART latch, VINOK, the gate hold, the soft-start ladder and the VOUT discharge |
 
 The ports are VIN VSS VOUT VFB VREF DVDD PD SS3 SS2 SS1 SS0 VINOK, and the benches probe the inner nets GATE, REFSS, FBMID, CAX, PDH, NB and PB.
 
@@ -188,7 +188,7 @@ Over 40 mismatch samples at tt the sigma of VOUT is 4.67 mV, against the row's 1
 
 ### 5.1 Loop gain
 
-The loopgain bench (benches/loopgain.sp) takes the block in ON as the dc bench does and opens the outer loop between VOUT and VFB, the only place outside the cell where it can be opened. At each of the five loads (50 uA, 200 uA, 1 mA, 5 mA and 20 mA) it measures the Tian-probe margin, the broken-loop margin (1 MH from VOUT to VFB, 1 F from the test source into VFB) and a load step of a tenth of the load current. Every analysis runs at a reltol of 1e-4, because the default lets VOUT settle only to about 1 mV, as large as the dip at 50 uA, and the tran's own operating point must land where the checked one did. At 2.1 V and -40 C Newton's method finds no operating point from any start at 50 uA, so the deck allows a hundred source steps. Its post script (benches/loopgain_post.py) fits each step in inshape/damping.py as a constant, one or two exponentials and one or two pairs, the order read from the record, and converts the least damped pair's damping ratio into the margin of a second-order loop of the same closed-loop damping. A response without ringing reads 76.3 degrees, the margin of critical damping, and a record that does not reach the end of the deck's 5.2 us window fails. pm_min_deg is the lowest of the Tian and step margins, agree_deg the largest Tian-to-broken-loop difference and model_agree_deg the largest Tian-to-model difference over the five loads.
+The loopgain bench (benches/loopgain.sp) takes the block in ON as the dc bench does and opens the outer loop between VOUT and VFB, the only place outside the cell where it can be opened. At each of the five loads (50 uA, 200 uA, 1 mA, 5 mA and 20 mA) it measures the Tian-probe margin, the broken-loop margin (1 MH from VOUT to VFB, 1 F from the test source into VFB) and a load step of a tenth of the load current. Every analysis runs at a reltol of 1e-4, because the default lets VOUT settle only to about 1 mV, as large as the dip at 50 uA, and the tran's own operating point must land where the checked one did. At 2.1 V and -40 C Newton's method finds no operating point from any start at 50 uA, so the deck allows a hundred source steps. Its post script (benches/loopgain_post.py) fits each step in inshape/sizing/damping.py as a constant, one or two exponentials and one or two pairs, the order read from the record, and converts the least damped pair's damping ratio into the margin of a second-order loop of the same closed-loop damping. A response without ringing reads 76.3 degrees, the margin of critical damping, and a record that does not reach the end of the deck's 5.2 us window fails. pm_min_deg is the lowest of the Tian and step margins, agree_deg the largest Tian-to-broken-loop difference and model_agree_deg the largest Tian-to-model difference over the five loads.
 
 The lowest margins at each load over the seven corners and both VIN limits are listed below, with the damping ratio of the step, from `signoff sim signoff/ldo.toml loopgain --schematic` on commit ac6ef58. Every load of every point was found in ON, and the largest misfit of the 140 steps was 0.31 % of its excursion (ss_hot, 3.6 V, 500 pF, 1 mA).
 
@@ -245,7 +245,7 @@ The sizing figures below were measured on the same machine. The search took 18.7
 | Figure                                              | Value   | Run                                              |
 |-----------------------------------------------------|---------|--------------------------------------------------|
 | `python -m inshape.sizing --write`, one run, commit 12e0738 | 139 s | with `OPENBLAS_NUM_THREADS=1`, as `make` sets |
-| `python -m inshape.oppoints`, seven corners in parallel | 30 s wall, 174 CPU-s | `python -m inshape.oppoints --out tests/cases` |
+| `python -m inshape.sizing.oppoints`, seven corners in parallel | 30 s wall, 174 CPU-s | `python -m inshape.sizing.oppoints --out tests/cases` |
 
 The device cells are compared below with Magic's generator of the kit (`magic::gencell` of sky130_fd_pr__nfet_g5v0d10v5 or pfet_g5v0d10v5 with the same W, L and active fingers, guard ring on, other options at their defaults), by bounding-box area. The dummies' cost is the area that the same row without its two end dummies would save, and the routing's cost is the met2 track band below the row across the ring. The two overlap at the band's ends, so they do not add up exactly. The figures come from `benchmarks/gencell_area.py` (part of `make bench`) on commit 75fe7c4.
 
