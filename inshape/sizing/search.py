@@ -925,7 +925,7 @@ def compare(committed, found, tolerance=1e-3):
     return differences
 
 
-POINT_FILE = os.path.join(_root(), "inshape", "design_point.toml")
+POINT_FILE = point.FILE
 REPORT_FILE = os.path.join(_root(), "doc", "sizing_report.rst")
 
 
