@@ -255,6 +255,8 @@ def test_coefficients_are_the_kits():
 @pytest.mark.parametrize("name", SIGNED)
 def test_building_twice_gives_identical_bytes(tmp_path, name):
     builder, arguments = entry(name)
+    if builder is mimarray.build_design:
+        arguments = dict(arguments, table=point.tables(point.FILE), source=point.FILE)
     first = builder(str(tmp_path / "first"), name, **arguments)
     second = builder(str(tmp_path / "second"), name, **arguments)
     for path_a, path_b in zip(first, second):
