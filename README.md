@@ -11,6 +11,18 @@ Two commands are needed.
 
 The project needs the tool `signoff` on PATH, with Magic, Netgen, KLayout and ngspice, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending, which `make test` prints.
 
+The library is split into five subpackages, listed below from the bottom up. A subpackage imports only those above it in the table, and `tests/test_layers.py` holds that order.
+
+| Subpackage          | Modules                                                        | Imports              |
+|---------------------|----------------------------------------------------------------|----------------------|
+| inshape.core        | rules, draw, devices, guard, spice, ngspice, magicext          | nothing of inshape   |
+| inshape.primitives  | mos, diffpair, mirror, passarray, mimarray, divider, ptap_ring, nwell_ring, cells | core |
+| inshape.checks      | ringcheck, ringnet, paircheck                                  | core                 |
+| inshape.sizing      | oppoints, loopmodel, damping, point, search, design_point.toml | core, primitives     |
+| inshape.regulator   | schematic, bias, control, ldo                                  | all of the above     |
+
+`python -m inshape.build` sits above them all, because the Cc and Cm arrays among the signed-off cells follow the design point.
+
 ## 2. Primitives
 
 The signed-off cells are listed below, each with its use in the regulator.
