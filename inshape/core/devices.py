@@ -29,6 +29,10 @@ MAX_LENGTH = 20_000
 MAX_FINGERS = 1000
 
 
+# -----------------------------------------------------------------------------
+# Arguments
+# -----------------------------------------------------------------------------
+
 class DeviceError(ValueError):
     pass
 
@@ -65,6 +69,10 @@ def check_size(w, l, fingers, count="fingers"):
         raise DeviceError(f"l = {l} um is over the {MAX_LENGTH // 1000} um longest gate that the kit's 5 V models cover")
     return width, length
 
+
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
 
 @dataclass
 class Finger:
@@ -107,6 +115,52 @@ def sd_width():
     return nm("licon.3") + 2 * nm("licon.5c")
 
 
+# -----------------------------------------------------------------------------
+# Array layout
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Frame:
+    """Coordinates of a row that every drawing step reads."""
+    width: int
+    length: int
+    sd: int
+    region_x: list
+    gate_x: list
+    diff: tuple
+    # gate contact strip below the diffusion
+    contact_bottom: int
+    contact_top: int
+    poly_bottom: int
+    poly_top: int
+    li_grow: int
+
+    @property
+    def stack_top(self):
+        return min(self.poly_bottom, self.contact_bottom - self.li_grow) - TRACK_CLEARANCE
+
+    @property
+    def first_centre(self):
+        return self.region_x[0] + self.sd // 2
+
+    @property
+    def last_centre(self):
+        return self.region_x[-1] + self.sd // 2
+
+
+@dataclass
+class Track:
+    """One met2 track of the stack and the via pads that land on it."""
+    net: str
+    low: int
+    high: int
+    landings: list = field(default_factory=list)
+
+    @property
+    def centre(self):
+        return snap_down((self.low + self.high) // 2)
+
+
 def draw_array(name, row, track_order, labels=None):
     """Draw a row, its met2 tracks below, its ring, and return the canvas.
 
@@ -118,147 +172,226 @@ def draw_array(name, row, track_order, labels=None):
     """
     check_device(row.kind)
     canvas = Canvas(name)
-    sd = sd_width()
-    width = row.width
-    length = row.length
-    pitch = sd + length
+    frame = row_frame(row)
 
-    region_x = [i * pitch for i in range(len(row.regions))]
-    gate_x = [x + sd for x in region_x[:-1]]
-    diff = (0, 0, region_x[-1] + sd, width)
+    # fingers and regions
+    draw_diffusion(canvas, row.kind, frame)
+    verticals = draw_gates(canvas, row, frame)
+    verticals += draw_regions(canvas, row, frame)
 
-    # diffusion and implants
-    canvas.box("diff", diff)
-    sdm = nm("cif.sdm")
-    canvas.box("nsdm" if row.kind == "nfet" else "psdm", diff, sdm)
-    if row.kind == "nfet":
-        canvas.box("hvntm", diff, nm("cif.hvntm"))
+    # verticals down the track stack
+    tracks, stack_bottom = stack_tracks(frame, track_order)
+    check_tracks(name, verticals, track_order)
+    draw_verticals(canvas, verticals, tracks, stack_bottom)
+    join_pads(canvas, tracks)
 
-    # gates with their contacts below the diffusion
-    licon = nm("licon.3")
-    to_diff = nm("licon.14") if row.kind == "nfet" else nm("licon.9 + psdm.5a")
-    contact_top = -to_diff
-    contact_bottom = contact_top - licon
-    poly_bottom = contact_bottom - nm("licon.8a")
-    poly_top = width + nm("poly.8")
-    li_grow = pad_grow(length)
-    gate_li_bottom = contact_bottom - li_grow
-    metal_grow = nm("m1.5")
-    verticals = []
-    for finger, x in zip(row.fingers, gate_x):
-        canvas.rect("poly", x, poly_bottom, x + length, poly_top)
-        placed = cut_array(canvas, "licon", (x, contact_bottom, x + length, contact_top),
-                           "licon.3", "licon.2", nm("licon.8a"), 0)
-        left = placed[0][0]
-        right = placed[-1][2]
-        canvas.rect("li", left, contact_bottom - li_grow, right, contact_top + li_grow)
-        centre = x + snap_down(length // 2)
-        mcon = nm("ct.1_a")
-        mcon_x = centre - mcon // 2
-        mcon_y = (contact_bottom + contact_top) // 2 - mcon // 2
-        mcon_y = snap_down(mcon_y)
-        canvas.rect("mcon", mcon_x, mcon_y, mcon_x + mcon, mcon_y + mcon)
-        verticals.append((finger.gate, centre, mcon_y + mcon + metal_grow))
+    # well and ring
+    draw_row_well(canvas, row.kind, frame)
+    outer = draw_row_ring(canvas, row, frame, stack_bottom)
 
-    npc = nm("cif.npc")
-    canvas.rect("npc", gate_x[0] - npc, contact_bottom - npc,
-                gate_x[-1] + length + npc, contact_top + npc)
+    # tracks and labels
+    draw_tracks(canvas, row.body, frame, tracks, outer)
+    draw_labels(canvas, row.body, frame, tracks, outer, labels or {})
 
-    # source and drain contacts
-    for net, x in zip(row.regions, region_x):
-        placed = cut_array(canvas, "licon", (x, 0, x + sd, width),
-                           "licon.3", "licon.2", nm("licon.5c"), nm("licon.5c"))
-        li_bottom = placed[0][1] - nm("li.5")
-        li_top = placed[-1][3] + nm("li.5")
-        canvas.rect("li", x + nm("licon.5c"), li_bottom, x + sd - nm("licon.5c"), li_top)
-        mcon = nm("ct.1_a")
-        mcon_x = x + (sd - mcon) // 2
-        tops = []
-        for y in cuts(li_bottom, li_top, mcon, nm("ct.2"), 0):
-            canvas.rect("mcon", mcon_x, y, mcon_x + mcon, y + mcon)
-            tops.append(y + mcon)
-        verticals.append((net, x + sd // 2, max(tops) + metal_grow))
-
-    # met2 tracks below the gate contacts, one for each entry of the order
-    stack_top = min(poly_bottom, gate_li_bottom) - TRACK_CLEARANCE
-    tracks = []
-    for i, net in enumerate(track_order):
-        top = stack_top - i * (TRACK_WIDTH + TRACK_GAP)
-        tracks.append((net, top - TRACK_WIDTH, top))
-    stack_bottom = stack_top - len(track_order) * (TRACK_WIDTH + TRACK_GAP) + TRACK_GAP
-    missing = sorted({net for net, _, _ in verticals} - set(track_order))
-    if missing:
-        raise DeviceError(f"{name}: no track for net(s) {', '.join(missing)}")
-
-    # met1 verticals, with a via pad on each track of their own net
-    strip = nm("ct.1_a") + 2 * nm("791_m1.4")
-    via = nm("via.1a_a")
-    pad_x = via // 2 + nm("via.4a")
-    pad_y = via // 2 + nm("via.5a")
-    landings = [[] for _ in tracks]
-    for net, x, top in verticals:
-        canvas.rect("met1", x - strip // 2, stack_bottom, x + strip // 2, top)
-        for (owner, low, high), points in zip(tracks, landings):
-            if owner != net:
-                continue
-            centre = snap_down((low + high) // 2)
-            canvas.rect("via1", x - via // 2, centre - via // 2, x + via // 2, centre + via // 2)
-            canvas.rect("met1", x - pad_x, centre - pad_y, x + pad_x, centre + pad_y)
-            points.append((x, centre))
-
-    # pads on one track closer than met1 spacing are joined
-    for points in landings:
-        points.sort()
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            if xb - xa - 2 * pad_x < nm("m1.2"):
-                canvas.rect("met1", xa, ya - pad_y, xb, ya + pad_y)
-
-    # thick-oxide marker and well of the row itself, so it stays a 5 V device without its ring
-    row_box = (diff[0], poly_bottom, diff[2], poly_top)
-    canvas.box("hvi", row_box, nm("cif.hvi"))
-    if row.kind == "pfet":
-        canvas.box("nwell", row_box, nm("diff/tap.17"))
-
-    # ring around the row and the tracks
-    clearance = RING_CLEARANCE
-    inner = (diff[0] - clearance, stack_bottom - RING_TRACK_GAP,
-             diff[2] + clearance, max(poly_top, width) + clearance)
-    ring_kind = "ptap" if row.kind == "nfet" else "ntap"
-    outer = guard.draw_ring(canvas, inner, ring_kind, row.body, label=False)
-
-    # tracks, the body track reaching the ring on both sides
-    m2_pad = via // 2 + nm("m2.5")
-    for (net, low, high), points in zip(tracks, landings):
-        xs = [x for x, _ in points]
-        if net == row.body:
-            left = outer[0] + guard.TAP_WIDTH // 2
-            right = outer[2] - guard.TAP_WIDTH // 2
-            for x in (left, right):
-                centre = snap_down((low + high) // 2)
-                canvas.rect("via1", x - via // 2, centre - via // 2, x + via // 2, centre + via // 2)
-            canvas.rect("met2", left - m2_pad, low, right + m2_pad, high)
-        else:
-            left = min(region_x[0] + sd // 2, min(xs)) - m2_pad
-            right = max(region_x[-1] + sd // 2, max(xs)) + m2_pad
-            canvas.rect("met2", left, low, right, high)
-
-    # port labels, on the first track of each net
-    labels = labels or {}
-    labelled = set()
-    for net, low, high in tracks:
-        if net in labelled:
-            continue
-        labelled.add(net)
-        text = labels.get(net, net)
-        canvas.label("met2.label", text, region_x[0] + sd // 2, (low + high) // 2)
-    canvas.label("met1.label", labels.get(row.body, row.body), outer[0] + guard.TAP_WIDTH // 2,
-                 (outer[1] + outer[3]) // 2)
-
+    # boundary
     canvas.merge()
     x1, y1, x2, y2 = canvas.bbox()
     canvas.rect("boundary", x1, y1, x2, y2)
     return canvas
 
+
+def row_frame(row):
+    sd = sd_width()
+    pitch = sd + row.length
+    region_x = [i * pitch for i in range(len(row.regions))]
+    to_diff = nm("licon.14") if row.kind == "nfet" else nm("licon.9 + psdm.5a")
+    contact_bottom = -to_diff - nm("licon.3")
+    return Frame(
+        width=row.width,
+        length=row.length,
+        sd=sd,
+        region_x=region_x,
+        gate_x=[x + sd for x in region_x[:-1]],
+        diff=(0, 0, region_x[-1] + sd, row.width),
+        contact_bottom=contact_bottom,
+        contact_top=-to_diff,
+        poly_bottom=contact_bottom - nm("licon.8a"),
+        poly_top=row.width + nm("poly.8"),
+        li_grow=pad_grow(row.length),
+    )
+
+
+# -----------------------------------------------------------------------------
+# Fingers and regions
+# -----------------------------------------------------------------------------
+
+def draw_diffusion(canvas, kind, frame):
+    canvas.box("diff", frame.diff)
+    canvas.box("nsdm" if kind == "nfet" else "psdm", frame.diff, nm("cif.sdm"))
+    if kind == "nfet":
+        canvas.box("hvntm", frame.diff, nm("cif.hvntm"))
+
+
+def draw_gates(canvas, row, frame):
+    """Poly fingers, their contacts below the diffusion and a vertical for each."""
+    length = frame.length
+    bottom, top = frame.contact_bottom, frame.contact_top
+    mcon = nm("ct.1_a")
+    verticals = []
+    for finger, x in zip(row.fingers, frame.gate_x):
+        canvas.rect("poly", x, frame.poly_bottom, x + length, frame.poly_top)
+        placed = cut_array(canvas, "licon", (x, bottom, x + length, top),
+                           "licon.3", "licon.2", nm("licon.8a"), 0)
+        canvas.rect("li", placed[0][0], bottom - frame.li_grow, placed[-1][2], top + frame.li_grow)
+
+        # one mcon at the middle of the gate
+        centre = x + snap_down(length // 2)
+        mcon_x = centre - mcon // 2
+        mcon_y = snap_down((bottom + top) // 2 - mcon // 2)
+        canvas.rect("mcon", mcon_x, mcon_y, mcon_x + mcon, mcon_y + mcon)
+        verticals.append((finger.gate, centre, mcon_y + mcon + nm("m1.5")))
+
+    npc = nm("cif.npc")
+    canvas.rect("npc", frame.gate_x[0] - npc, bottom - npc,
+                frame.gate_x[-1] + length + npc, top + npc)
+    return verticals
+
+
+def draw_regions(canvas, row, frame):
+    """Source and drain contacts and a vertical for each region."""
+    sd = frame.sd
+    margin = nm("licon.5c")
+    mcon = nm("ct.1_a")
+    verticals = []
+    for net, x in zip(row.regions, frame.region_x):
+        placed = cut_array(canvas, "licon", (x, 0, x + sd, frame.width),
+                           "licon.3", "licon.2", margin, margin)
+        li_bottom = placed[0][1] - nm("li.5")
+        li_top = placed[-1][3] + nm("li.5")
+        canvas.rect("li", x + margin, li_bottom, x + sd - margin, li_top)
+
+        # mcon column along the li
+        mcon_x = x + (sd - mcon) // 2
+        tops = []
+        for y in cuts(li_bottom, li_top, mcon, nm("ct.2"), 0):
+            canvas.rect("mcon", mcon_x, y, mcon_x + mcon, y + mcon)
+            tops.append(y + mcon)
+        verticals.append((net, x + sd // 2, max(tops) + nm("m1.5")))
+    return verticals
+
+
+# -----------------------------------------------------------------------------
+# Track stack
+# -----------------------------------------------------------------------------
+
+def stack_tracks(frame, track_order):
+    """One met2 track for each entry of the order, below the gate contacts."""
+    step = TRACK_WIDTH + TRACK_GAP
+    tracks = []
+    for i, net in enumerate(track_order):
+        top = frame.stack_top - i * step
+        tracks.append(Track(net, top - TRACK_WIDTH, top))
+    stack_bottom = frame.stack_top - len(track_order) * step + TRACK_GAP
+    return tracks, stack_bottom
+
+
+def check_tracks(name, verticals, track_order):
+    missing = sorted({net for net, _, _ in verticals} - set(track_order))
+    if missing:
+        raise DeviceError(f"{name}: no track for net(s) {', '.join(missing)}")
+
+
+def draw_via(canvas, x, y):
+    half = nm("via.1a_a") // 2
+    canvas.rect("via1", x - half, y - half, x + half, y + half)
+
+
+def pad_half():
+    """Half width and half height of the met1 pad around a via."""
+    via = nm("via.1a_a")
+    return via // 2 + nm("via.4a"), via // 2 + nm("via.5a")
+
+
+def draw_verticals(canvas, verticals, tracks, stack_bottom):
+    """met1 verticals through the stack, with a via pad on each track of their own net."""
+    strip = nm("ct.1_a") + 2 * nm("791_m1.4")
+    pad_x, pad_y = pad_half()
+    for net, x, top in verticals:
+        canvas.rect("met1", x - strip // 2, stack_bottom, x + strip // 2, top)
+        for track in tracks:
+            if track.net != net:
+                continue
+            centre = track.centre
+            draw_via(canvas, x, centre)
+            canvas.rect("met1", x - pad_x, centre - pad_y, x + pad_x, centre + pad_y)
+            track.landings.append((x, centre))
+
+
+def join_pads(canvas, tracks):
+    """Join the pads on a track that sit closer than the met1 spacing."""
+    pad_x, pad_y = pad_half()
+    for track in tracks:
+        points = sorted(track.landings)
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xb - xa - 2 * pad_x < nm("m1.2"):
+                canvas.rect("met1", xa, ya - pad_y, xb, ya + pad_y)
+
+
+# -----------------------------------------------------------------------------
+# Well, ring, tracks and labels
+# -----------------------------------------------------------------------------
+
+def draw_row_well(canvas, kind, frame):
+    # The row carries its own marker and well, so it stays a 5 V device
+    # without its ring.
+    row_box = (frame.diff[0], frame.poly_bottom, frame.diff[2], frame.poly_top)
+    canvas.box("hvi", row_box, nm("cif.hvi"))
+    if kind == "pfet":
+        canvas.box("nwell", row_box, nm("diff/tap.17"))
+
+
+def draw_row_ring(canvas, row, frame, stack_bottom):
+    """Draw the tap ring around the row and its tracks and return its outer box."""
+    diff = frame.diff
+    inner = (diff[0] - RING_CLEARANCE, stack_bottom - RING_TRACK_GAP,
+             diff[2] + RING_CLEARANCE, max(frame.poly_top, frame.width) + RING_CLEARANCE)
+    ring_kind = "ptap" if row.kind == "nfet" else "ntap"
+    return guard.draw_ring(canvas, inner, ring_kind, row.body, label=False)
+
+
+def draw_tracks(canvas, body, frame, tracks, outer):
+    """met2 tracks over their pads, the body track out to the ring on both sides."""
+    m2_pad = nm("via.1a_a") // 2 + nm("m2.5")
+    for track in tracks:
+        if track.net == body:
+            left = outer[0] + guard.TAP_WIDTH // 2
+            right = outer[2] - guard.TAP_WIDTH // 2
+            for x in (left, right):
+                draw_via(canvas, x, track.centre)
+            canvas.rect("met2", left - m2_pad, track.low, right + m2_pad, track.high)
+        else:
+            xs = [x for x, _ in track.landings]
+            left = min(frame.first_centre, min(xs)) - m2_pad
+            right = max(frame.last_centre, max(xs)) + m2_pad
+            canvas.rect("met2", left, track.low, right, track.high)
+
+
+def draw_labels(canvas, body, frame, tracks, outer, labels):
+    """Port labels on the first track of each net, and the body on the ring."""
+    labelled = set()
+    for track in tracks:
+        if track.net in labelled:
+            continue
+        labelled.add(track.net)
+        canvas.label("met2.label", labels.get(track.net, track.net),
+                     frame.first_centre, (track.low + track.high) // 2)
+    canvas.label("met1.label", labels.get(body, body), outer[0] + guard.TAP_WIDTH // 2,
+                 (outer[1] + outer[3]) // 2)
+
+
+# -----------------------------------------------------------------------------
+# Netlist
+# -----------------------------------------------------------------------------
 
 def spice_devices(row, prefix="M"):
     """SPICE instance lines, one for each finger, repeated rather than multiplied."""
@@ -307,6 +440,10 @@ def _um(value):
 def _um2(value):
     return f"{value / 1e6:.6f}".rstrip("0").rstrip(".")
 
+
+# -----------------------------------------------------------------------------
+# Common-centroid order
+# -----------------------------------------------------------------------------
 
 def palindrome(counts):
     """Common-centroid order of pair labels: a palindrome with each label spread.
