@@ -11,6 +11,7 @@ import sys
 # so a run by hand takes the single thread that signoff sets.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
+from inshape.core.figures import FigureError, read_file  # noqa: E402
 from inshape.sizing import damping  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -24,7 +25,6 @@ FLAT = 1e-6               # least excursion of a step response, V
 OFF_AGREEMENT = 180.0     # agreement figure of a load that is not in ON
 
 DECK_FIGURES = ("state", "tian_pm", "tian_ugf", "broken_pm")
-FIGURE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 CAPACITANCE = re.compile(r"\s*((?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnum]?)F?\s*$", re.I)
 
@@ -57,33 +57,8 @@ def capacitance(text):
 
 def deck_figures(path, count=len(LOADS)):
     """The deck's figures of each load from its log, as {name: value}."""
-    try:
-        with open(path, errors="replace") as stream:
-            lines = stream.read().splitlines()
-    except FileNotFoundError:
-        raise PostError(f"{path}: no such file, so the deck's figures cannot be read") from None
-    except OSError as error:
-        raise PostError(f"{path}: unreadable ({error})") from None
-    wanted = {f"{name}_{load}" for name in DECK_FIGURES for load in range(1, count + 1)}
-    found = {}
-    for number, line in enumerate(lines, 1):
-        match = FIGURE.match(line)
-        if not match or match.group(1).lower() not in wanted:
-            continue
-        name = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            value = math.nan
-        if match.group(3).strip() or not math.isfinite(value):
-            raise PostError(f"{path}, line {number}: {name} is not a number ({line.strip()[:60]!r})")
-        if name in found and found[name] != value:
-            raise PostError(f"{path}, line {number}: {name} is printed twice with different values")
-        found[name] = value
-    missing = sorted(wanted - set(found), key=lambda name: (name[-1], name))
-    if missing:
-        raise PostError(f"{path}: the deck's figure{'s' if len(missing) > 1 else ''} "
-                        f"{', '.join(missing)} {'are' if len(missing) > 1 else 'is'} missing")
+    names = [f"{name}_{load}" for load in range(1, count + 1) for name in DECK_FIGURES]
+    found = read_file(path, names)
     for load in range(1, count + 1):
         if found[f"state_{load}"] not in (0.0, 1.0):
             raise PostError(f"{path}: state_{load} is {found[f'state_{load}']:g}, not 0 or 1")
@@ -107,11 +82,11 @@ def step_margins(folder, figures, count=len(LOADS)):
 
 def model_margins(corner, vin, cload):
     """Outer-loop margin of the sizing model at each load, from the committed design point."""
-    from inshape.sizing import loopmodel, oppoints, search
+    from inshape.sizing import loopmodel, oppoints, point, search
 
     try:
         kit = search.Kit()
-        design = search.read_point(search.POINT_FILE)
+        design = search.read_point(point.FILE)
         if corner not in kit.corners:
             raise PostError(f"SIGNOFF_CORNER {corner!r} is not a corner of the operating-point tables "
                             f"({', '.join(kit.corners)})")
@@ -162,7 +137,7 @@ def main(environment=None):
         steps = step_margins(folder, figures)
         models = model_margins(corner, vin, cload)
         out = summary(figures, steps, models)
-    except PostError as error:
+    except (PostError, FigureError) as error:
         print(f"loopgain_post: {error}", file=sys.stderr)
         return 1
     for name, value in out.items():

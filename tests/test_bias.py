@@ -8,6 +8,7 @@ import pytest
 
 from inshape.regulator import bias, schematic
 from inshape.core import ngspice
+from inshape.core.figures import FigureError
 from inshape.sizing import point
 
 # slowest start-up: highest thresholds, and the resistor high
@@ -28,8 +29,9 @@ def figures(netlist, tmp_path_factory):
     found = {}
     for corner in bias.corners():
         start_up = corner["name"] == START_CORNER
-        output = ngspice.run(str(folder / corner["name"]), bias.testbench(netlist, corner, start_up))
-        found[corner["name"]] = bias.read_figures(output, start_up)
+        run = folder / corner["name"]
+        output = ngspice.run(str(run), bias.testbench(netlist, corner, start_up))
+        found[corner["name"]] = bias.read_figures(output, start_up, f"ngspice output of {run}/run.sp")
     return found
 
 
@@ -153,10 +155,14 @@ def test_read_figures():
     assert len(bias.read_figures(output(n_pdlo=None), start_up=False)) == len(bias.FIGURES)
 
 
-@pytest.mark.parametrize("changes", [dict(q_off=None), dict(n_ramphi=None), dict(n_lo="n_lo = 2.5e-07x"),
-                                     dict(p_hi="p_hi = nan"), dict(q_lo="q_lo = 1e-6\nq_lo = 1e-6")])
-def test_read_figures_refuses_missing_or_garbled(changes):
-    with pytest.raises(bias.BiasError):
+@pytest.mark.parametrize("changes, message", [
+    (dict(q_off=None), "figure q_off is missing"),
+    (dict(n_ramphi=None), "figure n_ramphi is missing"),
+    (dict(n_lo="n_lo = 2.5e-07x"), r"line 1: n_lo = '2\.5e-07x' is not a number"),
+    (dict(p_hi="p_hi = nan"), "line 5: p_hi is nan, not a finite number"),
+    (dict(q_lo="q_lo = 1e-6\nq_lo = 1e-6"), r"line 4: q_lo is printed twice \(first on line 3\)")])
+def test_read_figures_refuses_missing_or_garbled(changes, message):
+    with pytest.raises(FigureError, match=message):
         bias.read_figures(output(**changes))
 
 

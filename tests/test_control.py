@@ -9,6 +9,7 @@ import pytest
 
 from inshape.regulator import control, schematic
 from inshape.core import ngspice
+from inshape.core.figures import FigureError
 from inshape.sizing.oppoints import CORNERS
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -73,7 +74,7 @@ ON   = {".nodeset": {"refss": 1.2}, ".ic": {"xc.restart": 0}}
 def simulate(folder, corner, waves, measures, stop, start):
     output = ngspice.run(str(folder), deck(corner, waves, measures, stop, start))
     names = [line.split()[0] for line in measures]
-    figures = control.read_figures(output, names)
+    figures = control.read_figures(output, names, f"ngspice output of {folder}/run.sp")
     print(f"{corner}: " + ", ".join(f"{name} = {figures[name]:.5g}" for name in names))
     return figures
 
@@ -280,17 +281,16 @@ def test_netlist_holds_only_cells():
 # -----------------------------------------------------------------------------
 
 def test_read_figures():
-    with open(os.path.join(CASES, "control_output.txt")) as stream:
+    path = os.path.join(CASES, "control_output.txt")
+    with open(path) as stream:
         output = stream.read()
-    assert control.read_figures(output, ["rise", "fall"]) == {"rise": 1.674, "fall": 1.5696}
-    with pytest.raises(control.ControlError, match="no value for level1"):
-        control.read_figures(output, ["rise", "level1"])
-    with pytest.raises(control.ControlError, match="unparsable"):
-        control.read_figures(output, ["level0"])
-    with pytest.raises(control.ControlError, match="given twice"):
-        control.read_figures(output, ["ivin"])
-    with pytest.raises(control.ControlError, match="not a finite"):
-        control.read_figures(output, ["ivref"])
+    assert control.read_figures(output, ["rise", "fall"], path) == {"rise": 1.674, "fall": 1.5696}
+    for names, message in ((["rise", "level1"], r"control_output\.txt: figure level1 is missing"),
+                           (["level0"], r"control_output\.txt, line 5: level0 = '1\.2e-0x2' is not a number"),
+                           (["ivin"], r"control_output\.txt, line 7: ivin is printed twice \(first on line 6\)"),
+                           (["ivref"], r"control_output\.txt, line 8: ivref is nan, not a finite number")):
+        with pytest.raises(FigureError, match=message):
+            control.read_figures(output, names, path)
 
 
 @pytest.mark.parametrize("rise, fall, fault", [

@@ -3,17 +3,17 @@
 # =============================================================================
 
 import os
-import re
 
 import pytest
 
 from inshape.regulator import ldo
-from inshape.core import ngspice
+from inshape.core import figures, ngspice
 from inshape.sizing import point
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "dc.sp")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURES = ("vout_mv", "iq_ua", "loadreg_mv", "ibias_na", "gate_swing_mv", "gate_gain_light", "gate_gain_heavy",
+           "state_on")
 
 # static currents of the bias generator and the control block at tt, from
 # their own tests (tests/test_bias.py, tests/test_control.py)
@@ -36,13 +36,8 @@ def deck(netlist, vin=3.3, section="tt", temp=27, change=None):
     return "\n".join(head) + "\n" + body
 
 
-def figures(output):
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+def run(folder, text):
+    return figures.read(ngspice.run(folder, text), FIGURES, f"ngspice output of {folder}/run.sp")
 
 
 @pytest.fixture(scope="module")
@@ -53,14 +48,10 @@ def netlist(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def typical(netlist, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("dc")
-    return figures(ngspice.run(str(folder), deck(netlist)))
+    return run(str(tmp_path_factory.mktemp("dc")), deck(netlist))
 
 
 def test_bench_prints_every_figure_in_on(typical):
-    for name in ("vout_mv", "iq_ua", "loadreg_mv", "ibias_na", "gate_swing_mv", "gate_gain_light",
-                 "gate_gain_heavy", "state_on"):
-        assert name in typical, f"the bench printed no {name}"
     assert typical["state_on"] == 1
     assert 1710 < typical["vout_mv"] < 1890
 
@@ -90,8 +81,7 @@ def test_load_regulation_against_the_gate_swing(typical):
 
 def test_powered_down_block_prints_failing_figures(netlist, tmp_path):
     """With PD held asserted the block is never in ON, and every row must fail."""
-    output = ngspice.run(str(tmp_path), deck(netlist, change=("Vpd   pd   0 0", "Vpd   pd   0 1.8")))
-    found = figures(output)
+    found = run(str(tmp_path), deck(netlist, change=("Vpd   pd   0 0", "Vpd   pd   0 1.8")))
     assert found["state_on"] == 0
     assert found["vout_mv"] == 0
     assert found["iq_ua"] > 80

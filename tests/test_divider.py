@@ -12,6 +12,7 @@ import pytest
 from inshape.primitives import divider
 from inshape.core import magicext
 from inshape.checks import ringcheck
+from inshape.core.figures import FigureError
 from inshape.primitives.divider import CheckError, DividerError
 from inshape.core.rules import CellNameError
 
@@ -211,18 +212,18 @@ def test_reader_takes_exactly_forty_samples():
 
 
 @pytest.mark.parametrize("text, message", [
-    (output(39), "expected samples 1 to 40, found 39"),
-    (output(41), "expected samples 1 to 40, found 41"),
-    (output(40).replace("v(mid7) = ", "v(mid7) == "), "unparsable sample line"),
-    (output(40).replace("v(mid7) = 1.2007000000e+00", "v(mid7) = 1.2e+0x"), "unparsable value"),
-    (output(40).replace("v(mid7) = 1.2007000000e+00", "v(mid7) = nan"), "not a finite value"),
-    (output(40).replace("v(mid7)", "v(mid8)"), "sample 8 printed twice"),
-    (output(40, current=None), "no source current"),
-    (output(40, current="abc"), "unparsable value"),
-    ("", "expected samples 1 to 40, found 0"),
+    (output(39), r"figure v\(mid40\) is missing"),
+    (output(41), r"line 43: v\(mid41\) is not a figure of this run"),
+    (output(40).replace("v(mid7) = ", "v(mid7) == "), r"line 9: v\(mid7\) = '= 1\.2007000000e\+00' is not a number"),
+    (output(40).replace("v(mid7) = 1.2007000000e+00", "v(mid7) = 1.2e+0x"), r"v\(mid7\) = '1\.2e\+0x' is not a number"),
+    (output(40).replace("v(mid7) = 1.2007000000e+00", "v(mid7) = nan"), r"v\(mid7\) is nan, not a finite number"),
+    (output(40).replace("v(mid7)", "v(mid8)"), r"line 10: v\(mid8\) is printed twice \(first on line 9\)"),
+    (output(40, current=None), r"figure i\(v1\) is missing"),
+    (output(40, current="abc"), r"i\(v1\) = 'abc' is not a number"),
+    ("", "empty, so no figure can be read"),
 ])
 def test_reader_refuses_garbled_output(text, message):
-    with pytest.raises(CheckError, match=message):
+    with pytest.raises(FigureError, match=message):
         divider.read_samples(text, 40)
 
 

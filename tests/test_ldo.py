@@ -14,6 +14,7 @@ import types
 import pytest
 
 from inshape.regulator import ldo, schematic
+from inshape.core.figures import FigureError
 from inshape.primitives import mos
 from inshape.sizing import point
 from inshape.regulator.schematic import Block
@@ -224,18 +225,19 @@ def test_bench_output_is_read():
 
 
 @pytest.mark.parametrize("output, message", [
-    (printed(skip=("gain",)), "lacks gain_0"),
-    (printed(vout="1.8V"), "unreadable value"),
-    (printed(vout="nan"), "not a finite value"),
-    (printed() + "\nvout_0 = 1.8", "printed twice"),
-    ("", "lacks vout_0")])
+    (printed(skip=("gain",)), "figure gain_0 is missing"),
+    (printed(vout="1.8V"), "line 1: vout_0 = '1.8V' is not a number"),
+    (printed(vout="nan"), "line 1: vout_0 is nan, not a finite number"),
+    (printed() + "\nvout_0 = 1.8", r"line 14: vout_0 is printed twice \(first on line 1\)"),
+    (printed() + "\nvout_1 = 1.8", "line 14: vout_1 is not a figure of this run"),
+    ("", "empty, so no figure can be read")])
 def test_garbled_bench_output_fails(output, message):
-    with pytest.raises(ldo.BenchError, match=message):
+    with pytest.raises(FigureError, match=message):
         ldo.read_bench(output, [50e-6])
 
 
 def test_second_load_missing_fails():
-    with pytest.raises(ldo.BenchError, match="lacks vout_1"):
+    with pytest.raises(FigureError, match="figures vout_1, gate_1, .*, lead_im_1 are missing"):
         ldo.read_bench(printed(0), [50e-6, 20e-3])
 
 

@@ -4,16 +4,14 @@
 
 import math
 import os
-import re
 
 import pytest
 
 from inshape.regulator import ldo
-from inshape.core import ngspice
+from inshape.core import figures as printed, ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "loopgain.sp")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 LOADS     = 5
 NAMES     = ("tian_pm", "tian_ugf", "broken_pm", "state")
@@ -35,26 +33,10 @@ class DeckError(ValueError):
 # Readers
 # -----------------------------------------------------------------------------
 
-def figures(output, count=LOADS):
-    """Every figure of each load from the deck's output, or an error naming the first gap."""
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise DeckError(f"unreadable value in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise DeckError(f"{line.strip()!r} is not a finite value")
-        found[name] = value
-    for load in range(1, count + 1):
-        for name in NAMES:
-            if f"{name}_{load}" not in found:
-                raise DeckError(f"the deck printed no {name}_{load}")
-    return found
+def figures(output, count=LOADS, source="loopgain output"):
+    """Every figure of each load from the deck's output."""
+    names = [f"{name}_{load}" for load in range(1, count + 1) for name in NAMES]
+    return printed.read(output, names, source)
 
 
 def step(path):
@@ -113,7 +95,8 @@ def deck(netlist, vin=3.6, cload="100p", section="tt", temp=27):
 def typical(tmp_path_factory):
     netlist = ldo.write(str(tmp_path_factory.mktemp("ldo")))
     folder = tmp_path_factory.mktemp("loopgain")
-    return str(folder), figures(ngspice.run(str(folder), deck(netlist), limit=600))
+    output = ngspice.run(str(folder), deck(netlist), limit=600)
+    return str(folder), figures(output, source=f"ngspice output of {folder}/run.sp")
 
 
 def test_every_load_is_in_on(typical):
@@ -232,12 +215,13 @@ def test_agreement_just_past_its_limit_fails():
 def test_missing_or_garbled_figures_fail():
     whole = "\n".join(f"{name}_{load} = 1" for load in range(1, LOADS + 1) for name in NAMES)
     assert figures(whole)["state_5"] == 1
-    with pytest.raises(DeckError, match="broken_pm_3"):
-        figures(whole.replace("broken_pm_3 = 1", ""))
-    with pytest.raises(DeckError, match="unreadable"):
-        figures(whole.replace("tian_pm_2 = 1", "tian_pm_2 = 1.2.3"))
-    with pytest.raises(DeckError, match="not a finite"):
-        figures(whole.replace("tian_ugf_4 = 1", "tian_ugf_4 = nan"))
+    for old, new, message in (
+            ("broken_pm_3 = 1", "", "figure broken_pm_3 is missing"),
+            ("tian_pm_2 = 1", "tian_pm_2 = 1.2.3", r"line 5: tian_pm_2 = '1\.2\.3' is not a number"),
+            ("tian_ugf_4 = 1", "tian_ugf_4 = nan", "line 14: tian_ugf_4 is nan, not a finite number"),
+            ("state_1 = 1", "state_1 = 1\nstate_1 = 1", r"line 5: state_1 is printed twice \(first on line 4\)")):
+        with pytest.raises(printed.FigureError, match=message):
+            figures(whole.replace(old, new))
 
 
 def test_bad_step_files_fail(tmp_path):

@@ -13,13 +13,13 @@ import sys
 import numpy as np
 import pytest
 
+from inshape.core import figures as printed
 from inshape.sizing import damping
 from test_damping import CROSSOVER, EDGE, pair, record, write
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "benches", "loopgain_post.py")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 spec = importlib.util.spec_from_file_location("loopgain_post", SCRIPT)
 post = importlib.util.module_from_spec(spec)
@@ -31,6 +31,10 @@ BROKEN = [60.9, 70.2, 81.0, 85.5, 74.2]
 
 # damping ratio of the pair in each load's step
 ZETAS = [0.45, 0.55, 0.7, 0.62, 0.5]
+
+# what the script prints, in order
+PRINTED = [f"{name}_{load}" for load in range(1, 6) for name in ("step_pm", "step_zeta", "model_pm")]
+PRINTED += ["pm_min_deg", "agree_deg", "model_agree_deg"]
 
 
 # -----------------------------------------------------------------------------
@@ -55,12 +59,9 @@ def environment(folder, cload="100p", corner="tt", vdd="2.1"):
 def run(folder, capsys, **settings):
     status = post.main(environment(folder, **settings))
     out, err = capsys.readouterr()
-    figures = {}
-    for line in out.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unexpected line {line!r}"
-        figures[match.group(1)] = float(match.group(2))
-    return status, figures, err
+    if not out:
+        return status, {}, err
+    return status, printed.read(out, PRINTED, "post script output", only=True), err
 
 
 def edit(path, old, new):
@@ -71,9 +72,9 @@ def edit(path, old, new):
 
 @pytest.fixture(scope="module")
 def model():
-    from inshape.sizing import search
+    from inshape.sizing import point, search
     kit = search.Kit()
-    design = search.read_point(search.POINT_FILE)
+    design = search.read_point(point.FILE)
     at = [search.Point("tt", 2.1, load, 100e-12) for load in search.LOADS]
     return [margin for margin, _ in search.margins(kit, design, at)]
 
@@ -98,9 +99,8 @@ def test_script_runs_as_signoff_starts_it(folder):
     done = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, env=os.environ | {"PYTHONPATH": ROOT} | environment(folder),
                           capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
-    names = [FIGURE.match(line).group(1) for line in done.stdout.splitlines()]
-    assert names[-3:] == ["pm_min_deg", "agree_deg", "model_agree_deg"]
-    assert len(names) == 3 * 5 + 3
+    printed.read(done.stdout, PRINTED, "post script output", only=True)
+    assert [line.split()[0] for line in done.stdout.splitlines()] == PRINTED
 
 
 def test_load_not_in_on_fails_on_a_figure(folder, capsys):
@@ -169,17 +169,17 @@ def test_step_window_end_is_the_decks():
 
 def test_garbled_number_fails(folder, capsys):
     edit(folder / "run.log", "tian_pm_4 = 8.410000e+01", "tian_pm_4 = 8.41OOOOe+01")
-    refused(folder, capsys, r"run\.log, line \d+: tian_pm_4 is not a number")
+    refused(folder, capsys, r"run\.log, line 41: tian_pm_4 = '8\.41OOOOe\+01' is not a number")
 
 
 def test_failed_measure_fails(folder, capsys):
     edit(folder / "run.log", "tian_ugf_2 = 3.400000e+05", "tian_ugf_2 = failed")
-    refused(folder, capsys, r"tian_ugf_2 is not a number")
+    refused(folder, capsys, r"run\.log, line 22: tian_ugf_2 = 'failed' is not a number")
 
 
 def test_missing_deck_figure_fails(folder, capsys):
     edit(folder / "run.log", "broken_pm_5 = 7.420000e+01\n", "")
-    refused(folder, capsys, r"run\.log: the deck's figure broken_pm_5 is missing")
+    refused(folder, capsys, r"run\.log: figure broken_pm_5 is missing")
 
 
 def test_state_other_than_0_or_1_fails(folder, capsys):
@@ -189,7 +189,15 @@ def test_state_other_than_0_or_1_fails(folder, capsys):
 
 def test_conflicting_figure_fails(folder, capsys):
     edit(folder / "run.log", "tian_pm_1 = 6.240000e+01", "tian_pm_1 = 6.240000e+01\ntian_pm_1 = 5.0e+01")
-    refused(folder, capsys, r"tian_pm_1 is printed twice with different values")
+    refused(folder, capsys, r"run\.log, line 12: tian_pm_1 is printed twice \(first on line 11\)")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("loopgain_run_log_doubled.txt", r"line 32: tian_pm_3 is printed twice \(first on line 31\)"),
+    ("loopgain_run_log_twice.txt", r"line 68: state_1 is printed twice \(first on line 10\)")])
+def test_repeated_figure_or_log_fails(folder, capsys, case, message):
+    shutil.copy(os.path.join(CASES, case), folder / "run.log")
+    refused(folder, capsys, r"run\.log, " + message)
 
 
 @pytest.mark.parametrize("cload", ["100x", "p", "-100p", "0p", "100 pico"])

@@ -8,7 +8,7 @@ import re
 import statistics
 from fractions import Fraction
 
-from inshape.core import guard, magicext, ngspice
+from inshape.core import figures, guard, magicext, ngspice
 from inshape.core.devices import RING_TRACK_GAP, TRACK_GAP, TRACK_WIDTH, DeviceError, palindrome
 from inshape.core.draw import Canvas, cut_array, cuts, snap_down
 from inshape.core.rules import RuleError, nm, to_nm
@@ -309,10 +309,6 @@ SAMPLES = 40
 VTOP = 1.8
 SIMULATION_LIMIT = 300
 
-SAMPLE = re.compile(r"^v\(mid(\d+)\) = (\S+)$")
-CURRENT = re.compile(r"^i\(v1\) = (\S+)$")
-
-
 CheckError = ngspice.SimulationError
 
 
@@ -365,48 +361,23 @@ def simulate(folder, deck, limit=SIMULATION_LIMIT):
     return ngspice.run(folder, deck, limit)
 
 
-def read_samples(output, count):
-    """MID voltages of copies 1 to count and the source current, from ngspice's output."""
-    found = {}
-    current = None
-    for line in output.splitlines():
-        text = line.strip()
-        if text.startswith("v(mid"):
-            match = SAMPLE.match(text)
-            if not match:
-                raise CheckError(f"unparsable sample line {text!r}")
-            index = int(match.group(1))
-            if index in found:
-                raise CheckError(f"sample {index} printed twice")
-            found[index] = number(match.group(2), text)
-        elif text.startswith("i(v1)"):
-            match = CURRENT.match(text)
-            if not match or current is not None:
-                raise CheckError(f"unparsable or repeated current line {text!r}")
-            current = number(match.group(1), text)
-    if sorted(found) != list(range(1, count + 1)):
-        raise CheckError(f"expected samples 1 to {count}, found {len(found)}"
-                         + (f" numbered {min(found)} to {max(found)}" if found else ""))
-    if current is None:
-        raise CheckError("no source current in the output")
-    return [found[index] for index in range(1, count + 1)], current
+def read_samples(output, count, source="divider testbench output"):
+    """MID voltages of copies 1 to count and the source current, from ngspice's output.
 
-
-def number(text, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CheckError(f"unparsable value in {line!r}") from None
-    if not math.isfinite(value):
-        raise CheckError(f"{line!r} is not a finite value")
-    return value
+    Every figure line must be one of these, so a deck with more copies than
+    count is refused too.
+    """
+    names = [f"v(mid{k})" for k in range(1, count + 1)]
+    found = figures.read(output, names + ["i(v1)"], source, only=True)
+    return [found[name] for name in names], found["i(v1)"]
 
 
 def ratio_at_tt(gds, cell, folder):
     """VMID/VTOP and the total resistance in ohms of the extracted divider at tt."""
     subckt = extracted(gds, cell, os.path.join(folder, "extract"))
-    output = simulate(os.path.join(folder, "tt"), testbench(cell, subckt, "tt", 1))
-    (mid,), current = read_samples(output, 1)
+    run = os.path.join(folder, "tt")
+    output = simulate(run, testbench(cell, subckt, "tt", 1))
+    (mid,), current = read_samples(output, 1, f"ngspice output of {run}/run.sp")
     if current >= 0:
         raise CheckError(f"source current {current} A does not flow into the divider")
     return mid / VTOP, -VTOP / current
@@ -417,8 +388,9 @@ def mismatch_samples(gds, cell, folder, seed):
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise CheckError(f"seed = {seed!r} must be a whole number of at least 1")
     subckt = extracted(gds, cell, os.path.join(folder, "extract"))
-    output = simulate(os.path.join(folder, f"seed{seed}"), testbench(cell, subckt, "tt_mm", SAMPLES, seed))
-    mids, _ = read_samples(output, SAMPLES)
+    run = os.path.join(folder, f"seed{seed}")
+    output = simulate(run, testbench(cell, subckt, "tt_mm", SAMPLES, seed))
+    mids, _ = read_samples(output, SAMPLES, f"ngspice output of {run}/run.sp")
     return [mid / VTOP for mid in mids]
 
 

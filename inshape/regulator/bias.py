@@ -6,6 +6,7 @@ import math
 import os
 import re
 
+from inshape.core import figures
 from inshape.primitives import divider, mimarray, mos
 from inshape.sizing import oppoints
 from inshape.regulator import schematic
@@ -185,7 +186,6 @@ OFF_LIMIT     = 1e-9
 SETTLED       = 0.02
 
 QUOTES = "\"'"
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*(\S+)")
 
 
 def corners():
@@ -284,28 +284,10 @@ STARTS = ["pdlo", "pdhi", "ramplo", "ramphi"]
 FIGURES = ["n_lo", "p_lo", "q_lo", "n_hi", "p_hi", "q_hi", "q_off", "nb_off", "pb_off"]
 
 
-def read_figures(output, start_up=True):
+def read_figures(output, start_up=True, source="bias testbench output"):
     """Each figure of the deck from ngspice's output, printed exactly once."""
     names = FIGURES + ([f"n_{tag}" for tag in STARTS] if start_up else [])
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise BiasError(f"figure {name} printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise BiasError(f"unparsable value in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise BiasError(f"{line.strip()!r} is not a finite value")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BiasError(f"figure(s) {', '.join(missing)} missing from the output")
-    return found
+    return figures.read(output, names, source)
 
 
 # -----------------------------------------------------------------------------

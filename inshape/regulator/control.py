@@ -2,9 +2,7 @@
 # control.py : level shifters, VIN detector, gate hold and soft start
 # =============================================================================
 
-import math
-import re
-
+from inshape.core import figures
 from inshape.primitives import divider, mos
 from inshape.regulator.schematic import Block
 
@@ -229,39 +227,14 @@ FIRST_LEVEL    = 1.05
 HOLD_LEVEL     = 0.03
 LAST_LEVEL     = 0.005
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-
 
 class ControlError(ValueError):
     pass
 
 
-def read_figures(output, names):
-    """The named scalars of an ngspice run, from its 'name = value' lines.
-
-    A name that is missing, printed twice with two values, or not a finite
-    number stops the check.
-    """
-    wanted = set(names)
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1).lower() not in wanted:
-            continue
-        name = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ControlError(f"unparsable value in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise ControlError(f"{line.strip()!r} is not a finite value")
-        if name in found and found[name] != value:
-            raise ControlError(f"{name} is given twice, as {found[name]} and {value}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ControlError(f"no value for {', '.join(missing)} in the output")
-    return found
+def read_figures(output, names, source="control testbench output"):
+    """The named scalars of an ngspice run, each printed exactly once."""
+    return figures.read(output, names, source)
 
 
 def detector_faults(rise, fall):

@@ -5,11 +5,10 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 from inshape.primitives import cells, diffpair, divider, mirror, mos
-from inshape.core import ngspice
+from inshape.core import figures, ngspice
 from inshape.sizing import oppoints, point
 from inshape.regulator import schematic
 from inshape.sizing.search import CG_FINGERS, FOLD_FINGERS, Design
@@ -265,8 +264,6 @@ CA_WINDOW = 20.0
 # supply branches of the core, by the instances that draw from VIN
 BRANCHES = {"ea": ("XEALOAD1", "XEALOAD2"), "ca": ("XCASOURCE", "XCAFOLD", "XCACANCEL")}
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
 
 class BenchError(RuntimeError):
     pass
@@ -370,28 +367,12 @@ NAMES = ("vout", "gate", "fbmid", "cax", "supply", "bias", "divider", "caout", *
          "lead_re", "lead_im")
 
 
-def read_bench(output, loads):
+def read_bench(output, loads, source="core bench output"):
     """Figures at each load from a bench's output, or an error naming what is missing."""
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"unreadable value in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{line.strip()!r} is not a finite value")
-        if name in found:
-            raise BenchError(f"{name} printed twice")
-        found[name] = value
+    names = [f"{name}_{index}" for index in range(len(loads)) for name in NAMES]
+    found = figures.read(output, names, source, only=True)
     results = []
     for index, load in enumerate(loads):
-        missing = [f"{name}_{index}" for name in NAMES if f"{name}_{index}" not in found]
-        if missing:
-            raise BenchError(f"bench output lacks {', '.join(missing)}")
         row = {name: found[f"{name}_{index}"] for name in NAMES}
         row["load"] = load
         row["lead"] = math.degrees(math.atan2(row.pop("lead_im"), row.pop("lead_re")))
@@ -412,7 +393,7 @@ def run_bench(folder, path=point.FILE, corner="tt", vin=3.3, loads=BENCH_LOADS, 
         stream.write(netlist)
     ib = design(point.tables(path)).ib
     deck = bench_deck(netlist_file, netlist, corner, vin, loads, cload, bias, ib)
-    return read_bench(ngspice.run(folder, deck), loads)
+    return read_bench(ngspice.run(folder, deck), loads, f"ngspice output of {folder}/run.sp")
 
 
 def lead_error(lead):
