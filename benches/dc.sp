@@ -51,6 +51,7 @@ Vkeep xdut.xcontrol.keep 0 {vin}
 
 .control
 set noaskquit
+set num_threads=1
 
 * The gate's starting point is VIN less a drop, and the pass gate sits 0.5 V
 * to 1.5 V below VIN over the corners and loads. Each load tries the drops
