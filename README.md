@@ -198,6 +198,8 @@ The dc bench (benches/dc.sp) takes the block in ON with PD released and SS = 111
 
 Over 40 mismatch samples at tt the sigma of VOUT is 4.67 mV, against the row's 10 mV, in the same run. The quiescent current, the load regulation and the output sigma are therefore met on the schematic, and they stay on the pending list until the regulator is laid out and extracted. `tests/test_dc_bench.py` compares the quiescent current at tt with the branches counted in bias units plus the divider, bias and control currents, and the load regulation with the gate swing over the EA's gain and the feedback factor, each within a factor of 1.5. The CA's sense is held by `tests/test_ldo.py`, which requires its output current into GATE to lead VOUT by +90 degrees within 20 at 10 kHz (+88.8 degrees at tt and 3.3 V with the design point of commit fdd678d, from `ldo.run_bench`), and `tests/faults/ca_sense_inverted.patch` must fail that check.
 
+Every figure that a bench post script, a block testbench or a test takes from ngspice's `name = value` lines is read by `inshape/core/figures.py`. A figure that is missing, printed twice (even with the same value) or not a finite number stops the check with the file or run and the line, so a repeated run log is refused. Every deck under benches/ sets `set num_threads=1` in its control block before its first analysis, and `tests/test_decks.py` holds this.
+
 ### 5.1 Loop gain
 
 The loopgain bench (benches/loopgain.sp) takes the block in ON as the dc bench does and opens the outer loop between VOUT and VFB, the only place outside the cell where it can be opened. At each of the five loads (50 uA, 200 uA, 1 mA, 5 mA and 20 mA) it measures the Tian-probe margin, the broken-loop margin (1 MH from VOUT to VFB, 1 F from the test source into VFB) and a load step of a tenth of the load current. Every analysis runs at a reltol of 1e-4, because the default lets VOUT settle only to about 1 mV, as large as the dip at 50 uA, and the tran's own operating point must land where the checked one did. At 2.1 V and -40 C Newton's method finds no operating point from any start at 50 uA, so the deck allows a hundred source steps. Its post script (benches/loopgain_post.py) fits each step in inshape/sizing/damping.py as a constant, one or two exponentials and one or two pairs, the order read from the record, and converts the least damped pair's damping ratio into the margin of a second-order loop of the same closed-loop damping. A response without ringing reads 76.3 degrees, the margin of critical damping, and a record that does not reach the end of the deck's 5.2 us window fails. pm_min_deg is the lowest of the Tian and step margins, agree_deg the largest Tian-to-broken-loop difference and model_agree_deg the largest Tian-to-model difference over the five loads.
