@@ -11,7 +11,7 @@ import tempfile
 import klayout.db as db
 
 from inshape.primitives import cells, diffpair, mirror, mos
-from inshape.core import devices, guard
+from inshape.core import devices, guard, magicext
 from inshape.core.rules import PDK, layer
 
 MODULES = {mos.build: mos, diffpair.build: diffpair, mirror.build: mirror}
@@ -157,7 +157,7 @@ def measure_gencell(name, row, active):
         script = os.path.join(folder, "gencell.tcl")
         text = GENCELL_SCRIPT
         for key, value in (("@MODEL@", model), ("@W@", um(row.width)), ("@L@", um(row.length)),
-                           ("@NF@", str(active)), ("@GDS@", gds)):
+                           ("@NF@", str(active)), ("@GDS@", magicext.tcl_path(gds))):
             text = text.replace(key, value)
         with open(script, "w") as stream:
             stream.write(text)
@@ -248,7 +248,7 @@ def main():
                 rows.append([name, um(row.width), um(row.length), active, area / 1e6, generator / 1e6,
                              area / generator, dummies / 1e6, 100 * dummies / area, count,
                              routing / 1e6, 100 * routing / area])
-    except (BenchError, devices.DeviceError) as error:
+    except (BenchError, devices.DeviceError, magicext.ExtractError) as error:
         print(f"gencell_area: {error}", file=sys.stderr)
         return 1
     if not rows:

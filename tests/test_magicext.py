@@ -2,6 +2,8 @@
 # test_magicext.py : extraction helper refuses what it cannot read
 # =============================================================================
 
+import os
+
 import pytest
 
 from inshape.core import magicext
@@ -19,8 +21,35 @@ def test_missing_magic_fails(tmp_path, monkeypatch, built):
 
 
 def test_wrong_cell_name_fails(tmp_path, built):
-    with pytest.raises(magicext.ExtractError, match="did not extract"):
+    with pytest.raises(magicext.ExtractError, match="^nokit_cell: no such cell in .*nfet_f3.gds; cells are nfet_f3$"):
         magicext.extract(str(built / "gds" / "nfet_f3.gds"), "nokit_cell", str(tmp_path / "run"))
+    assert not (tmp_path / "run").exists()
+
+
+def test_cell_name_against_the_rule_fails_before_magic(tmp_path, built):
+    with pytest.raises(magicext.ExtractError, match="cell name 'nfet_f3; exit' must start with a letter"):
+        magicext.run(str(built / "gds" / "nfet_f3.gds"), "nfet_f3; exit", str(tmp_path / "run"))
+    assert not (tmp_path / "run").exists()
+
+
+def test_magic_runs_in_its_folder_with_a_relative_script(tmp_path, built):
+    spice = magicext.run(str(built / "gds" / "nfet_f3.gds"), None, str(tmp_path / "run"))
+    assert spice == str(tmp_path / "run" / "nfet_f3.spice")
+    script = (tmp_path / "run" / "extract.tcl").read_text()
+    assert "extract path" not in script and "ext2spice -o nfet_f3.spice" in script
+    assert sorted(os.listdir(tmp_path)) == ["run"]
+
+
+def test_long_cell_list_is_shortened():
+    assert magicext.listed([f"c{index}" for index in range(12)]) == "c0, c1, c2, c3, c4, c5, c6, c7, c8, c9 and 2 more"
+    assert magicext.listed(["a", "b"]) == "a, b"
+
+
+def test_tcl_path_is_one_braced_word(tmp_path):
+    assert magicext.tcl_path(str(tmp_path / "a b" / "[x].gds")) == "{" + str(tmp_path / "a b" / "[x].gds") + "}"
+    for bad in ("a{b", "a}b", "a\\b", "a\nb"):
+        with pytest.raises(magicext.ExtractError, match="cannot be passed to Magic safely"):
+            magicext.tcl_path(str(tmp_path / bad))
 
 
 def test_device_line_without_sizes_fails(tmp_path):

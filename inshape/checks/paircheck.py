@@ -18,13 +18,12 @@ SCRIPT = """\
 gds read {gds}
 load {cell}
 select top cell
-extract path {folder}
 extract do capacitance
 extract do coupling
 extract all
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice -o {spice}
+ext2spice -o {cell}.spice
 quit -noprompt
 """
 
@@ -40,6 +39,9 @@ FLOOR_FF = 0.5
 # SPICE scale suffixes, to fF
 UNITS = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6, "u": 1e9, "m": 1e12}
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-zA-Z]*)$")
+
+# Magic marks a net with no path to a port by an inline comment ($ **FLOATING)
+INLINE_COMMENT = re.compile(r"\s\$.*$")
 
 
 @dataclass
@@ -94,27 +96,31 @@ def extract(gds, cell, folder, limit=120):
     return magicext.run(gds, cell, folder, SCRIPT, limit)
 
 
-def parse(path):
-    """Capacitance in fF between every pair of nets, keyed by the sorted pair."""
+def parse(path, name=None):
+    """Capacitance in fF between every pair of nets, keyed by the sorted pair.
+
+    Errors name the netlist by name when given, for a netlist that will not outlive the call.
+    """
+    name = name or path
     table = {}
     with open(path) as stream:
         for number, line in enumerate(stream, start=1):
-            text = line.strip()
+            text = INLINE_COMMENT.sub("", line.strip())
             if text[:1] not in ("C", "c"):
                 continue
             match = CAPACITOR.match(text)
             unit = match.group(4).lower() if match else None
             if not match or unit not in UNITS:
-                raise ExtractError(f"{path}:{number}: unparsed capacitor line: {text}")
+                raise ExtractError(f"{name}:{number}: unparsed capacitor line: {text}")
             try:
                 value = float(match.group(3)) * UNITS[unit]
             except ValueError:
-                raise ExtractError(f"{path}:{number}: unparsed capacitor line: {text}") from None
+                raise ExtractError(f"{name}:{number}: unparsed capacitor line: {text}") from None
             first, second = match.group(1), match.group(2)
             if not math.isfinite(value) or value < 0:
-                raise ExtractError(f"{path}:{number}: capacitance out of range: {text}")
+                raise ExtractError(f"{name}:{number}: capacitance out of range: {text}")
             if first == second:
-                raise ExtractError(f"{path}:{number}: capacitor from {first} to itself: {text}")
+                raise ExtractError(f"{name}:{number}: capacitor from {first} to itself: {text}")
             key = tuple(sorted((first, second)))
             table[key] = table.get(key, 0.0) + value
     return table
@@ -145,7 +151,7 @@ def compare(table):
     """Each half's total and couplings against its partner's with the halves swapped."""
     missing = sorted(set(HALVES) - nets(table))
     if missing:
-        raise ExtractError(f"no capacitor names {', '.join(missing)}, so this is not a pair")
+        raise ExtractError(f"not a pair: no capacitor names {', '.join(missing)}")
     comparisons = []
 
     # totals
@@ -166,22 +172,27 @@ def compare(table):
     return comparisons
 
 
-def check(gds, cell=None, folder=None):
-    """Extract a pair and compare its halves."""
-    cell = cell or os.path.splitext(os.path.basename(gds))[0]
+def read(gds, cell, folder):
+    """Extract and parse one cell, naming the GDS in errors when the netlist is a scratch file."""
+    if folder:
+        return parse(extract(gds, cell, folder))
     with tempfile.TemporaryDirectory(prefix="paircheck-") as scratch:
-        spice = extract(gds, cell, folder or scratch)
-        table = parse(spice)
+        return parse(extract(gds, cell, scratch), f"{gds} ({cell} as extracted)")
+
+
+def check(gds, cell=None, folder=None):
+    """Extract a pair and compare its halves. Without a name the single top cell is checked."""
+    cell = magicext.pick_cell(gds, cell)
+    table = read(gds, cell, folder)
     try:
         return Result(cell, compare(table))
     except ExtractError as error:
-        raise ExtractError(f"{gds}: {cell}: {error}") from None
+        raise ExtractError(f"{cell} in {gds} is {error}") from None
 
 
 def coupling(gds, cell, first, second, folder=None):
     """Coupling in fF between two named nets of any cell."""
-    with tempfile.TemporaryDirectory(prefix="paircheck-") as scratch:
-        table = parse(extract(gds, cell, folder or scratch))
+    table = read(gds, cell, folder)
     missing = [net for net in (first, second) if net not in nets(table)]
     if missing:
         raise ExtractError(f"{gds}: {cell}: no capacitor names {', '.join(missing)}")

@@ -8,16 +8,24 @@ import shutil
 import subprocess
 from dataclasses import dataclass, field
 
+import klayout.db as db
+
+from inshape.core.rules import CellNameError, check_name
+
+# Magic runs in the output folder, so only the GDS path and the cell name
+# enter the script, and both are checked first.
 SCRIPT = """\
 gds read {gds}
 load {cell}
 select top cell
-extract path {folder}
 extract all
 ext2spice lvs
-ext2spice -o {spice}
+ext2spice -o {cell}.spice
 quit -noprompt
 """
+
+# Tcl still acts on these inside braces
+UNQUOTABLE = set("{}\\\n\r")
 
 
 class ExtractError(RuntimeError):
@@ -87,25 +95,95 @@ def diffusion(ext, kind):
     return found
 
 
-def run(gds, cell, folder, script=SCRIPT, limit=120):
-    """Run a Magic extraction script on one cell and return the netlist it wrote."""
-    if shutil.which("magic") is None:
-        raise ExtractError("magic is not on PATH")
+def tcl_path(path):
+    """A path as one brace-quoted Tcl word, so Tcl substitutes nothing in it."""
+    full = os.path.abspath(path)
+    bad = sorted(UNQUOTABLE & set(full))
+    if bad:
+        raise ExtractError(f"{path}: path holds {''.join(bad)!r}, which cannot be passed to Magic safely")
+    return "{" + full + "}"
+
+
+def top_cells(gds):
+    """Names of every cell and of the top cells in a GDS file."""
+    layout = db.Layout()
+    try:
+        layout.read(gds)
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else "unknown reason"
+        raise ExtractError(f"{gds}: not a readable GDS file ({reason})") from None
+    return {cell.name for cell in layout.each_cell()}, sorted(cell.name for cell in layout.top_cells())
+
+
+def listed(names, most=10):
+    shown = ", ".join(names[:most])
+    return shown + (f" and {len(names) - most} more" if len(names) > most else "")
+
+
+def pick_cell(gds, cell=None):
+    """The cell to extract, checked against the file. Without a name the single top cell is taken."""
+    if os.path.isdir(gds):
+        raise ExtractError(f"{gds}: is a folder, not a GDS file")
     if not os.path.isfile(gds):
         raise ExtractError(f"{gds}: no such GDS file")
+    if cell is not None:
+        try:
+            check_name(cell)
+        except CellNameError as error:
+            raise ExtractError(str(error)) from None
+    names, tops = top_cells(gds)
+    if cell is None:
+        if not tops:
+            raise ExtractError(f"{gds}: no cell in the file")
+        if len(tops) > 1:
+            raise ExtractError(f"{gds}: {len(tops)} top cells ({listed(tops)}), so the cell must be named")
+        cell = tops[0]
+        try:
+            check_name(cell)
+        except CellNameError as error:
+            raise ExtractError(f"{gds}: top {error}") from None
+    elif cell not in names:
+        raise ExtractError(f"{cell}: no such cell in {gds}; cells are {listed(sorted(names))}")
+    return cell
+
+
+def stamp(path):
+    try:
+        status = os.stat(path)
+    except FileNotFoundError:
+        return None
+    return status.st_mtime_ns, status.st_size, status.st_ino
+
+
+def last_message(log):
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
+def run(gds, cell, folder, script=SCRIPT, limit=120):
+    """Run a Magic extraction script on one cell and return the netlist it wrote."""
+    cell = pick_cell(gds, cell)
+    quoted = tcl_path(gds)
+    if shutil.which("magic") is None:
+        raise ExtractError("magic is not on PATH")
     os.makedirs(folder, exist_ok=True)
     spice = os.path.join(folder, f"{cell}.spice")
     path = os.path.join(folder, "extract.tcl")
     with open(path, "w") as stream:
-        stream.write(script.format(gds=os.path.abspath(gds), cell=cell,
-                                   folder=os.path.abspath(folder), spice=os.path.abspath(spice)))
+        stream.write(script.format(gds=quoted, cell=cell))
+    before = stamp(spice)
+
     try:
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), path],
-                              cwd=folder, capture_output=True, text=True, timeout=limit)
+        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile(), "extract.tcl"],
+                              cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                              timeout=limit)
     except subprocess.TimeoutExpired:
         raise ExtractError(f"magic did not finish extracting {cell} from {gds} within {limit} s") from None
-    if done.returncode != 0 or not os.path.isfile(spice):
-        raise ExtractError(f"magic did not extract {cell} from {gds}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    with open(os.path.join(folder, "magic.log"), "w") as stream:
+        stream.write(done.stdout + done.stderr)
+    if done.returncode != 0 or stamp(spice) in (None, before):
+        raise ExtractError(f"magic did not extract {cell} from {gds} (exit {done.returncode}), "
+                           f"last message: {last_message(done.stdout + done.stderr)}")
     return spice
 
 
