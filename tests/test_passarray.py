@@ -56,7 +56,12 @@ BAD = [
     (dict(SMALL, fingers=0), "fingers = 0 must be at least 2"),
     (dict(SMALL, fingers=25), "fingers = 25 is not divisible by rows = 2"),
     (dict(SMALL, fingers=26), "fingers / rows = 13 per row must be even"),
-    (dict(SMALL, fingers=2002, rows=1), "fingers / rows = 2002 is over the limit"),
+    (dict(SMALL, fingers=1002, rows=3), "fingers = 1002 is over the limit of 1000 fingers in all"),
+    (dict(SMALL, fingers=2 * 10**9, rows=10**9), "fingers = 2000000000 is over the limit of 1000 fingers in all"),
+    (dict(SMALL, fingers=20000, rows=10000), "fingers = 20000 is over the limit of 1000 fingers in all"),
+    (dict(SMALL, fingers=202, rows=101), "rows = 101 is over the limit of 100 rows"),
+    (dict(SMALL, w=99.27, fingers=20, rows=10), "w = 99.27 um, fingers = 20 and rows = 10 need an n-tap ring "
+                                                "1000.03 um tall inside, over the 1000 um of a ring side"),
     (dict(SMALL, rows=0), "rows = 0 must be at least 1"),
     (dict(SMALL, rows=1.5), "rows must be a whole number"),
     (dict(SMALL, current=-0.002), "current = -0.002 A must be a positive"),
@@ -69,6 +74,9 @@ BAD = [
     (dict(SMALL, bus=1.0001), "bus = 1.0001 um is off"),
     (dict(SMALL, bus=float("nan")), "bus = nan must be a finite"),
     (dict(SMALL, bus=0.5), "met3 bus carries 2 mA, over its rating"),
+    (dict(SMALL, bus=100.005), "bus = 100.005 um is over the 100 um widest bus"),
+    (dict(SMALL, bus=1e6), "bus = 1000000.0 um is over the 100 um widest bus"),
+    (dict(SMALL, current=0.193), "current = 0.193 A needs a met3 bus of 100.47 um, over the 100 um widest bus"),
 ]
 
 
@@ -92,6 +100,33 @@ def test_bad_input_keeps_what_was_written(tmp_path):
     with pytest.raises(PassArrayError):
         passarray.build(str(tmp_path), "pass", **dict(SMALL, fingers=26))
     assert (open(gds, "rb").read(), open(spice).read()) == before
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(SMALL, w=1.14, fingers=1000, rows=10),
+    dict(SMALL, w=1.14, fingers=200, rows=100),
+    dict(SMALL, w=99.265, fingers=20, rows=10),
+    dict(SMALL, bus=100),
+], ids=["most fingers", "most rows", "tallest ring", "widest bus"])
+def test_sizes_at_the_limits_build(tmp_path, arguments):
+    gds, spice = passarray.build(str(tmp_path), "limit", **arguments)
+    assert os.path.getsize(gds) > 0
+    assert sum(line.startswith("XM") for line in open(spice)) == arguments["fingers"]
+
+
+def test_ring_inside_is_the_drawn_ring():
+    arrangement = passarray.plan(w=99.265, fingers=20, rows=10, current=0.002)
+    x1, y1, x2, y2 = arrangement.ring_inside()
+    assert y2 - y1 == 999_980
+    canvas = passarray.draw("ring", arrangement)
+    assert canvas.bbox()[3] > y2 and canvas.bbox()[1] < y1
+
+
+def test_largest_current_at_the_widest_bus_is_accepted():
+    limit, _ = rules.current_limit("met3")
+    assert passarray.plan(w=5, fingers=24, rows=2, current=0.192).bus <= passarray.MAX_BUS
+    assert passarray.least_bus(0.193) > passarray.MAX_BUS
+    assert 0.192 <= limit * passarray.MAX_BUS / 1000 < 0.193
 
 
 def test_smallest_width_builds(tmp_path):

@@ -48,6 +48,12 @@ RING_REACH     = RING_GAP - GATE_LEFT + (guard.TAP_WIDTH - LICON) // 2
 # columns are placed for 14 um to leave a margin.
 LATCHUP_REACH  = 14000
 
+# size limits, the ring's inside bounded as that of a ring cell
+MAX_FINGERS    = 1000
+MAX_ROWS       = 100
+MAX_BUS        = 100_000
+MAX_RING_SIDE  = 1_000_000
+
 
 class PassArrayError(ValueError):
     pass
@@ -91,19 +97,28 @@ class Plan:
             x = spans[-1][1]
         return regions, gates, spans, columns
 
+    def ring_inside(self):
+        """Inner edges of the n-tap ring."""
+        last = self.columns()[0][-1][0]
+        gate_right = last + STRIP_LEFT + STRIP + nm("m1.2") + GATE_BUS
+        poly_top = (self.rows - 1) * self.tier_pitch + self.width + POLY_HEAD
+        return (GATE_LEFT - RING_GAP, -POLY_HEAD - RING_END_GAP, gate_right + RING_GAP, poly_top + RING_END_GAP)
 
-def _whole(value, argument, least):
+
+def _whole(value, argument, least, most, unit):
     if isinstance(value, bool) or not isinstance(value, int):
         raise PassArrayError(f"{argument} must be a whole number, got {value!r}")
     if value < least:
         raise PassArrayError(f"{argument} = {value} must be at least {least}")
+    if value > most:
+        raise PassArrayError(f"{argument} = {value} is over the limit of {most} {unit}")
     return value
 
 
 def plan(w, fingers, rows, current, bus=None):
     """Checked arguments and the strap bands of one tier, or a clear error."""
-    _whole(fingers, "fingers", 2)
-    _whole(rows, "rows", 1)
+    _whole(fingers, "fingers", 2, MAX_FINGERS, "fingers in all")
+    _whole(rows, "rows", 1, MAX_ROWS, "rows")
     if fingers % rows:
         raise PassArrayError(f"fingers = {fingers} is not divisible by rows = {rows}")
     per_row = fingers // rows
@@ -124,6 +139,9 @@ def plan(w, fingers, rows, current, bus=None):
 
     if bus is None:
         bus_width = least_bus(current)
+        if bus_width > MAX_BUS:
+            raise PassArrayError(f"current = {current} A needs a met3 bus of {bus_width / 1000:g} um, "
+                                 f"over the {MAX_BUS // 1000} um widest bus")
     else:
         try:
             bus_width = to_nm(bus, "bus")
@@ -131,7 +149,17 @@ def plan(w, fingers, rows, current, bus=None):
             raise PassArrayError(str(error)) from None
         if bus_width < nm("m3.1"):
             raise PassArrayError(f"bus = {bus} um is under the {nm('m3.1') / 1000} um of rule m3.1")
-    return Plan(width, fingers, rows, per_row, float(current), bus_width, bands(width), segments(per_row))
+        if bus_width > MAX_BUS:
+            raise PassArrayError(f"bus = {bus} um is over the {MAX_BUS // 1000} um widest bus")
+
+    arrangement = Plan(width, fingers, rows, per_row, float(current), bus_width, bands(width), segments(per_row))
+    x1, y1, x2, y2 = arrangement.ring_inside()
+    for extent, direction in ((x2 - x1, "wide"), (y2 - y1, "tall")):
+        if extent > MAX_RING_SIDE:
+            raise PassArrayError(f"w = {w} um, fingers = {fingers} and rows = {rows} need an n-tap ring "
+                                 f"{extent / 1000:g} um {direction} inside, over the {MAX_RING_SIDE // 1000} um "
+                                 f"of a ring side")
+    return arrangement
 
 
 def segments(per_row):
@@ -384,7 +412,7 @@ def draw(name, arrangement):
     canvas.label("met1.label", "G", GATE_LEFT + GATE_BUS // 2, (strap_bottom + strap_top) // 2)
 
     # n-tap ring in the well (B), with its columns between the segments
-    inner = (GATE_LEFT - RING_GAP, poly_bottom - RING_END_GAP, gate_right + RING_GAP, poly_top + RING_END_GAP)
+    inner = arrangement.ring_inside()
     outer = guard.draw_ring(canvas, inner, "ntap", "B")
     half = guard.TAP_WIDTH // 2
     for centre in columns:
