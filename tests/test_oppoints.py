@@ -44,6 +44,12 @@ def write(path, lines):
     path.write_text("\n".join(lines) + "\n")
 
 
+def stamped(lines):
+    """A table's lines under a fresh comment and stamp, as the generator writes them."""
+    body = "\n".join(lines) + "\n"
+    return oppoints.table_header(body).splitlines() + lines
+
+
 def same(found, row, rel):
     """Rows alike: names equal, numbers within rel."""
     assert found.keys() == row.keys()
@@ -61,8 +67,11 @@ def same(found, row, rel):
 def test_committed_tables_load(tables):
     assert len(tables.passes) == 7 * 2 * 5
     assert len(tables.units) == 7 * 2 * 4 * 8 * 3
-    assert lines_of(oppoints.PASS_FILE)[0] == oppoints.HEADER
-    assert lines_of(oppoints.UNIT_FILE)[0] == oppoints.HEADER
+    for name, rows in ((oppoints.PASS_FILE, 70), (oppoints.UNIT_FILE, 1344)):
+        lines = lines_of(name)
+        assert lines[0] == oppoints.HEADER
+        assert re.fullmatch(rf"# {rows} rows, sha256 [0-9a-f]{{64}}", lines[1])
+        assert stamped(lines[2:]) == lines
 
 
 def test_every_figure_is_positive_and_finite(tables):
@@ -232,24 +241,24 @@ def test_missing_file_is_named(tmp_path):
         oppoints.load(str(tmp_path))
 
 
-def pass_file(*rows, header=PASS_HEADER, comment=oppoints.HEADER):
-    return ([comment] if comment else []) + [header, *rows]
+def pass_file(*rows, header=PASS_HEADER):
+    return stamped([header, *rows])
 
 
 @pytest.mark.parametrize("lines, message", [
-    (pass_file(PASS_ROW, comment=None), "line 1: expected the comment"),
-    (pass_file(PASS_ROW, header=PASS_HEADER.replace(",gm,", ",")), "line 2: no column gm"),
-    (pass_file(PASS_ROW.replace("0.00097", "abc")), "line 3: column gm: 'abc' is not a number"),
-    (pass_file(PASS_ROW.replace("0.00097", "nan")), "line 3: column gm: nan is not a finite"),
-    (pass_file(PASS_ROW.replace("0.00097", "inf")), "line 3: column gm: inf is not a finite"),
-    (pass_file(PASS_ROW.replace("9.3e-13", "-9.3e-13")), "line 3: column cgd: -9.3e-13 is out of range"),
-    (pass_file(PASS_ROW + ",1"), "line 3: 15 fields, the header has 14"),
-    (pass_file(PASS_ROW.replace("tt,tt", "nokit,tt")), "line 3: unknown corner 'nokit'"),
-    (pass_file(PASS_ROW.replace("tt,tt,27", "tt,ss,27")), "line 3: corner tt is process tt"),
-    (pass_file(PASS_ROW[:-1] + "2"), "line 3: reached = 2"),
+    (pass_file(PASS_ROW)[1:], "line 1: expected the comment"),
+    (pass_file(PASS_ROW, header=PASS_HEADER.replace(",gm,", ",")), "line 3: no column gm"),
+    (pass_file(PASS_ROW.replace("0.00097", "abc")), "line 4: column gm: 'abc' is not a number"),
+    (pass_file(PASS_ROW.replace("0.00097", "nan")), "line 4: column gm: nan is not a finite"),
+    (pass_file(PASS_ROW.replace("0.00097", "inf")), "line 4: column gm: inf is not a finite"),
+    (pass_file(PASS_ROW.replace("9.3e-13", "-9.3e-13")), "line 4: column cgd: -9.3e-13 is out of range"),
+    (pass_file(PASS_ROW + ",1"), "line 4: 15 fields, the header has 14"),
+    (pass_file(PASS_ROW.replace("tt,tt", "nokit,tt")), "line 4: unknown corner 'nokit'"),
+    (pass_file(PASS_ROW.replace("tt,tt,27", "tt,ss,27")), "line 4: corner tt is process tt"),
+    (pass_file(PASS_ROW[:-1] + "2"), "line 4: reached = 2"),
     (pass_file(PASS_ROW.replace("2.1,5e-05", "3.3,5e-05")),
-     "line 3: corner tt, vin 3.3, load 5e-05 is not on the grid"),
-    (pass_file(PASS_ROW, PASS_ROW), "line 4: corner tt, vin 2.1, load 5e-05 repeats line 3"),
+     "line 4: corner tt, vin 3.3, load 5e-05 is not on the grid"),
+    (pass_file(PASS_ROW, PASS_ROW), "line 5: corner tt, vin 2.1, load 5e-05 repeats line 4"),
 ])
 def test_bad_pass_file_is_refused_by_line(tmp_path, lines, message):
     path = tmp_path / oppoints.PASS_FILE
@@ -260,15 +269,16 @@ def test_bad_pass_file_is_refused_by_line(tmp_path, lines, message):
 
 def test_pass_file_that_is_not_text_is_refused(tmp_path):
     path = tmp_path / oppoints.PASS_FILE
-    path.write_bytes((oppoints.HEADER + "\n" + PASS_HEADER + "\n").encode() + b"tt,\xff\xfe\n")
+    body = (PASS_HEADER + "\n").encode() + b"tt,\xff\xfe\n"
+    path.write_bytes(oppoints.table_header(body).encode() + body)
     with pytest.raises(OpPointError, match=re.escape(f"{path}: unreadable as CSV text")):
         oppoints.load(str(tmp_path))
 
 
 def without(lines, dropped):
     """The committed table with the rows for which dropped is true left out."""
-    header = lines[1].split(",")
-    return lines[:2] + [line for line in lines[2:] if not dropped(dict(zip(header, line.split(","))))]
+    header = lines[2].split(",")
+    return stamped([lines[2]] + [line for line in lines[3:] if not dropped(dict(zip(header, line.split(","))))])
 
 
 @pytest.mark.parametrize("dropped, message", [
@@ -307,9 +317,77 @@ def test_unknown_kind_in_the_unit_table_is_refused(tmp_path):
     shutil.copy(os.path.join(CASES, oppoints.PASS_FILE), tmp_path)
     lines = lines_of(oppoints.UNIT_FILE)
     lines[5] = lines[5].replace(",nfet,", ",nokit,")
-    write(tmp_path / oppoints.UNIT_FILE, lines)
+    write(tmp_path / oppoints.UNIT_FILE, stamped(lines[2:]))
     with pytest.raises(OpPointError, match=r"oppoints_unit\.csv: line 6: unknown kind 'nokit'"):
         oppoints.load(str(tmp_path))
+
+
+def committed_bytes(name):
+    with open(os.path.join(CASES, name), "rb") as stream:
+        return stream.read()
+
+
+def cut_last_number(data):
+    assert data.endswith(b"8.03148075e-13\n")
+    return data[:-len(b"e-13\n")]
+
+
+def edited_digit(data):
+    index = data.rindex(b"0.695970445")
+    return data[:index] + b"0.695970446" + data[index + len(b"0.695970445"):]
+
+
+def deleted_row(data):
+    lines = data.splitlines(keepends=True)
+    return b"".join(lines[:10] + lines[11:])
+
+
+def repeated_row(data):
+    lines = data.splitlines(keepends=True)
+    return b"".join(lines + lines[-1:])
+
+
+def no_stamp(data):
+    lines = data.splitlines(keepends=True)
+    return b"".join(lines[:1] + lines[2:])
+
+
+@pytest.mark.parametrize("change, message", [
+    (cut_last_number, "line 2: the sha256 does not match the table, which was cut or edited"),
+    (edited_digit, "line 2: the sha256 does not match the table, which was cut or edited"),
+    (deleted_row, "line 2 gives 1344 rows, but the table holds 1343"),
+    (repeated_row, "line 2 gives 1344 rows, but the table holds 1345"),
+    (no_stamp, "line 2: expected '# N rows, sha256 DIGEST'"),
+], ids=["cut last number", "edited digit", "deleted row", "repeated row", "no stamp"])
+def test_changed_unit_table_is_refused(tmp_path, change, message):
+    shutil.copy(os.path.join(CASES, oppoints.PASS_FILE), tmp_path)
+    path = tmp_path / oppoints.UNIT_FILE
+    path.write_bytes(change(committed_bytes(oppoints.UNIT_FILE)))
+    with pytest.raises(OpPointError, match=re.escape(f"{path}: {message}")):
+        oppoints.load(str(tmp_path))
+
+
+def test_sizing_command_refuses_a_cut_table(tmp_path):
+    shutil.copy(os.path.join(CASES, oppoints.PASS_FILE), tmp_path)
+    path = tmp_path / oppoints.UNIT_FILE
+    path.write_bytes(cut_last_number(committed_bytes(oppoints.UNIT_FILE)))
+    run = subprocess.run([sys.executable, "-m", "inshape.sizing", "--check", "--tables", str(tmp_path)],
+                         capture_output=True, text=True, cwd=ROOT, env=dict(os.environ, PYTHONPATH=ROOT))
+    assert run.returncode == 2
+    assert run.stderr.splitlines() == [f"python -m inshape.sizing: {path}: line 2: the sha256 does not match "
+                                       f"the table, which was cut or edited after it was written"]
+
+
+def test_folder_for_a_table_is_refused(tmp_path):
+    (tmp_path / oppoints.PASS_FILE).mkdir()
+    with pytest.raises(OpPointError, match=r"oppoints_pass\.csv: is a folder, not a table"):
+        oppoints.load(str(tmp_path))
+
+
+def test_stamp_counts_rows_with_or_without_a_final_newline():
+    assert oppoints.table_header("a\n1\n2\n").splitlines()[1].startswith("# 2 rows, sha256 ")
+    assert oppoints.table_header("a\n1\n2").splitlines()[1].startswith("# 2 rows, sha256 ")
+    assert oppoints.table_header(b"a\n") == oppoints.table_header("a\n")
 
 
 # -----------------------------------------------------------------------------
