@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 from inshape import build
@@ -18,7 +19,8 @@ from inshape.primitives.mimarray import MimError
 from inshape.sizing import point
 from inshape.sizing.point import PointError
 
-CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
 
 SIGNED = ["mimarray_cc", "mimarray_cm", "mimarray_2x3_dummy"]
@@ -227,6 +229,112 @@ def test_target_that_cannot_be_met_is_refused():
         mimarray.choose(3.3e-12, tolerance=1e-9)
 
 
+def test_fine_tolerance_is_printed_with_its_digits():
+    with pytest.raises(MimError, match=r"cannot be met within 0\.0001 % "):
+        mimarray.choose(3.3e-12, tolerance=1e-6)
+    with pytest.raises(MimError, match=r"meet within 0\.0001 %$"):
+        mimarray.choose(1e-9, tolerance=1e-6)
+
+
+def test_targets_near_the_ends_of_the_range_are_found():
+    largest = mimarray.choose(4.66e-10)
+    assert largest == mimarray.Choice(16, 16, 30, 30)
+    assert abs(largest.value / 4.66e-10 - 1) < 0.00125
+    assert mimarray.choose(2.632e-15) == mimarray.Choice(1, 1, 1, 1)
+
+
+@pytest.mark.parametrize("tolerance", [0.005, 1e-3, 0.3])
+def test_range_ends_in_both_directions(tolerance):
+    low, high = mimarray.target_range(tolerance)
+    assert mimarray.choose(low * (1 + 1e-12), tolerance) == mimarray.Choice(1, 1, 1, 1)
+    assert mimarray.choose(high * (1 - 1e-12), tolerance) == mimarray.Choice(16, 16, 30, 30)
+    for target in (low * (1 - 1e-9), high * (1 + 1e-9)):
+        with pytest.raises(MimError, match="is outside the"):
+            mimarray.choose(target, tolerance)
+
+
+def test_least_target_that_no_unit_reaches_is_outside():
+    # the smallest unit is 0.5025 % over this target, just past the tolerance
+    with pytest.raises(MimError, match=r"capacitance = 2\.63177e-15 F is outside the 2\.63184e-15 F"):
+        mimarray.choose(2.6317749999999997e-15)
+
+
+def chosen_at_2acc9a8(capacitance, tolerance=0.005):
+    """The chooser's search as it was at commit 2acc9a8, or None where it refused."""
+    low, high = mimarray.value_range()
+    if not low * (1 - tolerance) <= capacitance <= high * (1 + tolerance):
+        return None
+    for rows, cols in mimarray.shapes():
+        side = (math.sqrt(capacitance / (rows * cols * mimarray.AREA_CAP)) - mimarray.EDGE_GROWTH) * 1000
+        if side > mimarray.MAX_SIDE + 5:
+            continue
+        best = None
+        base = int(side) // 5 * 5
+        for width in (base, base + 5):
+            for length in (width, width + 5, width - 5):
+                if not 1000 <= min(width, length) <= max(width, length) <= mimarray.MAX_SIDE:
+                    continue
+                choice = mimarray.Choice(rows, cols, width / 1000, length / 1000)
+                error = abs(choice.value / capacitance - 1)
+                if best is None or error < best[0]:
+                    best = (error, choice)
+        if best is not None and best[0] <= tolerance:
+            return best[1]
+        if side < 1000:
+            break
+    return None
+
+
+def chosen(capacitance, tolerance=0.005):
+    try:
+        return mimarray.choose(capacitance, tolerance)
+    except MimError:
+        return None
+
+
+def met_by_some_array(capacitance, tolerance):
+    """Whether any near-square array of near-square units meets the target, by trying every one."""
+    widths = np.arange(1000, mimarray.MAX_SIDE + 1, 5)
+    for rows, cols in mimarray.shapes():
+        for step in (0, 5, -5):
+            lengths = widths + step
+            legal = (lengths >= 1000) & (lengths <= mimarray.MAX_SIDE)
+            values = rows * cols * mimarray.unit_value(widths[legal] / 1000, lengths[legal] / 1000)
+            if np.min(np.abs(values / capacitance - 1)) <= tolerance:
+                return True
+    return False
+
+
+@pytest.mark.parametrize("tolerance, least_found", [(0.005, 1), (1e-3, 0)])
+def test_choice_is_the_old_one_wherever_the_old_one_met(tolerance, least_found):
+    low, high = mimarray.value_range()
+    targets = np.logspace(math.log10(low * 0.99), math.log10(high * 1.01), 2000)
+    kept = found = 0
+    for target in map(float, targets):
+        old, new = chosen_at_2acc9a8(target, tolerance), chosen(target, tolerance)
+        if old is not None:
+            assert new == old, target
+            kept += 1
+        elif new is not None:
+            assert abs(new.value / target - 1) <= tolerance
+            found += 1
+    assert kept > 1900 and found >= least_found
+
+
+@pytest.mark.parametrize("tolerance", [0.005, 1e-4, 1e-5])
+def test_found_exactly_where_some_array_meets_the_target(tolerance):
+    low, high = mimarray.value_range()
+    for target in map(float, np.logspace(math.log10(low * 0.99), math.log10(high * 1.01), 120)):
+        assert (chosen(target, tolerance) is not None) == met_by_some_array(target, tolerance), target
+
+
+def test_design_point_choices_are_kept():
+    expected = {"cc": mimarray.Choice(1, 1, 27.43, 27.435), "cm": mimarray.Choice(3, 4, 28.49, 28.49)}
+    for key, choice in expected.items():
+        target = design_value(key)
+        assert mimarray.choose(target) == chosen_at_2acc9a8(target) == choice
+
+
 @pytest.mark.parametrize("capacitance, tolerance, message", [
     ("2e-12", 0.005, "capacitance must be a finite number"),
     (float("nan"), 0.005, "capacitance must be a finite number"),
@@ -255,6 +363,8 @@ def test_coefficients_are_the_kits():
 @pytest.mark.parametrize("name", SIGNED)
 def test_building_twice_gives_identical_bytes(tmp_path, name):
     builder, arguments = entry(name)
+    if builder is mimarray.build_design:
+        arguments = dict(arguments, table=point.tables(), source=point.FILE)
     first = builder(str(tmp_path / "first"), name, **arguments)
     second = builder(str(tmp_path / "second"), name, **arguments)
     for path_a, path_b in zip(first, second):
@@ -334,3 +444,40 @@ def test_ac_capacitance_of_the_extracted_cells(built, tmp_path):
         assert measured[name] == pytest.approx(hand, rel=0.05), name
         if name in DESIGN:
             assert measured[name] == pytest.approx(design_value(DESIGN[name]), rel=0.05)
+
+
+# -----------------------------------------------------------------------------
+# README tables
+# -----------------------------------------------------------------------------
+
+def readme_row(name, pattern):
+    with open(os.path.join(ROOT, "README.md")) as stream:
+        found = [re.fullmatch(pattern, line.rstrip("\n")) for line in stream if line.startswith(f"| {name} ")]
+    found = [match for match in found if match]
+    assert len(found) == 1, f"README.md: no single {name} row of the form {pattern}"
+    return found[0].groups()
+
+
+@pytest.mark.parametrize("name", SIGNED)
+def test_readme_rows_follow_the_chooser(name):
+    arguments = arguments_of(name)
+    rows, cols, w, l = (arguments[key] for key in ("rows", "cols", "w", "l"))
+    value = mimarray.Choice(rows, cols, w, l).value
+
+    units = r"(\d+) by (\d+)"
+    nominal = r"([0-9.]+) pF"
+    if name in DESIGN:
+        role = "Cc" if DESIGN[name] == "cc" else "Cm"
+        cell = readme_row(name, rf"\| {name} +\| mimarray +\| {role} of the design point, {units} units? of "
+                                rf"([0-9.]+) um by ([0-9.]+) um \| TOP BOT \| {role} +\|")
+        assert (int(cell[0]), int(cell[1]), float(cell[2]), float(cell[3])) == (rows, cols, w, l)
+        target = design_value(DESIGN[name])
+        table = readme_row(name, rf"\| {name} +\| {units} +\| {nominal} +\| {nominal} +\| ([-+][0-9.]+) % +\|")
+        assert (int(table[0]), int(table[1])) == (rows, cols)
+        assert table[2] == f"{value * 1e12:.4f}"
+        assert table[3] == f"{target * 1e12:.4f}"
+        assert table[4] == f"{(value / target - 1) * 100:+.3f}"
+    else:
+        table = readme_row(name, rf"\| {name} +\| {units} +\| {nominal} +\| +\| +\|")
+        assert (int(table[0]), int(table[1])) == (rows, cols)
+        assert table[2] == f"{value * 1e12:.4f}"

@@ -114,6 +114,37 @@ def value_range():
     return low, high
 
 
+def target_range(tolerance=TOLERANCE):
+    """Least and greatest target in F that the smallest and largest arrays meet within tolerance."""
+    low, high = value_range()
+    return low / (1 + tolerance), high / (1 - tolerance)
+
+
+def percent(fraction):
+    return f"{fraction * 100:.6g} %"
+
+
+def nearest(rows, cols, capacitance, side, clamp):
+    """Best near-square unit of one shape as (relative error, Choice), or None if no unit is legal.
+
+    side is the ideal unit side in nm. With clamp set, the units tried are
+    held within the side limits.
+    """
+    base = snap_down(int(side))
+    if clamp:
+        base = min(max(base, min_side()), MAX_SIDE)
+    best = None
+    for width in (base, base + GRID_NM):
+        for length in (width, width + GRID_NM, width - GRID_NM):
+            if not min_side() <= min(width, length) <= max(width, length) <= MAX_SIDE:
+                continue
+            choice = Choice(rows, cols, width / 1000, length / 1000)
+            error = abs(choice.value / capacitance - 1)
+            if best is None or error < best[0]:
+                best = (error, choice)
+    return best
+
+
 def choose(capacitance, tolerance=TOLERANCE):
     """Fewest near-square units of a near-square array within tolerance of capacitance (F)."""
     for value, argument in ((capacitance, "capacitance"), (tolerance, "tolerance")):
@@ -121,31 +152,30 @@ def choose(capacitance, tolerance=TOLERANCE):
             raise MimError(f"{argument} must be a finite number, got {value!r}")
     if not 0 < tolerance < 1:
         raise MimError(f"tolerance = {tolerance} must lie between 0 and 1")
-    low, high = value_range()
-    if not low * (1 - tolerance) <= capacitance <= high * (1 + tolerance):
-        raise MimError(f"capacitance = {capacitance:g} F is outside the {low:g} F to {high:g} F, "
-                       f"within {tolerance:.2%}, of up to {MAX_UNITS} by {MAX_UNITS} units of "
-                       f"{min_side() / 1000} um to {MAX_SIDE // 1000} um")
-    for rows, cols in shapes():
-        count = rows * cols
-        side = (math.sqrt(capacitance / (count * AREA_CAP)) - EDGE_GROWTH) * 1000
-        if side > MAX_SIDE + GRID_NM:
-            continue
-        best = None
-        base = snap_down(int(side))
-        for width in (base, base + GRID_NM):
-            for length in (width, width + GRID_NM, width - GRID_NM):
-                if not min_side() <= min(width, length) <= max(width, length) <= MAX_SIDE:
-                    continue
-                choice = Choice(rows, cols, width / 1000, length / 1000)
-                error = abs(choice.value / capacitance - 1)
-                if best is None or error < best[0]:
-                    best = (error, choice)
-        if best is not None and best[0] <= tolerance:
-            return best[1]
-        if side < min_side():
-            break
-    raise MimError(f"capacitance = {capacitance:g} F cannot be met within {tolerance:.2%} "
+    smallest, largest = value_range()
+    inside = smallest <= capacitance <= largest or capacitance > 0 and (
+        abs(smallest / capacitance - 1) <= tolerance or abs(largest / capacitance - 1) <= tolerance)
+    if not inside:
+        low, high = target_range(tolerance)
+        raise MimError(f"capacitance = {capacitance:g} F is outside the {low:g} F to {high:g} F that "
+                       f"arrays of up to {MAX_UNITS} by {MAX_UNITS} units of {min_side() / 1000} um to "
+                       f"{MAX_SIDE // 1000} um meet within {percent(tolerance)}")
+
+    # The first pass skips every shape whose ideal unit is over the largest,
+    # as the chooser always has, so the signed-off cells keep their units.
+    # Only a target that it misses is tried again with the units clamped to
+    # the side limits, which reaches the ends of the range.
+    for clamp in (False, True):
+        for rows, cols in shapes():
+            side = (math.sqrt(capacitance / (rows * cols * AREA_CAP)) - EDGE_GROWTH) * 1000
+            if side > MAX_SIDE + GRID_NM and not clamp:
+                continue
+            best = nearest(rows, cols, capacitance, side, clamp)
+            if best is not None and best[0] <= tolerance:
+                return best[1]
+            if side < min_side():
+                break
+    raise MimError(f"capacitance = {capacitance:g} F cannot be met within {percent(tolerance)} "
                    f"by a near-square array of near-square units")
 
 
