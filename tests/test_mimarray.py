@@ -143,24 +143,32 @@ def test_design_point_errors_name_the_file_and_key(tmp_path):
     partial = os.path.join(CASES, "mimarray_point_partial.toml")
     with pytest.raises(PointError, match="mimarray_point_garbled.toml: unreadable design point"):
         design_value("cc", garbled)
-    with pytest.raises(MimError, match=r"mimarray_point_partial.toml: \[design\] cc = -2e-12 must be a positive capacitance"):
+    with pytest.raises(PointError, match=r"mimarray_point_partial.toml: the \[design\] table needs i_ea, k, ib, unit, cm$"):
         design_value("cc", partial)
-    with pytest.raises(MimError, match=r"mimarray_point_partial.toml: the \[design\] table has no 'cm'"):
-        design_value("cm", partial)
     with pytest.raises(PointError, match="none.toml: no such design-point file"):
         design_value("cc", str(tmp_path / "none.toml"))
     with pytest.raises(MimError, match="key = 'nokit' must be one of cc, cm"):
         design_value("nokit")
 
 
+def test_table_errors_name_the_source_and_key():
+    with pytest.raises(MimError, match=r"^hand: \[design\] cc = -2e-12 must be a positive capacitance"):
+        mimarray.design_capacitance("cc", {"design": {"cc": -2e-12}}, "hand")
+    with pytest.raises(MimError, match=r"^hand: the \[design\] table has no 'cm'"):
+        mimarray.design_capacitance("cm", {"design": {"cc": 2e-12}}, "hand")
+
+
 def test_build_from_a_bad_design_point_writes_nothing(tmp_path):
     partial = os.path.join(CASES, "mimarray_point_partial.toml")
     with pytest.raises(MimError, match="must be a positive capacitance"):
-        mimarray.build_design(str(tmp_path / "out"), "cc", "cc", point.tables(partial), partial)
+        mimarray.build_design(str(tmp_path / "out"), "cc", "cc", {"design": {"cc": -2e-12}}, "hand")
     with pytest.raises(PointError, match="unreadable design point"):
         build.build_all(str(tmp_path / "all"), os.path.join(CASES, "mimarray_point_garbled.toml"))
+    with pytest.raises(PointError, match=r"mimarray_point_partial.toml: the \[design\] table needs"):
+        build.build_all(str(tmp_path / "partial"), partial)
     assert not os.path.exists(tmp_path / "out")
     assert not os.path.exists(tmp_path / "all")
+    assert not os.path.exists(tmp_path / "partial")
 
 
 # -----------------------------------------------------------------------------

@@ -899,14 +899,8 @@ def read_point(path):
         table = point.tables(path)
     except point.PointError as error:
         raise SizingError(str(error)) from None
-    values = table.get("design")
-    needed = ["i_ea", "k", "ib", "unit", "cc", "cm"]
-    if not isinstance(values, dict) or any(name not in values for name in needed):
-        raise SizingError(f"{path}: the [design] table needs {', '.join(needed)}")
-    amplifier = table.get("error_amplifier")
-    wanted = ["pair_fingers", "load_unit", "load_fingers"]
-    if not isinstance(amplifier, dict) or any(name not in amplifier for name in wanted):
-        raise SizingError(f"{path}: the [error_amplifier] table needs {', '.join(wanted)}")
+    values = table["design"]
+    amplifier = table["error_amplifier"]
     return Design(values["i_ea"], values["k"], values["ib"], tuple(values["unit"]), values["cc"], values["cm"],
                   amplifier["pair_fingers"], tuple(amplifier["load_unit"]), amplifier["load_fingers"])
 
