@@ -13,7 +13,7 @@ The project needs the tool `signoff` on PATH, with Magic, Netgen, KLayout and ng
 
 ## 2. Primitives
 
-The signed-off cells are listed below, each with its use in the regulator.
+The signed-off cells are listed below, each with its use in the regulator. The units of mimarray_cc and mimarray_cm follow the design point and are those that Section 2.2 gives for the design point of commit fdd678d.
 
 | Cell           | Module        | Arguments                         | Ports              | Use in the regulator  |
 |----------------|---------------|-----------------------------------|--------------------|-----------------------|
@@ -68,7 +68,9 @@ Straps and buses are sized for the design current at 125 C. The kit gives DC lim
 
 A MiM array is a grid of cap_mim_m3_1 units of one size in one met3 bottom plate (BOT), with the capm plates 0.84 um apart. Each top plate is contacted by a full via3 array, and one met4 sheet over the active units joins the top plates (TOP). Separate straps across the gaps are not used, because Magic's wide-metal spacing (met4.5a) around the plates leaves no room for them. With the dummy ring on, units of the same size surround the array, and each dummy's top plate is tied to BOT by a via3 row outside its capm. Signoff's lvs drops such shorted devices, so the subcircuit lists only the active units, top plate first.
 
-A unit's value is 2 fF/um2 times (w + 0.15 um)(l + 0.15 um), from the kit's nominal area coefficient and width offset. `mimarray.choose` picks the fewest square or nearly square units, in a nearly square array, that come within 0.5 % of a target, and the Cc and Cm cells are chosen this way from the design point when they are built. The values are listed below (nominal, from the coefficients) for the design point of commit fdd678d.
+A unit's value is 2 fF/um2 times (w + 0.15 um)(l + 0.15 um), from the kit's nominal area coefficient and width offset. `mimarray.choose` picks the fewest square or nearly square units, in a nearly square array, that come within 0.5 % of a target, and the Cc and Cm cells are chosen this way from the design point when they are built. Every target from 2.632 fF to 467.8 pF is met. A shape whose ideal unit is larger than 30 um is passed over for one with more units, and a unit is held at 1 um or 30 um only for a target that no shape meets otherwise, at the two ends of that range.
+
+The values below are nominal, from the coefficients. They were computed with `mimarray.choose` on commit 2acc9a8 for the design point of commit fdd678d, which is unchanged there, and `tests/test_mimarray.py` compares them and the MiM rows of the cell table in Section 2 with the chooser on the committed design point.
 
 | Cell               | Units     | Nominal    | Design point | Error    |
 |--------------------|-----------|------------|--------------|----------|
@@ -101,9 +103,20 @@ The builders refuse the inputs below with an error that names the argument, and 
 | fingers                | 1 to 1000 in a row                                                       |
 | ring side              | ring minimum to 1000 um, on the 5 nm grid                                |
 | mirror ratio and units | an odd ratio needs units that are a multiple of 4                        |
-| pass array             | w of 1.14 um or more, an even finger count in each row, a bus no narrower than its current needs |
+| pass array             | w of 1.14 um or more, an even finger count in each row, at most 1000 fingers in 1 to 100 rows, a bus no narrower than its current needs and at most 100 um wide, an n-tap ring of at most 1000 um a side inside |
 | MiM unit               | 1 um to 30 um a side, 1 to 16 rows and columns                           |
 | divider                | w of 0.35, 0.69, 1.41, 2.85 or 5.73 um, l of 0.51 um to 1000 um, a ratio strictly between 0 and 1, at most 200 units |
+
+`python -m inshape.build` and `python -m inshape.regulator.ldo` read the design point (inshape/sizing/design_point.toml) before any cell is built. A file that is missing, is a folder, is not UTF-8 text or is not TOML, a missing key and a value outside the ranges below are refused with one line that names the file and, for a value, its table and key (`[design] k`). The ranges keep every cell that the point sets within its builder's limits.
+
+| Key                                          | Accepted                                               |
+|----------------------------------------------|--------------------------------------------------------|
+| [design] i_ea                                | 1 uA to 50 uA                                          |
+| [design] ib                                  | 50 nA to 5 uA                                          |
+| [design] k                                   | 1 to 16                                                |
+| [design] unit, [error_amplifier] load_unit   | [w, l] in um, each within its row above                |
+| [design] cc, cm                              | a target that `mimarray.choose` can meet (Section 2.2) |
+| [error_amplifier] pair_fingers, load_fingers | 4 to 64, a multiple of 4                               |
 
 A cell's GDS and subcircuit are written to temporary files and put in place together, or the old pair is restored. `python -m inshape.build` builds every cell into a staging folder first and installs them all at once, so a failed build leaves the previous set as it was. A folder that cannot be written gives a one-line message and exit status 1.
 
@@ -113,7 +126,7 @@ Rule values live once in `inshape/core/rules.py` under the names of the kit's KL
 
 `python -m inshape.checks.ringcheck FILE.gds` confirms that every 5 V device sits inside a closed guard ring of the right type, and exits non-zero otherwise. `python -m inshape.checks.ringnet FILE.gds PORT` confirms that a ring-only cell is one net that carries its port label. It stands in for the lvs item of the ring cells, which signoff refuses because their schematic holds no device. The MiM arrays and the dividers hold no transistor, so the ring script has nothing to judge in them. The divider's ring is the third terminal of every resistor and is matched by signoff's lvs.
 
-`python -m inshape.checks.paircheck FILE.gds [CELL]` extracts a pair with Magic, every capacitor kept, and compares its halves. The totals of D1 and D2 and of G1 and G2, and every coupling of one half against its partner's with the halves swapped, must agree within 5 % or 0.5 fF, whichever is larger. It exits 0 on a pass, 1 on a failure and 2 when it cannot run. The signed-off pairs give the worst differences below (`python -m inshape.checks.paircheck build/gds/CELL.gds` after `make`, on the commit that added this table).
+`python -m inshape.checks.paircheck FILE.gds [CELL]` extracts a pair with Magic, every capacitor kept, and compares its halves. The totals of D1 and D2 and of G1 and G2, and every coupling of one half against its partner's with the halves swapped, must agree within 5 % or 0.5 fF, whichever is larger. It exits 0 on a pass, 1 on a failure and 2 when it cannot run, with one line that names the file or the cell: a missing or unreadable GDS file, a cell that is not in the file, two or more top cells with no cell named, and a cell without the nets D1, D2, G1 and G2, which is not a pair. The cell name must follow the builders' rule of Section 2.4 and is checked before Magic starts. Magic runs in its own folder, and the GDS path reaches its Tcl as one brace-quoted word, so a path that holds a brace or a backslash is refused. The signed-off pairs give the worst differences below (`python -m inshape.checks.paircheck build/gds/CELL.gds` after `make`, on the commit that added this table).
 
 | Cell          | Worst comparison       | Difference |
 |---------------|------------------------|------------|
