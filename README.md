@@ -172,6 +172,8 @@ The commands and files are listed below.
 | `python -m inshape.sizing --write`         | also writes `inshape/sizing/design_point.toml` and `doc/sizing_report.rst` (`make sizing`) |
 | `python -m inshape.sizing --check`         | fails unless the committed design point is the one found (part of `make`)      |
 
+Line 2 of each operating-point table gives its row count and the sha256 of the lines below it. The generator writes it and every read checks it, so a cut or edited table is refused with one line that names the file.
+
 For each candidate Cm is the least that holds the internal loop's Q at 0.71 (maximally flat) and the least closed-loop damping ratio at 0.538 at all 140 points. A damping ratio of 0.478 gives the 50 degrees of step-equivalent margin that the schematic is sized for, and 0.06 is added because the model's least damping read up to that much above the loopgain bench's step fit at 50 uA and 200 uA. Cc starts from the no-buffer design equation Ceq = beta gm1 CL tan(55 degrees) / gm2 at 50 uA and 500 pF with Cm + Cgd = K Cc, and the least Cc whose Cm holds 55 degrees there and 45 degrees at every point is kept. The margins, the internal-loop Q and the closed-loop poles are then computed from the full transfer functions at all 140 points. Among the designs that meet every constraint, those that use at most 0.7 of the CA noise, CA offset and gate-gain budgets come first, and then the least capacitance, because at the least capacitance alone (Ib of 500 nA, 16.7 pF) the dc bench's output sigma came out at 7.97 mV of its 10 mV. The report also gives the margin with K cut to a quarter, the plain-Miller capacitance for the same margin and the least-capacitance design. The bias current at each corner is taken from the bias generator's own test, relative to tt, and the report lists it.
 
 The model's margins were compared with the loopgain bench's Tian margins at all 140 points of the design point first chosen (Cm of 9.92 pF), from `signoff sim signoff/ldo.toml loopgain --schematic` on commit 33156dc. Without the three outer nodes, the resistive load and the MiM corner the model read up to 16 degrees high. With them it lies within 2.7 degrees everywhere, and its least closed-loop damping ratio lies within 0.06 of the step fit at 50 uA and 200 uA with 500 pF.
