@@ -25,9 +25,10 @@ $(VENV)/installed: pyproject.toml
 build: $(VENV)/installed
 	$(PY) -m inshape.build --out build
 	$(PY) -m inshape.regulator.ldo --out build
-	$(PY) -m inshape.sizing --check
+	@cat doc/sizing_report.rst
 
 test: build
+	$(PY) -m inshape.sizing --check
 	$(PY) -m pytest -q tests
 	signoff run signoff/ldo.toml
 	@echo "signoff/pending:"

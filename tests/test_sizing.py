@@ -287,9 +287,9 @@ def test_doublet_room_is_the_lower_pole_over_the_loop_crossover(kit):
 def test_doublet_row_of_the_committed_point_flips_at_its_limit(kit, committed, monkeypatch):
     found = search.doublet_room(kit, committed, search.points(kit))
     value = search.lowest(found).value
-    monkeypatch.setattr(sizing, "DOUBLET_OVER_CROSSOVER", value * 1.001)
+    monkeypatch.setattr(search, "DOUBLET_OVER_CROSSOVER", value * 1.001)
     assert not search.doublet_row(found).passed
-    monkeypatch.setattr(sizing, "DOUBLET_OVER_CROSSOVER", value * 0.999)
+    monkeypatch.setattr(search, "DOUBLET_OVER_CROSSOVER", value * 0.999)
     assert search.doublet_row(found).passed
 
 
@@ -300,9 +300,9 @@ def test_damping_row_of_the_committed_point_flips_at_its_limit(kit, committed, m
         rows, _ = search.check(kit, committed)
         return next(entry for entry in rows if entry.name == "closed-loop damping ratio").passed
 
-    monkeypatch.setattr(sizing, "DAMPING_MIN", value * 1.001)
+    monkeypatch.setattr(search, "DAMPING_MIN", value * 1.001)
     assert not passed()
-    monkeypatch.setattr(sizing, "DAMPING_MIN", value * 0.999)
+    monkeypatch.setattr(search, "DAMPING_MIN", value * 0.999)
     assert passed()
 
 
@@ -403,7 +403,7 @@ def test_figure_prints_value_and_place():
 def _shares(monkeypatch, noise, offset, gain):
     rows = [("CA noise", noise, True), ("CA offset", offset, True), ("gate-node gain", gain, True),
             ("quiescent current", 20e-6, True)]
-    monkeypatch.setattr(sizing, "cheap_rows", lambda kit, design: rows)
+    monkeypatch.setattr(search, "cheap_rows", lambda kit, design: rows)
 
 
 @pytest.mark.parametrize("noise, offset, gain, share", [
@@ -420,8 +420,8 @@ def test_rank_puts_budget_room_before_capacitance_in_both_orders(monkeypatch):
     roomy = replace(ON_GRID, cc=2e-12, cm=30e-12)
     tight = replace(ON_GRID, cc=2e-12, cm=10e-12)
     share = {roomy: 0.69, tight: 0.71}
-    monkeypatch.setattr(sizing, "budget_share", lambda kit, design: share[design])
-    monkeypatch.setattr(sizing, "quiescent", lambda kit, design: 20e-6)
+    monkeypatch.setattr(search, "budget_share", lambda kit, design: share[design])
+    monkeypatch.setattr(search, "quiescent", lambda kit, design: 20e-6)
     for order in ([roomy, tight], [tight, roomy]):
         assert sorted(order, key=lambda design: search.rank(None, design, []))[0] == roomy
     # just past the share the cheaper design wins again

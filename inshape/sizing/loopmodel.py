@@ -30,8 +30,9 @@ equations, so every expression is derived from the circuit, and only the
 paper's text was compared with it.
 """
 
+import functools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import sympy as sp
@@ -307,15 +308,21 @@ def internal_loop_symbolic():
 
 FREQUENCIES = np.logspace(0, 10, 801) * 2 * math.pi
 
+# relative size of a rounding edge in response_margins
+EDGE = 1e-7
+
 
 def batch_response(elements, which="loop", omega=FREQUENCIES):
     """Transfer function at each angular frequency, shape (points, frequencies)."""
-    top, bottom = batch_polynomials(elements, which)
-    powers = (1j * omega)[None, :] ** np.arange(top.shape[1] - 1, -1, -1)[:, None]
-    value = (top @ powers) / (bottom @ (1j * omega)[None, :] ** np.arange(bottom.shape[1] - 1, -1, -1)[:, None])
+    value = _response(*batch_polynomials(elements, which), omega)
     if not np.all(np.isfinite(value)):
         raise ModelError("transfer function is not finite over frequency")
     return value
+
+
+def _response(top, bottom, omega=FREQUENCIES):
+    powers = (1j * omega)[None, :] ** np.arange(top.shape[1] - 1, -1, -1)[:, None]
+    return (top @ powers) / (bottom @ (1j * omega)[None, :] ** np.arange(bottom.shape[1] - 1, -1, -1)[:, None])
 
 
 def response(elements, which="loop", omega=FREQUENCIES):
@@ -339,22 +346,66 @@ def batch_phase_margin(elements, which="loop"):
     has zero phase. A loop gain that never reaches 1 has no crossover, and
     the margin is then reported as 180 degrees at a crossover of 0.
     """
-    value = batch_response(elements, which)
-    phase = np.unwrap(np.angle(value), axis=1)
-    phase -= 2 * math.pi * np.round(phase[:, :1] / (2 * math.pi))
-    magnitude = np.log(np.abs(value))
+    margins, where, _ = response_margins(batch_response(elements, which))
+    return margins, where
+
+
+def response_margins(value):
+    """Margins and crossovers of a response on FREQUENCIES, as batch_phase_margin gives them.
+
+    The third array marks the rows whose figure rests on a grid value at a
+    rounding edge: a magnitude of 1, a phase step of half a turn or a value
+    that is not finite. A change in the last digits of such a row can move
+    its crossing to the next grid point or its phase by a turn.
+    """
+    return _margins(np.angle(value), np.log(np.abs(value)), np.all(np.isfinite(value), axis=1))
+
+
+def _margins(angle, magnitude, finite):
+    step = np.diff(angle, axis=1)
     rows, columns = np.nonzero((magnitude[:, :-1] > 0) & (magnitude[:, 1:] <= 0))
     share = magnitude[rows, columns] / (magnitude[rows, columns] - magnitude[rows, columns + 1])
     logs = np.log(FREQUENCIES)
     crossing = logs[columns] + share * (logs[columns + 1] - logs[columns])
-    angle = phase[rows, columns] + share * (phase[rows, columns + 1] - phase[rows, columns])
-    found = 180.0 + np.degrees(angle)
-    margins = np.full(len(value), 180.0)
-    where = np.zeros(len(value))
+    before, after = np.split(_unwrapped(angle, step, np.tile(rows, 2), np.concatenate([columns, columns + 1])), 2)
+    found = 180.0 + np.degrees(before + share * (after - before))
+    margins = np.full(len(angle), 180.0)
+    where = np.zeros(len(angle))
     for row, margin, log in zip(rows, found, crossing):
         if margin < margins[row]:
             margins[row], where[row] = margin, math.exp(log)
-    return margins, where
+    turns = angle[:, 0] / (2 * math.pi)
+    edge = ~finite | (np.abs(np.abs(turns - np.round(turns)) - 0.5) < EDGE)
+    edge |= np.any(np.abs(magnitude) < EDGE, axis=1)
+    edge |= np.any(np.abs(np.abs(step) - math.pi) < EDGE, axis=1)
+    return margins, where, edge
+
+
+def _unwrapped(angle, step, rows, columns):
+    """np.unwrap of each row of angle, less the whole turns that bring its first value nearest to 0, at given places.
+
+    The correction is worked out only where a step reaches half a turn.
+    np.unwrap's running sum adds an exact zero at every other step, so the
+    sum of the jumps alone, taken in the same order, is the same to the last
+    bit.
+    """
+    count, width = angle.shape
+    jump_rows, jump_columns = np.nonzero(np.abs(step) >= math.pi)
+    taken = step[jump_rows, jump_columns]
+    wrapped = np.mod(taken + math.pi, 2 * math.pi) - math.pi
+    wrapped[(wrapped == -math.pi) & (taken > 0)] = math.pi
+
+    # running sum of each row's corrections, column n holding the first n
+    jumps = np.bincount(jump_rows, minlength=count)
+    first = np.concatenate([[0], np.cumsum(jumps)[:-1]])
+    table = np.zeros((count, jumps.max(initial=0) + 1))
+    table[jump_rows, np.arange(len(jump_rows)) - first[jump_rows] + 1] = wrapped - taken
+    table = table.cumsum(axis=1)
+
+    # steps before each place, counted on keys in row-major order
+    before = np.searchsorted(jump_rows * width + jump_columns, rows * width + columns) - first[rows]
+    unwrapped = angle[rows, columns] + table[rows, before]
+    return unwrapped - 2 * math.pi * np.round(angle[rows, 0] / (2 * math.pi))
 
 
 def phase_margin(elements, which="loop"):
@@ -458,8 +509,28 @@ def batch_internal_crossover(elements, which="inner"):
     which is "inner" for the pass device's return ratio, the whole internal
     loop through Cm and the CA, or "ca" for the CA's output current alone.
     """
-    value = batch_response(elements, which)
-    return np.array([max(crossovers(FREQUENCIES, row), default=0.0) for row in value])
+    return highest_crossovers(batch_response(elements, which))
+
+
+def highest_crossovers(value):
+    """Highest crossover of each row of a response on FREQUENCIES, 0 for a row without one.
+
+    Each crossing is interpolated with the same operations as crossovers,
+    so the figures agree with it to the last bit.
+    """
+    magnitude = np.log(np.abs(value))
+    rows, columns = np.nonzero((magnitude[:, :-1] > 0) & (magnitude[:, 1:] <= 0))
+    share = magnitude[rows, columns] / (magnitude[rows, columns] - magnitude[rows, columns + 1])
+    logs = _logs()
+    found = np.zeros(len(value))
+    crossing = logs[columns] + share * (logs[columns + 1] - logs[columns])
+    np.maximum.at(found, rows, [math.exp(log) for log in crossing.tolist()])
+    return found
+
+
+@functools.lru_cache(maxsize=None)
+def _logs():
+    return np.array([math.log(omega) for omega in FREQUENCIES])
 
 
 def internal_crossover(elements, which="inner"):
@@ -469,3 +540,243 @@ def internal_crossover(elements, which="inner"):
 def mirror_poles(elements):
     """Angular frequencies of the PMOS fold and NMOS 1:K mirror poles."""
     return elements.gmp / elements.Cp, elements.gmn / elements.Cn
+
+
+# -----------------------------------------------------------------------------
+# Capacitor sweeps
+# -----------------------------------------------------------------------------
+
+# powers of Cc and Cm in the terms of a coefficient; each appears in one
+# rank-one stamp of the nodal matrix, so no coefficient holds a higher power
+TERMS = ((0, 0), (1, 0), (0, 1), (1, 1))
+
+# A damping ratio within DAMPING_BAND of its bound, or a margin within
+# MARGIN_BAND degrees of its limit, is judged again on the plain path. The
+# bands are far wider than the rounding of the two paths, so every verdict of
+# a sweep is the one that the plain path gives.
+DAMPING_BAND = 1e-5
+MARGIN_BAND = 1e-6
+
+# points in one block of a sweep's margins
+BLOCK = 32
+
+
+class _Terms(dict):
+    """Numeric functions of each system's coefficients, split into the terms of TERMS."""
+
+    def __missing__(self, key):
+        cc, cm = SYMBOL["Cc"], SYMBOL["Cm"]
+        symbols = [SYMBOL[name] for name in NAMES]
+        functions = []
+        for polynomial in _DERIVED[key]:
+            table = []
+            for coefficient in polynomial.all_coeffs():
+                split = sp.Poly(coefficient, cc, cm)
+                if split.degree(cc) > 1 or split.degree(cm) > 1:
+                    raise ModelError(f"the {key} coefficients hold Cc or Cm to a power above 1")
+                table.append([split.coeff_monomial(cc ** a * cm ** b) for a, b in TERMS])
+            functions.append(sp.lambdify(symbols, table, "numpy"))
+        self[key] = tuple(functions)
+        return self[key]
+
+
+_TERMS = _Terms()
+
+
+def _term_arrays(function, values, count):
+    """Coefficients of one polynomial as an array of shape (terms, points, degree + 1)."""
+    table = [[np.broadcast_to(np.asarray(entry, dtype=float), (count,)) for entry in row]
+             for row in function(*values)]
+    return np.ascontiguousarray(np.array(table).transpose(1, 2, 0))
+
+
+def _pad(terms, width):
+    return np.pad(terms, ((0, 0), (0, 0), (width - terms.shape[2], 0)))
+
+
+class Sweep:
+    """The loop gain at every point of one design, with Cc and Cm left free.
+
+    The coefficients are evaluated once for each term of TERMS, so a pair of
+    capacitor values costs only a weighted sum. The internal-loop Q and the
+    closed-loop damping are judged by a Routh test of the polynomial rotated
+    onto the bound's damping ray, and the margins on the grid of FREQUENCIES.
+    """
+
+    def __init__(self, elements):
+        values = elements.values()
+        self.count = count = np.size(values[0])
+        self.elements = elements
+        numerator, denominator = (_term_arrays(function, values, count) for function in _TERMS["loop"])
+        top, bottom = _outside_factors(elements, count)
+        self.top = np.array([_multiply(term, top) for term in numerator])
+        self.bottom = np.array([_multiply(term, bottom) for term in denominator])
+        width = max(self.top.shape[2], self.bottom.shape[2])
+        closed = _pad(self.bottom, width) + _pad(self.top, width)
+
+        # poles for Q and closed-loop poles for damping, once for the band
+        # above the bounds and once for the band below, one per column
+        stacked = np.concatenate([_pad(self.bottom, width), closed], axis=1)
+        self.stacked = np.ascontiguousarray(np.concatenate([stacked, stacked], axis=1).transpose(0, 2, 1))
+
+    def _sum(self, terms, cc, cm, rows=slice(None)):
+        cc, cm = cc[rows], cm[rows]
+        return (terms[0][rows] + cc[:, None] * terms[1][rows] + cm[:, None] * terms[2][rows]
+                + (cc * cm)[:, None] * terms[3][rows])
+
+    def _plain(self, cc, cm):
+        return replace(self.elements, Cc=cc, Cm=cm)
+
+    def polynomials(self, cc, cm):
+        """Loop-gain numerator and denominator with Cc and Cm at each point, as batch_polynomials gives them."""
+        return self._sum(self.top, cc, cm), self._sum(self.bottom, cc, cm)
+
+    def damped(self, cc, cm, quality, damping=None):
+        """Whether the internal loop's Q is at most quality and the least closed-loop damping ratio at least damping.
+
+        cc and cm hold the capacitors at each point. Without damping only the
+        Q is judged. Both bounds are tested at once, each a band above and a
+        band below, so that one Routh chain runs on every polynomial.
+        """
+        bounds = (1 / (2 * quality),) + (() if damping is None else (damping,))
+        if not all(DAMPING_BAND < bound < 1 - DAMPING_BAND for bound in bounds):
+            return self._plain_damped(cc, cm, quality, damping)
+        size = len(bounds) * self.count
+        terms = self.stacked
+        if damping is None:
+            terms = terms[:, :, np.r_[:self.count, 2 * self.count:3 * self.count]]
+        each_cc, each_cm = np.tile(cc, 2 * len(bounds)), np.tile(cm, 2 * len(bounds))
+        coefficients = terms[0] + each_cc * terms[1] + each_cm * terms[2] + (each_cc * each_cm) * terms[3]
+        if not (np.all(np.isfinite(coefficients)) and np.all(np.any(coefficients != 0, axis=0))):
+            return self._plain_damped(cc, cm, quality, damping)
+        inside, broken = _sector(coefficients, *_rays(bounds, self.count, len(coefficients)))
+        passed = inside[:size] & ~broken[:size]
+        failed = ~inside[size:] & ~broken[size:]
+        if failed.any() and not (passed & failed).any():
+            return False
+        if passed.all():
+            return True
+        return self._plain_damped(cc, cm, quality, damping)
+
+    def _plain_damped(self, cc, cm, quality, damping):
+        sized = self._plain(cc, cm)
+        if damping is None:
+            return float(np.max(batch_internal_quality(sized))) <= quality
+        found, damped = batch_quality_and_damping(sized)
+        return float(np.max(found)) <= quality and float(np.min(damped)) >= damping
+
+    def margins_meet(self, cc, cm, limits):
+        """Whether the loop's phase margin reaches its limit (degrees, one for each point) at every point.
+
+        The points of the strictest limit are taken first, because a design
+        most often fails there. The rest are taken in blocks of BLOCK points,
+        because large temporary arrays cost more in page faults than in
+        arithmetic.
+        """
+        limits = np.broadcast_to(np.asarray(limits, dtype=float), (self.count,))
+        strictest = limits == limits.max()
+        rest = np.nonzero(~strictest)[0]
+        blocks = [np.nonzero(strictest)[0]] + [rest[start:start + BLOCK] for start in range(0, len(rest), BLOCK)]
+        for rows in blocks:
+            with np.errstate(all="ignore"):
+                margins, edge = _quick_margins(self._sum(self.top, cc, cm, rows), self._sum(self.bottom, cc, cm, rows))
+            short = margins - limits[rows]
+            if np.any((short < -MARGIN_BAND) & ~edge):
+                return False
+            if np.any(edge | (np.abs(short) <= MARGIN_BAND)):
+                found, _ = batch_phase_margin(self._plain(cc, cm))
+                return bool(np.all(found >= limits))
+        return True
+
+
+@functools.lru_cache(maxsize=None)
+def _axis(width):
+    """Real and imaginary parts of (j omega)^k on FREQUENCIES, k from width - 1 down to 0, side by side."""
+    powers = np.arange(width - 1, -1, -1)
+    magnitude = FREQUENCIES[None, :] ** powers[:, None]
+    real = magnitude * np.array([1, 0, -1, 0])[powers % 4][:, None]
+    imaginary = magnitude * np.array([0, 1, 0, -1])[powers % 4][:, None]
+    return np.concatenate([real, imaginary], axis=1)
+
+
+def _quick_margins(top, bottom):
+    """Margins of top / bottom on FREQUENCIES as response_margins gives them, with their rounding edges.
+
+    The phase is worked out only up to the last crossing, and the log
+    magnitude only at the crossings.
+    """
+    size = len(FREQUENCIES)
+    numerator, denominator = top @ _axis(top.shape[1]), bottom @ _axis(bottom.shape[1])
+    top_real, top_imaginary = numerator[:, :size], numerator[:, size:]
+    bottom_real, bottom_imaginary = denominator[:, :size], denominator[:, size:]
+    power = ((top_real * top_real + top_imaginary * top_imaginary)
+             / (bottom_real * bottom_real + bottom_imaginary * bottom_imaginary))
+    above = power > 1
+    rows, columns = np.nonzero(above[:, :-1] & ~above[:, 1:])
+    edge = ~np.all(np.isfinite(power), axis=1) | np.any(np.abs(power - 1) < EDGE, axis=1)
+    margins = np.full(len(top), 180.0)
+    if not len(rows):
+        return margins, edge
+
+    # phase of the rows that cross, up to the last crossing
+    crossing, rows = np.unique(rows, return_inverse=True)
+    end = columns.max() + 2
+    top_real, top_imaginary = top_real[crossing, :end], top_imaginary[crossing, :end]
+    bottom_real, bottom_imaginary = bottom_real[crossing, :end], bottom_imaginary[crossing, :end]
+    angle = np.arctan2(top_imaginary * bottom_real - top_real * bottom_imaginary,
+                       top_real * bottom_real + top_imaginary * bottom_imaginary)
+    step = np.diff(angle, axis=1)
+    turns = angle[:, 0] / (2 * math.pi)
+    edge[crossing] |= ~np.all(np.isfinite(angle), axis=1)
+    edge[crossing] |= np.any(np.abs(np.abs(step) - math.pi) < EDGE, axis=1)
+    edge[crossing] |= np.abs(np.abs(turns - np.round(turns)) - 0.5) < EDGE
+
+    # interpolated phase at each crossing
+    magnitude = np.log(power[crossing[rows], columns]), np.log(power[crossing[rows], columns + 1])
+    share = magnitude[0] / (magnitude[0] - magnitude[1])
+    before, after = np.split(_unwrapped(angle, step, np.tile(rows, 2), np.concatenate([columns, columns + 1])), 2)
+    np.minimum.at(margins, crossing[rows], 180.0 + np.degrees(before + share * (after - before)))
+    return margins, edge
+
+
+@functools.lru_cache(maxsize=None)
+def _rays(bounds, count, width):
+    """Weights that take coefficients to the real and imaginary parts along each bound's damping ray.
+
+    Each column is one polynomial, count points for each bound a band above
+    it and then the same a band below it.
+    """
+    dampings = [bound + DAMPING_BAND for bound in bounds] + [bound - DAMPING_BAND for bound in bounds]
+    angle = np.repeat(math.pi - np.arccos(dampings), count)[None, :]
+    powers = (np.arange(width - 1, -1, -1) - (width - 1))[:, None]
+    return np.cos(powers * angle), np.sin(powers * angle)[1:]
+
+
+def _sector(coefficients, cosine, sine):
+    """Where every root has a damping ratio above that of its ray, and where the test breaks down.
+
+    Each column of coefficients is one polynomial, highest power first.
+
+    P(s) has every root inside the sector exactly when P(s exp(j phi)), for
+    phi = 90 degrees - acos(damping), is Hurwitz; the conjugate roots of a
+    real polynomial take care of the sector's other edge. Evaluated on the
+    imaginary axis and turned so that its real part has the full degree, the
+    rotated polynomial is Hurwitz exactly when the Euclidean chain of its
+    real and imaginary parts is regular and every quotient falls with y.
+    """
+    degree = len(coefficients) - 1
+    first, second = coefficients * cosine, coefficients[1:] * sine
+    ratios = np.empty((degree, coefficients.shape[1]))
+    with np.errstate(all="ignore"):
+        for step in range(degree):
+            ratio = np.divide(first[0], second[0], out=ratios[step])
+            if step == degree - 1:
+                break
+            head = first[1:-1] - ratio * second[1:]
+            following = (head[0] / second[0]) * second[1:]
+            following[:-1] -= head[1:]
+            following[-1] -= first[-1]
+            first, second = second, following
+    inside = np.all(ratios < 0, axis=0)
+    broken = ~np.all(np.isfinite(ratios) & (ratios != 0), axis=0)
+    return inside, broken

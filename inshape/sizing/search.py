@@ -1,5 +1,5 @@
 # =============================================================================
-# sizing.py : design point of the current-amplifier LDO
+# search.py : design search of the current-amplifier LDO
 # =============================================================================
 
 import argparse
@@ -324,9 +324,9 @@ def _pick(pairs, choose):
     return Figure(value, where)
 
 
-def batch(kit, design, at, ratio=None):
+def batch(kit, design, at, ratio=None, notes=None):
     """Elements at every point as one array-valued Elements."""
-    return loopmodel.stack(elements(kit, design, point, ratio) for point in at)
+    return loopmodel.stack(elements(kit, design, point, ratio, notes) for point in at)
 
 
 def capacitor_scale(kit, at):
@@ -334,9 +334,15 @@ def capacitor_scale(kit, at):
     return np.array([kit.capacitor[point.corner] for point in at])
 
 
+def capacitors(values, design, scale):
+    """The design's Cc and Cm at each point's corner, Cc dropped where K is 0."""
+    return np.where(values.K > 0, design.cc * scale, 0.0), design.cm * scale
+
+
 def with_capacitors(values, design, scale):
     """Array elements with the design's Cc and Cm at each point's corner, Cc dropped where K is 0."""
-    return replace(values, Cc=np.where(values.K > 0, design.cc * scale, 0.0), Cm=design.cm * scale)
+    cc, cm = capacitors(values, design, scale)
+    return replace(values, Cc=cc, Cm=cm)
 
 
 def margins(kit, design, at, ratio=None, values=None):
@@ -351,7 +357,7 @@ def qualities(kit, design, at, values=None):
     return list(zip(loopmodel.batch_internal_quality(values).tolist(), at))
 
 
-def mirror_room(kit, design, at):
+def mirror_room(kit, design, at, values=None):
     """Lower CA mirror pole over the internal loop's crossover.
 
     Above its input pole gca / Cc the CA's current falls with frequency. At
@@ -359,7 +365,7 @@ def mirror_room(kit, design, at):
     by Cm, and there the CA input pole is the frequency that the mirror poles
     are measured against.
     """
-    values = batch(kit, design, at)
+    values = batch(kit, design, at) if values is None else values
     crossover = loopmodel.batch_internal_crossover(values, "inner")
     reach = np.minimum(np.where(crossover > 0, crossover, np.inf), values.gca / np.where(values.Cc > 0, values.Cc, 1e-30))
     pole = np.minimum(*loopmodel.mirror_poles(values))
@@ -383,14 +389,18 @@ def ea_doublets(kit, design, at):
             np.array([entry["nmos_pole"] for entry in found]))
 
 
-def doublet_room(kit, design, at):
+def doublet_room(kit, design, at, values=None, response=None):
     """Lower EA diode-node pole over the highest outer-loop crossover.
 
     The two diode nodes form a pole-zero doublet that the five-node model
     leaves out, so they are held well above the loop's crossover instead.
+    values and response, where given, are the design's elements at the
+    points and their loop gain.
     """
-    crossover = loopmodel.batch_internal_crossover(batch(kit, design, at), "loop")
-    return list(zip(doublet_ratios(*ea_doublets(kit, design, at), crossover).tolist(), at))
+    values = batch(kit, design, at) if values is None else values
+    response = loopmodel.batch_response(values) if response is None else response
+    crossover = loopmodel.highest_crossovers(response)
+    return list(zip(doublet_ratios(values.Pea, values.Nea, crossover).tolist(), at))
 
 
 def ca_return_ratio(kit, design, at):
@@ -463,8 +473,7 @@ def ca_noise(kit, design, corner, vin=2.1):
                   + density("nfet", inputs, ib))
     output_side = (density("nfet", inputs * design.k, design.k * ib)
                    + density("pfet", FOLD_FINGERS * design.k, design.k * ib))
-    point = Point(corner, vin, LOADS[0], CLOADS[0])
-    gm1 = elements(kit, design, point).gm1
+    gm1 = balanced_ota(kit, design, Point(corner, vin, LOADS[0], CLOADS[0]))["gm1"]
     return 1 / BETA * math.sqrt(design.k ** 2 * input_side + output_side) / gm1
 
 
@@ -490,7 +499,7 @@ def ca_offset(kit, design, corner="tt", vin=3.6):
               relative("nfet", inputs, inputs * design.k, ib / inputs),
               relative("pfet", FOLD_FINGERS, FOLD_FINGERS * design.k, ib / FOLD_FINGERS)]
     sigma = design.k * ib * math.sqrt(sum(error ** 2 for error in errors))
-    gm1 = elements(kit, design, Point(corner, vin, LOADS[0], CLOADS[0])).gm1
+    gm1 = balanced_ota(kit, design, Point(corner, vin, LOADS[0], CLOADS[0]))["gm1"]
     return 1 / BETA * sigma / gm1
 
 
@@ -509,18 +518,16 @@ def quiescent(kit, design, corner="ff_hot", vin=3.6):
 # Design procedure
 # -----------------------------------------------------------------------------
 
-def flat_cm(values, design, scale, target=Q_FLAT, least=None, high=80e-12, steps=10):
+def flat_cm(values, design, scale, target=Q_FLAT, least=None, high=80e-12, steps=10, sweep=None):
     """Least Cm that holds the internal loop's Q at or under target at every point, or None.
 
     With least set, the closed-loop damping ratio must also reach it at
-    every point.
+    every point. sweep, where given, is loopmodel.Sweep(values).
     """
+    sweep = loopmodel.Sweep(values) if sweep is None else sweep
+
     def holds(cm):
-        sized = with_capacitors(values, replace(design, cm=cm), scale)
-        if least is None:
-            return float(np.max(loopmodel.batch_internal_quality(sized))) <= target
-        quality, damped = loopmodel.batch_quality_and_damping(sized)
-        return float(np.max(quality)) <= target and float(np.min(damped)) >= least
+        return sweep.damped(*capacitors(values, replace(design, cm=cm), scale), target, least)
 
     if not holds(high):
         return None
@@ -561,19 +568,21 @@ def size(kit, design, at=None, margin=PM_LOWEST_LOAD, steps=6):
     """
     at = at or points(kit)
     values = batch(kit, design, at)
+    sweep = loopmodel.Sweep(values)
     scale = capacitor_scale(kit, at)
     lowest_load = np.array([point.load == LOADS[0] and point.cload == CLOADS[-1] for point in at])
+    if not lowest_load.any():
+        raise SizingError("the points hold no point at the lowest load and the largest load capacitance")
+    limits = np.where(lowest_load, max(margin, PM_EVERY_LOAD), PM_EVERY_LOAD)
     start = starting_cc(kit, design, margin)
     low, high = start / 4, start * 4
 
     def trial(cc):
-        cm = flat_cm(values, replace(design, cc=cc), scale, least=DAMPING_MIN)
+        cm = flat_cm(values, replace(design, cc=cc), scale, least=DAMPING_MIN, sweep=sweep)
         if cm is None:
             return None
         sized = replace(design, cc=cc, cm=cm)
-        found, _ = loopmodel.batch_phase_margin(with_capacitors(values, sized, scale))
-        ok = found[lowest_load].min() >= margin and found.min() >= PM_EVERY_LOAD
-        return sized if ok else None
+        return sized if sweep.margins_meet(*capacitors(values, sized, scale), limits) else None
 
     best = trial(high)
     if best is None:
@@ -632,25 +641,27 @@ def check(kit, design, at=None):
     """Every constraint of the design point, with its worst value and where it occurs."""
     at = at or points(kit)
     notes = set()
-    for point in at:
-        elements(kit, design, point, notes=notes)
-    lowest_load = [point for point in at if point.load == LOADS[0] and point.cload == CLOADS[-1]]
+    values = batch(kit, design, at, notes=notes)
+    response = loopmodel.batch_response(values)
+    found, _, _ = loopmodel.response_margins(response)
+    quality, damped = loopmodel.batch_quality_and_damping(values)
     rows = []
 
-    figure = lowest(margins(kit, design, lowest_load))
+    figure = lowest((margin, point) for margin, point in zip(found.tolist(), at)
+                    if point.load == LOADS[0] and point.cload == CLOADS[-1])
     rows.append(Row("phase margin, 50 uA and 500 pF", figure, f">= {PM_LOWEST_LOAD:g} deg",
                     figure.value >= PM_LOWEST_LOAD))
-    figure = lowest(margins(kit, design, at))
+    figure = lowest(zip(found.tolist(), at))
     rows.append(Row("phase margin, every point", figure, f">= {PM_EVERY_LOAD:g} deg",
                     figure.value >= PM_EVERY_LOAD))
-    figure = highest(qualities(kit, design, at))
+    figure = highest(zip(quality.tolist(), at))
     rows.append(Row("internal-loop Q", figure, f"<= {Q_MAX:g}", figure.value <= Q_MAX))
-    figure = lowest(closed_loop_damping(kit, design, at))
+    figure = lowest(zip(damped.tolist(), at))
     rows.append(Row("closed-loop damping ratio", figure, f">= {DAMPING_MIN:.3g}", figure.value >= DAMPING_MIN))
-    figure = lowest(mirror_room(kit, design, at))
+    figure = lowest(mirror_room(kit, design, at, values))
     rows.append(Row("CA mirror pole over internal crossover", figure, f">= {MIRROR_OVER_INTERNAL:g}",
                     figure.value >= MIRROR_OVER_INTERNAL))
-    rows.append(doublet_row(doublet_room(kit, design, at)))
+    rows.append(doublet_row(doublet_room(kit, design, at, values, response)))
     figure = lowest(gate_gains(kit, design))
     rows.append(Row("gate-node gain", figure, f">= {GATE_GAIN_MIN:g}", figure.value >= GATE_GAIN_MIN))
     figure = highest((ca_noise(kit, design, corner, vin), f"{corner}, {vin:g} V")
@@ -925,7 +936,7 @@ def compare(committed, found, tolerance=1e-3):
     return differences
 
 
-POINT_FILE = os.path.join(_root(), "inshape", "design_point.toml")
+POINT_FILE = point.FILE
 REPORT_FILE = os.path.join(_root(), "doc", "sizing_report.rst")
 
 
