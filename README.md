@@ -6,8 +6,8 @@ inshape is a Python library that draws SKY130 5 V analog layout primitives with 
 
 Two commands are needed.
 
-    make        # virtual environment in .venv, every layout and netlist into build/, sizing report
-    make test   # own tests, then signoff run signoff/ldo.toml, then signoff/pending
+    make        # virtual environment in .venv, every layout and netlist into build/, the committed sizing report
+    make test   # check of the design point, own tests, then signoff run signoff/ldo.toml, then signoff/pending
 
 The project needs the tool `signoff` on PATH, with Magic, Netgen, KLayout and ngspice, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending, which `make test` prints.
 
@@ -170,7 +170,7 @@ The commands and files are listed below.
 | `tests/cases/oppoints_unit.csv`            | one finger of each kind at four sizes, eight currents and three drain voltages |
 | `python -m inshape.sizing`                 | searches the EA and CA sizes, sizes Cc and Cm, and prints the report           |
 | `python -m inshape.sizing --write`         | also writes `inshape/sizing/design_point.toml` and `doc/sizing_report.rst` (`make sizing`) |
-| `python -m inshape.sizing --check`         | fails unless the committed design point is the one found (part of `make`)      |
+| `python -m inshape.sizing --check`         | fails unless the committed design point is the one found (part of `make test`) |
 
 Line 2 of each operating-point table gives its row count and the sha256 of the lines below it. The generator writes it and every read checks it, so a cut or edited table is refused with one line that names the file.
 
@@ -251,7 +251,7 @@ The figures below were measured on this machine (8 cores). The area figures are 
 | own tests at commit 2fb617d                      | 459 s  | inside that CI run (772 tests)                             |
 | whole CI run on two cores, commit 1e01eb8        | 116 s  | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`    |
 
-The CI run holds `make`, whose check of the design point repeats the sizing search (about 5 minutes since the closed-loop damping became a constraint, from the 5 min 16 s of `python -m inshape.sizing --write` on commit 909af0b). The slowest own tests are the regeneration of one corner of the operating-point tables (24 s), the bias generator's spread over the corners (20 s) and the divider's 40 mismatch samples at five seeds (18 s).
+`make` prints the committed sizing report, doc/sizing_report.rst, and does not repeat the search; `make test` runs `python -m inshape.sizing --check`, which repeats it. The slowest own tests are the regeneration of one corner of the operating-point tables (24 s), the bias generator's spread over the corners (20 s) and the divider's 40 mismatch samples at five seeds (18 s).
 
 The dc bench was timed on the schematic with `signoff sim signoff/ldo.toml dc --schematic` on the commit that added Section 5, against the 36 CPU-minutes that Section 6.1 of "inshape architecture" gives to all benches at seven corners.
 
@@ -269,11 +269,14 @@ The 28 loopgain runs take about 26 CPU-minutes, while the loopgain's share of th
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
 
-The sizing figures below were measured on the same machine. The search took 18.7 s on commit 4947bcd, when 48 designs of its grid were sized. Since the EA became a balanced OTA, more EA sizes meet the gate-node gain and 373 designs are sized.
+The sizing figures below were measured on the same machine. The search took 18.7 s on commit 4947bcd, when 48 designs of its grid were sized. Since the EA became a balanced OTA, more EA sizes meet the gate-node gain and 317 designs are sized. From commit fa2e388 each trial of Cc and Cm is judged on loop coefficients split once into terms of Cc, Cm and Cc Cm and evaluated with numpy, with a figure near its limit judged again on the full path, so the same designs, point and report are found as before.
 
 | Figure                                              | Value   | Run                                              |
 |-----------------------------------------------------|---------|--------------------------------------------------|
 | `python -m inshape.sizing --write`, one run, commit 12e0738 | 139 s | with `OPENBLAS_NUM_THREADS=1`, as `make` sets |
+| `python -m inshape.sizing`, median of 3, commit fa2e388 | 19.6 s | `benchmarks/sizing_time.py`, one thread (`OPENBLAS_NUM_THREADS=1`, `OMP_NUM_THREADS=1`) |
+| `python -m inshape.sizing --check`, one run, commit fa2e388 | 21.5 s | one thread, pinned to one core by `taskset -c 0` |
+| `make` on a fresh clone, empty HOME, commit fa2e388 | 17.3 s | `git clone` then `time env HOME=$(mktemp -d) make`, virtual environment included |
 | `python -m inshape.sizing.oppoints`, seven corners in parallel | 30 s wall, 174 CPU-s | `python -m inshape.sizing.oppoints --out tests/cases` |
 
 The device cells are compared below with Magic's generator of the kit (`magic::gencell` of sky130_fd_pr__nfet_g5v0d10v5 or pfet_g5v0d10v5 with the same W, L and active fingers, guard ring on, other options at their defaults), by bounding-box area. The dummies' cost is the area that the same row without its two end dummies would save, and the routing's cost is the met2 track band below the row across the ring. The two overlap at the band's ends, so they do not add up exactly. The figures come from `benchmarks/gencell_area.py` (part of `make bench`) on commit 75fe7c4.
