@@ -435,3 +435,63 @@ def test_rank_puts_budget_room_before_capacitance_in_both_orders(monkeypatch):
 def test_damping_for_refuses_a_margin_out_of_reach(margin):
     with pytest.raises(SizingError, match="step-equivalent margin"):
         search.damping_for(margin)
+
+
+# -----------------------------------------------------------------------------
+# Compensation levers
+# -----------------------------------------------------------------------------
+
+WORST = Point("ff_cold", 3.6, 50e-6, 500e-12)
+
+
+@pytest.fixture(scope="module")
+def lever_rows(kit, committed):
+    return {lever.name: lever for lever in search.levers(kit, committed, WORST, plain=33.6e-12)}
+
+
+def test_least_damped_point_of_the_committed_design(kit, committed):
+    assert search.least_damped(kit, committed) == WORST
+
+
+def test_design_row_is_the_design_at_that_point(kit, committed, lever_rows):
+    own = lever_rows["design point"]
+    assert own.damping == pytest.approx(search.closed_loop_damping(kit, committed, [WORST])[0][0])
+    assert own.margin == pytest.approx(search.margins(kit, committed, [WORST])[0][0])
+    assert own.quiescent == pytest.approx(search.quiescent(kit, committed))
+
+
+def test_grown_cm_damps_the_light_load_pair(lever_rows):
+    assert lever_rows["Cm x 1.5"].damping > lever_rows["design point"].damping + 0.05
+
+
+def test_bleeder_and_plain_miller_currents_by_hand(lever_rows, committed):
+    own = lever_rows["design point"].quiescent
+    assert lever_rows["bleeder of 150 uA"].quiescent == pytest.approx(own + 150e-6)
+    ca = search.BIAS_SPREAD["ff_hot"] * (committed.k + 2) * committed.ib
+    assert lever_rows["plain Miller, K = 0"].quiescent == pytest.approx(own - ca)
+
+
+def test_grown_bias_and_ratio_cost_their_current(lever_rows, committed):
+    spread = search.BIAS_SPREAD["ff_hot"]
+    own = lever_rows["design point"].quiescent
+    assert lever_rows["Ib x 1.5"].quiescent == pytest.approx(own + spread * (committed.k + 2) * committed.ib / 2)
+    assert lever_rows["K x 1.5"].quiescent == pytest.approx(own + spread * 2 * committed.ib)
+
+
+def test_levers_at_another_load_are_refused(kit, committed):
+    with pytest.raises(SizingError, match="200 uA"):
+        search.levers(kit, committed, replace(WORST, load=200e-6))
+
+
+def test_drawn_capacitance_is_the_chosen_arrays(committed):
+    from inshape.primitives import mimarray
+
+    drawn = search.drawn_capacitance(committed)
+    assert drawn == pytest.approx(mimarray.choose(committed.cc).value + mimarray.choose(committed.cm).value)
+    assert drawn == pytest.approx(committed.cc + committed.cm, rel=5e-3)
+
+
+@pytest.mark.parametrize("each, met", [(1.98e-12, True), (2.03e-12, False)])
+def test_stretch_row_either_side_of_4_pf(each, met):
+    line = search.stretch_line(replace(ON_GRID, cc=each, cm=each))
+    assert ("not met" not in line) == met

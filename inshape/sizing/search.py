@@ -620,6 +620,84 @@ def plain_miller(kit, design, target, at=None, steps=30):
 
 
 # -----------------------------------------------------------------------------
+# Compensation levers
+# -----------------------------------------------------------------------------
+
+LEVER_FACTOR = 1.5
+# the lightest load plus the bleeder is the pass table's 200 uA row
+BLEEDER = LOADS[1] - LOADS[0]
+STRETCH_CAPACITANCE = 4e-12
+
+
+@dataclass
+class Lever:
+    name: str
+    damping: float
+    margin: float
+    quiescent: float
+    drawn: float
+
+
+def drawn_capacitance(design):
+    """Cc plus Cm as the MiM arrays draw them, nominal, F."""
+    from inshape.primitives import mimarray
+
+    return sum(mimarray.choose(value).value for value in (design.cc, design.cm) if value > 0)
+
+
+def least_damped(kit, design, at=None):
+    """The point of least closed-loop damping."""
+    at = at or points(kit)
+    return lowest(closed_loop_damping(kit, design, at)).where
+
+
+def levers(kit, design, where, plain=None):
+    """Each lever alone at one point, beside the design itself.
+
+    The bleeder is a resistor on VOUT, counted in the quiescent current, and
+    applies only at the lightest load, where the pass table has the sum. The
+    plain-Miller case draws no CA current.
+    """
+    if where.load != LOADS[0]:
+        raise SizingError(f"levers are set at the lightest load, {_si(LOADS[0], 'A')}, not at {where}")
+    grown = LEVER_FACTOR
+    cases = [
+        ("design point", design, where, 0.0, None),
+        (f"Cm x {grown:g}", replace(design, cm=design.cm * grown), where, 0.0, None),
+        (f"Cc x {grown:g}", replace(design, cc=design.cc * grown), where, 0.0, None),
+        (f"Ib x {grown:g}", replace(design, ib=design.ib * grown), where, 0.0, None),
+        (f"K x {grown:g}", replace(design, k=round(design.k * grown)), where, 0.0, None),
+        (f"bleeder of {_si(BLEEDER, 'A')}", design, replace(where, load=where.load + BLEEDER), BLEEDER, None),
+    ]
+    if plain is not None:
+        cases.append(("plain Miller, K = 0", replace(design, cc=0.0, cm=plain), where, 0.0, 0))
+    found = []
+    for name, changed, point, bleeder, ratio in cases:
+        values = batch(kit, changed, [point], ratio=ratio)
+        margin, _ = loopmodel.batch_phase_margin(values)
+        drawing = changed if ratio is None else replace(changed, ib=0.0)
+        found.append(Lever(name, float(batch_damping(values)[0]), float(margin[0]),
+                           quiescent(kit, drawing) + bleeder, drawn_capacitance(changed)))
+    return found
+
+
+def lever_lines(found, where):
+    lines = [f"  Each lever alone at the least damped point ({where}); quiescent current at ff_hot, 3.6 V", "",
+             f"  {'lever':<22} {'damping':>8} {'margin deg':>11} {'Iq':>9} {'drawn Cc + Cm':>14}"]
+    for lever in found:
+        lines.append(f"  {lever.name:<22} {lever.damping:>8.3f} {lever.margin:>11.1f} "
+                     f"{_si(lever.quiescent, 'A'):>9} {_si(lever.drawn, 'F'):>14}")
+    return lines
+
+
+def stretch_line(design):
+    drawn = drawn_capacitance(design)
+    verdict = "met" if drawn <= STRETCH_CAPACITANCE else f"not met, {drawn / STRETCH_CAPACITANCE:.1f} times the row"
+    return (f"  compensation_capacitance stretch row: drawn Cc + Cm of {_si(drawn, 'F')} against "
+            f"{_si(STRETCH_CAPACITANCE, 'F')}, {verdict}")
+
+
+# -----------------------------------------------------------------------------
 # Check of a sized design
 # -----------------------------------------------------------------------------
 
@@ -820,11 +898,15 @@ def report(kit, design, results=None, rejected=None, ranked=None, plain=None):
     if plain is not None:
         lines.append(f"  {'plain Miller Cm, same margin':<34} {_si(plain, 'F')}, against "
                      f"{_si(design.cc + design.cm, 'F')} drawn here")
+    lines.append(stretch_line(design))
     pmos, nmos = ea_doublets(kit, design, at)
     slowest = lowest(zip(np.minimum(pmos, nmos).tolist(), at))
     lines.append(f"  {'lowest EA mirror pole':<34} {slowest.value / (2e6 * math.pi):.3g} MHz at {slowest.where}")
     ca_loop = highest(ca_return_ratio(kit, design, at))
     lines.append(f"  {'largest CA return ratio':<34} {ca_loop.value:.2f} at {ca_loop.where}")
+    lines += ["", "Levers", ""]
+    where = least_damped(kit, design, at)
+    lines += lever_lines(levers(kit, design, where, plain), where)
     lines += ["", "Constraints", ""]
     lines.append(f"  {'constraint':<40} {'worst':>10}  {'limit':<12} {'result':<6} where")
     for row in rows:
