@@ -692,9 +692,9 @@ def lever_lines(found, where):
 
 def stretch_line(design):
     drawn = drawn_capacitance(design)
-    verdict = "met" if drawn <= STRETCH_CAPACITANCE else f"not met, {drawn / STRETCH_CAPACITANCE:.1f} times the row"
-    return (f"  compensation_capacitance stretch row: drawn Cc + Cm of {_si(drawn, 'F')} against "
-            f"{_si(STRETCH_CAPACITANCE, 'F')}, {verdict}")
+    verdict = "met" if drawn <= STRETCH_CAPACITANCE else f"not met ({drawn / STRETCH_CAPACITANCE:.1f} times)"
+    label = f"compensation_capacitance, {_si(STRETCH_CAPACITANCE, 'F')}"
+    return f"  {label:<34} {_si(drawn, 'F')} drawn, {verdict}"
 
 
 # -----------------------------------------------------------------------------
