@@ -6,6 +6,7 @@ import pytest
 
 from inshape import build
 from inshape.primitives import cells
+from inshape.sizing import search
 
 
 @pytest.fixture(scope="session")
@@ -14,3 +15,15 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("built")
     build.build_all(str(out))
     return out
+
+
+@pytest.fixture(scope="module")
+def kit():
+    """The committed operating-point tables."""
+    return search.Kit()
+
+
+@pytest.fixture(scope="module")
+def committed():
+    """The committed design point."""
+    return search.read_point(search.POINT_FILE)

@@ -19,16 +19,6 @@ CASES = os.path.join(ROOT, "tests", "cases")
 ON_GRID = Design(i_ea=8e-6, k=4, ib=1e-6, unit=(4, 4), cc=2e-12, cm=10e-12)
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return search.Kit()
-
-
-@pytest.fixture(scope="module")
-def committed():
-    return search.read_point(search.POINT_FILE)
-
-
 def row(kit, kind, w, l, current, corner="tt", vds=0.6):
     return oppoints.unit_point(kit.unit_table, corner, kind, w, l, current, vds)
 

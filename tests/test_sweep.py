@@ -34,16 +34,6 @@ def plain_polynomials(values, cc, cm):
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return search.Kit()
-
-
-@pytest.fixture(scope="module")
-def committed():
-    return search.read_point(search.POINT_FILE)
-
-
-@pytest.fixture(scope="module")
 def swept(kit, committed):
     """The committed design at every point, its sweep and its capacitors."""
     at = search.points(kit)
