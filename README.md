@@ -260,11 +260,12 @@ The dc bench was timed on the schematic with `signoff sim signoff/ldo.toml dc --
 | one dc run at tt                               | 3.6 s      | `--corner tt --samples 0` (two runs, 7.2 s) |
 | one loopgain run at tt, 3.6 V, 500 pF, post script included, commit 2fb617d | 32 s | `signoff sim signoff/ldo.toml loopgain --schematic -j 1 --corner tt --at vdd=3.6 --at cload=500p` |
 | all 28 loopgain runs, post scripts included, commit ac6ef58 | 26 min | `signoff sim signoff/ldo.toml loopgain --schematic -j 7` (5.5 min wall) |
+| all 28 loopgain runs, post scripts included, commit c5d68dd | 6.4 min | `signoff sim signoff/ldo.toml loopgain --schematic -j 4` (101 s wall, 373 s user and 11 s system) |
 | one dc run at ss_cold, which tries more starting points | 12 s | `--corner ss_cold --samples 0` (two runs, 24 s) |
 | 40 mismatch samples at tt                      | 2.2 min    | `--corner tt --samples 40`   |
 | every corner and VIN and the 40 samples        | 4.2 min    | no options (36 s wall on 8 cores) |
 
-The 28 loopgain runs take about 26 CPU-minutes, while the loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes, so the bench is over its share by about 3.5 times, and this is not yet mended. A profile of the deck of commit 33156dc at tt, 3.6 V and 500 pF (ngspice's `rusage time` around each analysis) gave about 10 s for loading the kit's models and re-reading the circuit at each load, 11 s for the five trans and 8 s for the .ac runs and operating points, because every .ac repeats its own operating point. The runs at -40 C and 2.1 V take about twice as long, because their operating points need source stepping. The post script's fit takes 0.2 s a record against 2.3 s before its rewrite, and its sizing model spends about 6 s deriving the loop's transfer functions with sympy in every run.
+The loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes. At commit ac6ef58 its 28 runs took about 26 CPU-minutes, and at commit c5d68dd they take 6.4 CPU-minutes, inside the share, with the same loads, corners and rows. A profile of the deck of commit 33156dc at tt, 3.6 V and 500 pF (ngspice's `rusage time` around each analysis) had given about 10 s for loading the kit's models and re-reading the circuit at each load, 11 s for the five trans and 8 s for the .ac runs and operating points, because every .ac repeats its own operating point. The runs at -40 C and 2.1 V take about twice as long, because their operating points need source stepping. The post script's fit takes 0.2 s a record against 2.3 s before its rewrite, and its sizing model derives only the loop gain, once a run.
 
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
