@@ -22,7 +22,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 PASS_FIGURES = ("gm", "gds", "cgg", "cgd", "cdd", "cgd_gate", "id")
-UNIT_FIGURES = ("vgs", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgd_gate", "noise_10k")
+UNIT_FIGURES = ("vgs", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgd_gate", "cgs_gate", "noise_10k")
 
 
 @pytest.fixture(scope="module")
@@ -66,8 +66,8 @@ def same(found, row, rel):
 
 def test_committed_tables_load(tables):
     assert len(tables.passes) == 7 * 2 * 5
-    assert len(tables.units) == 7 * 2 * 4 * 8 * 3
-    for name, rows in ((oppoints.PASS_FILE, 70), (oppoints.UNIT_FILE, 1344)):
+    assert len(tables.units) == 7 * 2 * 4 * 8 * 6
+    for name, rows in ((oppoints.PASS_FILE, 70), (oppoints.UNIT_FILE, 2688)):
         lines = lines_of(name)
         assert lines[0] == oppoints.HEADER
         assert re.fullmatch(rf"# {rows} rows, sha256 [0-9a-f]{{64}}", lines[1])
@@ -85,8 +85,17 @@ def test_every_figure_is_positive_and_finite(tables):
 
 
 def test_drain_capacitance_holds_the_gate_drain_part(tables):
-    for row in tables.passes + tables.units:
+    for row in tables.passes + [row for row in tables.units if row["vds"] >= 0.2]:
         assert row["cdd"] > row["cgd_gate"], row
+
+
+@pytest.mark.xfail(strict=True, reason="at 0.15 V and 4 uA the 4 by 8 um pfet is deep in triode, and at tt_hot "
+                                       "and ff_hot its gate-drain part exceeds the whole drain (44.40 fF against "
+                                       "44.35 fF, 44.37 fF against 44.23 fF)")
+def test_drain_capacitance_holds_the_gate_drain_part_at_the_lowest_drain_voltage(tables):
+    for row in tables.units:
+        if row["vds"] < 0.2:
+            assert row["cdd"] > row["cgd_gate"], row
 
 
 def test_pass_rows_hold_their_load(tables):
@@ -204,7 +213,7 @@ def test_unequal_rows_in_both_orders(first_gm, second_gm):
 @pytest.mark.parametrize("id, vds, named", [
     (25e-9 * (1 - 1e-6), 0.6, "id = "),
     (4e-6 * (1 + 1e-6), 0.6, "id = "),
-    (1e-6, 0.3 - 1e-6, "vds = "),
+    (1e-6, 0.15 - 1e-6, "vds = "),
     (1e-6, 1.2 + 1e-6, "vds = "),
     (float("nan"), 0.6, "id = "),
     ("1e-6", 0.6, "id = "),
@@ -298,9 +307,9 @@ def test_pass_table_without_a_grid_point_is_refused(tmp_path, dropped, message):
 
 @pytest.mark.parametrize("dropped, message", [
     (lambda row: row["corner"] == "tt_cold",
-     r"corner tt_cold, kind nfet, w 4, l 4, id 2.5e-08, vds 0.3 and 191 more$"),
+     r"corner tt_cold, kind nfet, w 4, l 4, id 2.5e-08, vds 0.15 and 383 more$"),
     (lambda row: row["kind"] == "pfet" and row["w"] == "10",
-     r"corner tt, kind pfet, w 10, l 4, id 2.5e-08, vds 0.3 and 167 more$"),
+     r"corner tt, kind pfet, w 10, l 4, id 2.5e-08, vds 0.15 and 335 more$"),
     (lambda row: row["corner"] == "ss_cold" and row["id"] == "4e-06" and row["vds"] == "1.2" and row["l"] == "8",
      r"corner ss_cold, kind nfet, w 4, l 8, id 4e-06, vds 1.2 and 1 more$"),
 ])
@@ -355,8 +364,8 @@ def no_stamp(data):
 @pytest.mark.parametrize("change, message", [
     (cut_last_number, "line 2: the sha256 does not match the table, which was cut or edited"),
     (edited_digit, "line 2: the sha256 does not match the table, which was cut or edited"),
-    (deleted_row, "line 2 gives 1344 rows, but the table holds 1343"),
-    (repeated_row, "line 2 gives 1344 rows, but the table holds 1345"),
+    (deleted_row, "line 2 gives 2688 rows, but the table holds 2687"),
+    (repeated_row, "line 2 gives 2688 rows, but the table holds 2689"),
     (no_stamp, "line 2: expected '# N rows, sha256 DIGEST'"),
 ], ids=["cut last number", "edited digit", "deleted row", "repeated row", "no stamp"])
 def test_changed_unit_table_is_refused(tmp_path, change, message):
@@ -409,13 +418,14 @@ def results_of(tables, corner="tt"):
         if row["corner"] != corner:
             continue
         tag = tags[row["kind"], row["w"], row["l"]]
-        values = points.setdefault(("unit", row["vds"], row["id"]), dict(freq_g=1e4, freq_d=1e4, freq_b=1e4))
+        values = points.setdefault(("unit", row["vds"], row["id"]),
+                                   dict(freq_g=1e4, freq_d=1e4, freq_b=1e4, freq_s=1e4))
         nfet = row["kind"] == "nfet"
         values[f"vg_{tag}"] = row["vgs"] if nfet else oppoints.UNIT_VDD - row["vgs"]
         values[f"id_{tag}"] = row["id"] if nfet else -row["id"]
         values[f"freq_noise_{tag}"] = 1e4
         values[f"noise_{tag}"] = row["noise_10k"]
-        for name in ("gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgd_gate"):
+        for name in ("gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgd_gate", "cgs_gate"):
             values[f"{name}_{tag}"] = row[name]
     return points
 
@@ -424,7 +434,7 @@ def test_results_give_the_committed_rows(tables):
     passes, units = oppoints.rows_from("tt", results_of(tables))
     assert passes == [row for row in tables.passes if row["corner"] == "tt"]
     committed = [row for row in tables.units if row["corner"] == "tt"]
-    assert len(units) == len(committed) == 192
+    assert len(units) == len(committed) == 384
     for found, row in zip(units, committed):
         same(found, row, 1e-12)
 

@@ -64,7 +64,7 @@ PASS_FINGERS  = 300
 UNIT_KINDS    = ("nfet", "pfet")
 UNIT_SIZES    = ((4, 4), (2, 4), (4, 8), (10, 4))
 UNIT_CURRENTS = (25e-9, 50e-9, 100e-9, 250e-9, 500e-9, 1e-6, 2e-6, 4e-6)
-UNIT_VDS      = (0.3, 0.6, 1.2)
+UNIT_VDS      = (0.15, 0.2, 0.25, 0.3, 0.6, 1.2)
 UNIT_VDD      = 3.3
 
 FREQUENCY     = 1e4
@@ -85,7 +85,7 @@ UNIT_FILE    = "oppoints_unit.csv"
 PASS_COLUMNS = ("corner", "process", "temp", "vin", "load", "vgate",
                 "gm", "gds", "cgg", "cgd", "cdd", "cgd_gate", "id", "reached")
 UNIT_COLUMNS = ("corner", "process", "temp", "kind", "w", "l", "id", "vds", "vgs",
-                "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgd_gate", "noise_10k")
+                "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgd_gate", "cgs_gate", "noise_10k")
 
 TEXT_COLUMNS    = ("corner", "process", "kind")
 INTEGER_COLUMNS = ("temp", "reached")
@@ -94,7 +94,7 @@ AT_LEAST_ZERO   = ("vgate",)
 
 PASS_KEY = ("corner", "vin", "load")
 UNIT_KEY = ("corner", "kind", "w", "l", "id", "vds")
-UNIT_FIGURES = ("gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgd_gate", "noise_10k", "vgs")
+UNIT_FIGURES = ("gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgd_gate", "cgs_gate", "noise_10k", "vgs")
 
 Tables = namedtuple("Tables", "passes units")
 
@@ -138,7 +138,7 @@ def number(value):
 #
 #   gm  = Re(Yd,g)    cgg = Im(Yg,g) / w    cgd      = -Im(Yd,g) / w
 #   gds = Re(Yd,d)    cdd = Im(Yd,d) / w    cgd_gate = -Im(Yg,d) / w
-#   gmb = Re(Yd,b)
+#   gmb = Re(Yd,b)    cgs_gate = -Im(Yg,s) / w
 #
 # The kit's charge model is not reciprocal, so cgd (drain current per gate
 # volt) and cgd_gate (gate current per drain volt) differ. In the committed
@@ -315,7 +315,7 @@ def unit_script():
 
     # gate, drain and bulk excited in turn
     for terminal, figures in (("g", ("gm", "cgg", "cgd")), ("d", ("gds", "cdd", "cgd_gate")),
-                              ("b", ("gmb",))):
+                              ("b", ("gmb",)), ("s", ("cgs_gate",))):
         lines += [f"alter v{terminal}_m_{tag} acmag = 1" for tag, _, _, _ in tags]
         lines += [AC, f"let freq_{terminal} = real(frequency)", emit([f"freq_{terminal}"])]
         for tag, _, _, _ in tags:
@@ -326,7 +326,8 @@ def unit_script():
                       "gds":      f"real({drain})",
                       "cdd":      f"imag({drain}) / {omega}",
                       "cgd_gate": f"-imag(-i(vg_m_{tag})) / {omega}",
-                      "gmb":      f"real({drain})"}
+                      "gmb":      f"real({drain})",
+                      "cgs_gate": f"-imag(-i(vg_m_{tag})) / {omega}"}
             lines += [f"let {figure}_{tag} = {values[figure]}" for figure in figures]
             lines.append(emit([f"{figure}_{tag}" for figure in figures]))
         lines.append("destroy all")
@@ -465,9 +466,9 @@ def unit_rows(corner, points):
                            id=current, vds=vds,
                            vgs=gate if kind == "nfet" else UNIT_VDD - gate,
                            **{figure: fetch(values, f"{figure}_{tag}", where)
-                              for figure in ("gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgd_gate")},
+                              for figure in ("gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgd_gate", "cgs_gate")},
                            noise_10k=fetch(values, f"noise_{tag}", where))
-                for name in ("freq_g", "freq_d", "freq_b", f"freq_noise_{tag}"):
+                for name in ("freq_g", "freq_d", "freq_b", "freq_s", f"freq_noise_{tag}"):
                     check_frequency(fetch(values, name, where), where)
                 if abs(sign * drain - current) > TOLERANCE * current:
                     raise OpPointError(f"{where}: drain current {drain:g} A is more than "
@@ -803,7 +804,7 @@ def unit_point(table, corner, kind, w, l, id, vds):
 
     Each figure is linear in log(id) and in vds between the four grid points
     around (id, vds). Returns a dict of gm, gds, gmb, cgg, cgd, cdd, cgd_gate,
-    noise_10k and vgs, magnitudes for the pfet as in the table.
+    cgs_gate, noise_10k and vgs, magnitudes for the pfet as in the table.
     """
     for name, argument in (("id", id), ("vds", vds), ("w", w), ("l", l)):
         if isinstance(argument, bool) or not isinstance(argument, numbers.Real) \

@@ -167,7 +167,7 @@ The commands and files are listed below.
 |--------------------------------------------|--------------------------------------------------------------------------------|
 | `python -m inshape.sizing.oppoints`               | runs ngspice once for each of the seven corners and writes the two tables      |
 | `tests/cases/oppoints_pass.csv`            | pass device (300 fingers of 10 um by 0.5 um) at VIN 2.1 V and 3.6 V and the five loads |
-| `tests/cases/oppoints_unit.csv`            | one finger of each kind at four sizes, eight currents and three drain voltages |
+| `tests/cases/oppoints_unit.csv`            | one finger of each kind at four sizes, eight currents and six drain voltages from 0.15 V to 1.2 V |
 | `python -m inshape.sizing`                 | searches the EA and CA sizes, sizes Cc and Cm, and prints the report           |
 | `python -m inshape.sizing --write`         | also writes `inshape/sizing/design_point.toml` and `doc/sizing_report.rst` (`make sizing`) |
 | `python -m inshape.sizing --check`         | fails unless the committed design point is the one found (part of `make test`) |
