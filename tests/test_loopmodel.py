@@ -186,11 +186,89 @@ def test_outside_poles_cost_their_phase_at_the_crossover():
     assert margin - slower == pytest.approx(math.degrees(math.atan(0.1)), abs=0.6)
 
 
-@pytest.mark.parametrize("name", ["Pea", "Nea", "Pfb"])
+@pytest.mark.parametrize("name", ["Pea", "Nea", "Pfb", "Pnb", "Ppb"])
 @pytest.mark.parametrize("value", [0.0, -1e6, float("nan")])
 def test_outside_poles_must_be_positive(name, value):
-    with pytest.raises(loopmodel.ModelError, match="Pea, Nea and Pfb"):
+    with pytest.raises(loopmodel.ModelError, match="must be positive frequencies or infinite"):
         loopmodel.polynomials(first_cut(**{name: value}))
+
+
+@pytest.mark.parametrize("value", [-1e-15, float("nan"), math.inf])
+def test_bias_line_coupling_must_be_a_capacitance(value):
+    with pytest.raises(loopmodel.ModelError, match="Cline must be a capacitance"):
+        loopmodel.polynomials(first_cut(Cline=value))
+
+
+# -----------------------------------------------------------------------------
+# Gate of the common-gate input and the bias lines
+# -----------------------------------------------------------------------------
+
+# the CA input's gate node at tt, 3.6 V and 50 uA, from tests/test_model_nodes.py
+GATE_NODE = dict(gcg=4.2e-6, Gb=5.4e-7, Cb=54e-15, Cgs=28e-15)
+OMEGA = 2 * math.pi * np.array([1e4, 3e5, 1e6, 3e6])
+
+
+@pytest.mark.parametrize("which", ["loop", "inner", "ca"])
+def test_gate_node_held_at_ground_leaves_the_ca_as_it_was(which):
+    held = first_cut(**{**GATE_NODE, "Gb": 1e3})
+    plain = first_cut()
+    assert loopmodel.response(held, which, OMEGA) == pytest.approx(loopmodel.response(plain, which, OMEGA),
+                                                                   rel=1e-6)
+
+
+@pytest.mark.parametrize("which", ["loop", "ca"])
+def test_floating_gate_follows_its_source_by_the_capacitive_divider(which):
+    # with no conductance on the gate node it follows the input by Cgs / Cb,
+    # which leaves an input conductance of gca - gcg Cgs / Cb and the two
+    # capacitances in series beside Cx
+    floating = first_cut(**{**GATE_NODE, "Gb": 1e-30})
+    share = GATE_NODE["Cgs"] / GATE_NODE["Cb"]
+    values = first_cut()
+    alone = first_cut(gca=values.gca - GATE_NODE["gcg"] * share, Cx=values.Cx - GATE_NODE["Cgs"] * share)
+    assert loopmodel.response(floating, which, OMEGA) == pytest.approx(loopmodel.response(alone, which, OMEGA),
+                                                                       rel=1e-6)
+
+
+def test_gate_node_takes_phase_from_the_ca_near_its_pole():
+    pole = GATE_NODE["Gb"] / GATE_NODE["Cb"]
+    omega = np.array([pole])
+    plain = loopmodel.response(first_cut(), "ca", omega)[0]
+    lagging = loopmodel.response(first_cut(**GATE_NODE), "ca", omega)[0]
+    assert 1 < math.degrees(np.angle(plain / lagging)) < 30
+
+
+LINE = dict(Cline=30e-15, Pnb=2 * math.pi * 0.94e6, Ppb=2 * math.pi * 5.3e6)
+
+
+def test_bias_line_off_leaves_the_loop_as_it_was():
+    off = loopmodel.response(first_cut(**GATE_NODE, **{**LINE, "Cline": 0.0}), "loop", OMEGA)
+    assert off == pytest.approx(loopmodel.response(first_cut(**GATE_NODE), "loop", OMEGA), rel=1e-9)
+
+
+def test_bias_line_current_enters_the_gate_node_beside_the_ea():
+    # T = tap (EA T_main + s Cline / ((1 + s/Pnb)(1 + s/Ppb)) T_line), each
+    # transfer function taken from its own derived polynomials
+    values = first_cut(**GATE_NODE, **LINE, Pea=3e7, Nea=3.5e7, Pfb=4e7)
+    s = 1j * OMEGA
+    numbers = values.values()
+
+    def ratio(key):
+        top, bottom = (np.array(function(*numbers), dtype=float) for function in loopmodel._coefficients()[key])
+        return np.polyval(top, s) / np.polyval(bottom, s)
+
+    ea = (1 + s / (2 * values.Nea)) / ((1 + s / values.Pea) * (1 + s / values.Nea))
+    line = s * values.Cline / ((1 + s / values.Pnb) * (1 + s / values.Ppb))
+    expected = (ea * ratio("loop") + line * ratio("line")) / (1 + s / values.Pfb)
+    assert loopmodel.response(values, "loop", OMEGA) == pytest.approx(expected, rel=1e-9)
+
+
+def test_line_and_loop_must_share_a_denominator(monkeypatch):
+    derived = loopmodel._Derived()
+    numerator, denominator = loopmodel.derived()["loop"]
+    derived["loop"] = (numerator, denominator * 2)
+    monkeypatch.setattr(loopmodel, "_DERIVED", derived)
+    with pytest.raises(loopmodel.ModelError, match="do not share one denominator"):
+        derived["line"]
 
 
 def test_stack_keeps_the_outside_poles():

@@ -15,7 +15,8 @@ from inshape.sizing.search import Point, SizingError
 
 FIRST_CUT = dict(gm1=20e-6, R1=20e6, C1=2.1e-12, gca=5e-6, Cx=30e-15, K=8, gmp=5e-6, Cp=1e-15,
                  gmn=5e-6, Cn=1e-15, Cc=2e-12, Cm=1e-12, gm2=1e-3, R2=1 / (22e-6 + 1 / 360e3),
-                 C2=500e-12, Cgd=0.63e-12, Pea=3e7, Nea=3.5e7, Pfb=4e7)
+                 C2=500e-12, Cgd=0.63e-12, Pea=3e7, Nea=3.5e7, Pfb=4e7,
+                 gcg=4e-6, Gb=5e-7, Cb=55e-15, Cgs=28e-15, Cline=30e-15, Pnb=6e6, Ppb=3.4e7)
 
 
 def loads():

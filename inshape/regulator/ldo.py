@@ -11,7 +11,7 @@ from inshape.primitives import cells, diffpair, divider, mirror, mos
 from inshape.core import figures, ngspice
 from inshape.sizing import oppoints, point
 from inshape.regulator import schematic
-from inshape.sizing.search import CG_FINGERS, FOLD_FINGERS, Design
+from inshape.sizing.search import CA_INPUT_LEVEL, CG_FINGERS, FOLD_FINGERS, Design
 
 NAME = "ldo"
 PORTS = ["VIN", "VSS", "VOUT", "VFB", "VREF", "DVDD", "PD", "SS3", "SS2", "SS1", "SS0", "VINOK"]
@@ -34,8 +34,7 @@ BUILDERS = {name: builder for name, builder, _, _ in cells.CELLS}
 
 EA_PAIR = dict(kind="nfet", w=10, l=4)
 
-# CA input level at Ib, V, from four xhigh_po units in series
-CA_INPUT_LEVEL = 0.3
+# CA input level from four xhigh_po units in series
 LEVEL          = dict(ratio="1/2", w=0.35, m=2)
 LEVEL_UNITS    = 4
 

@@ -3,10 +3,17 @@
 # =============================================================================
 """Two-loop model of the regulator, derived from its nodal equations.
 
-The circuit has five nodes: the pass gate (g), the CA input (x), VOUT (o),
-the gate of the PMOS fold (p) and the gate of the NMOS 1:K mirror (n). The
-outer loop is broken at the EA input, where a test voltage drives gm1 into
-the gate node and the divider returns beta times VOUT.
+The circuit has six nodes: the pass gate (g), the CA input (x), VOUT (o),
+the gate of the PMOS fold (p), the gate of the NMOS 1:K mirror (n) and the
+gate of the common-gate input (b). The outer loop is broken at the EA input,
+where a test voltage drives gm1 into the gate node and the divider returns
+beta times VOUT.
+
+The common-gate input's gate is held only by its replica, about 2 MOhm at
+tt, so above a few hundred kHz it follows the CA input through the input
+device's own gate-source capacitance Cgs, and the CA's input
+transconductance falls by up to a half. With gcg and Cgs at zero the node
+drops out and the input's gate is an AC ground.
 
 Signs follow the circuit. A rise of the gate turns the pass device off, so
 VOUT falls. A rise of VOUT raises x through Cc, which cuts the current of the
@@ -21,6 +28,14 @@ the EA's PMOS diode nodes (Pea, a pole in both halves of the balanced OTA),
 its NMOS diode node (Nea, a pole in one half only, so a doublet with its zero
 at twice the pole) and the divider tap at the EA input (Pfb). An infinite
 frequency leaves its factor out.
+
+The bias lines carry a second path from the EA input. The EA's tail follows
+the input's common mode and couples through the tail devices' gate-drain
+capacitance into NB, which NMOS-mirrors into PB, whose PMOS source of Ib
+feeds the common-gate gate. That current, s Cline / ((1 + s / Pnb)(1 +
+s / Ppb)) per volt at the EA input, enters node b beside the EA's own drive
+at the gate node, and the divider tap's factor holds for both. A Cline of
+zero leaves the path out.
 
 The reference paper ("Robust Miller Compensation With Current Amplifiers
 Applied to LDO Voltage Regulators", Section II) writes the loop gain as a
@@ -43,9 +58,9 @@ import sympy as sp
 
 S = sp.Symbol("s")
 NAMES = ["gm1", "R1", "C1", "gca", "Cx", "K", "gmp", "Cp", "gmn", "Cn",
-         "Cc", "Cm", "gm2", "R2", "C2", "Cgd", "beta", "sense", "Cdg"]
+         "Cc", "Cm", "gm2", "R2", "C2", "Cgd", "beta", "sense", "gcg", "Gb", "Cb", "Cgs", "Cdg"]
 SYMBOL = {name: sp.Symbol(name, real=True) if name == "sense" else sp.Symbol(name, positive=True) for name in NAMES}
-NODES = ["g", "x", "o", "p", "n"]
+NODES = ["g", "x", "o", "p", "n", "b"]
 
 
 @dataclass
@@ -54,7 +69,13 @@ class Elements:
 
     Cgd is the gate's capacitance to the drain and Cdg the drain's to the
     gate. The kit's models are not reciprocal there, and Cdg is taken equal
-    to Cgd where it is not given. Pea, Nea and Pfb are angular frequencies.
+    to Cgd where it is not given. Pea, Nea, Pfb, Pnb and Ppb are angular
+    frequencies.
+
+    Cx is the whole capacitance of the CA input and Cb that of the
+    common-gate input's gate, each with Cgs, the gate's capacitance to the
+    source, included. gca is the input's gm + gmb, gcg its gm alone and Gb
+    the conductance of its gate node.
     """
     gm1: float
     R1: float
@@ -74,19 +95,25 @@ class Elements:
     Cgd: float
     beta: float = 2 / 3
     sense: float = 1.0
+    gcg: float = 0.0
+    Gb: float = 1.0
+    Cb: float = 0.0
+    Cgs: float = 0.0
     Cdg: float = None
     Pea: float = math.inf
     Nea: float = math.inf
     Pfb: float = math.inf
+    Cline: float = 0.0
+    Pnb: float = math.inf
+    Ppb: float = math.inf
 
     def values(self):
         """The values of NAMES, in order."""
-        values = [getattr(self, name) for name in NAMES]
-        return values[:-1] + [self.Cgd if self.Cdg is None else self.Cdg]
+        return [self.Cgd if name == "Cdg" and self.Cdg is None else getattr(self, name) for name in NAMES]
 
     def outside(self):
-        """Pea, Nea and Pfb, the poles outside the nodal model."""
-        return self.Pea, self.Nea, self.Pfb
+        """Pea, Nea, Pfb, Cline, Pnb and Ppb, the elements outside the nodal model."""
+        return tuple(getattr(self, name) for name in OUTSIDE)
 
 
 class ModelError(ValueError):
@@ -97,30 +124,32 @@ class ModelError(ValueError):
 # Nodal equations
 # -----------------------------------------------------------------------------
 
-def _equations(test_gm1=1, test_gm2=None, test_ca=None):
+def _equations(test_gm1=1, test_gm2=None, test_ca=None, test_line=0):
     """Admittance matrix and source vector, currents into each node summing to zero.
 
-    test_gm1 scales the EA drive (gm1 times a test voltage of 1). With
-    test_gm2 or test_ca set, the control voltage of the pass device or of the
-    CA's output current is replaced by a test voltage, so that the return
-    ratio of that source can be taken.
+    test_gm1 scales the EA drive (gm1 times a test voltage of 1), and
+    test_line is a test current into the common-gate gate. With test_gm2 or
+    test_ca set, the control voltage of the pass device or of the CA's
+    output current is replaced by a test voltage, so that the return ratio
+    of that source can be taken.
     """
     e = SYMBOL
     s = S
     miller = e["Cm"] + e["Cgd"]
     unknown = {node: sp.Symbol(f"V{node}") for node in NODES}
-    g, x, o, p, n = (unknown[node] for node in NODES)
+    g, x, o, p, n, b = (unknown[node] for node in NODES)
     pass_drive = g if test_gm2 is None else test_gm2
     ca_drive = n if test_ca is None else test_ca
 
     into = {
         "g": e["gm1"] * test_gm1 - g * (1 / e["R1"] + s * e["C1"]) + s * miller * (o - g)
              - e["sense"] * e["K"] * e["gmn"] * ca_drive,
-        "x": s * e["Cc"] * (o - x) - e["gca"] * x - s * e["Cx"] * x,
-        "p": -e["gmp"] * p - s * e["Cp"] * p + e["gca"] * x,
+        "x": s * e["Cc"] * (o - x) - e["gca"] * x - s * e["Cx"] * x + (e["gcg"] + s * e["Cgs"]) * b,
+        "p": -e["gmp"] * p - s * e["Cp"] * p + e["gca"] * x - e["gcg"] * b,
         "n": -e["gmp"] * p - e["gmn"] * n - s * e["Cn"] * n,
         "o": -e["gm2"] * pass_drive - o * (1 / e["R2"] + s * e["C2"]) + s * e["Cm"] * (g - o)
              + s * (e["Cdg"] * g - e["Cgd"] * o) + s * e["Cc"] * (x - o),
+        "b": test_line - (e["Gb"] + s * e["Cb"]) * b + s * e["Cgs"] * x,
     }
     matrix = sp.Matrix([[sp.diff(into[row], unknown[column]) for column in NODES] for row in NODES])
     rest = sp.Matrix([into[row].subs({unknown[node]: 0 for node in NODES}) for row in NODES])
@@ -135,18 +164,24 @@ def _ratio_polynomials(expression):
 
 
 def _solve(matrix, source, node, scale):
-    """scale times the voltage of node over the test input, as two polynomials in s."""
-    determinant = sp.expand(matrix.det(method="berkowitz"))
+    """scale times the voltage of node over the test input, as two polynomials in s.
+
+    Laplace expansion along the sparse rows takes a fraction of the time of
+    Berkowitz's method on these matrices and gives the same polynomials.
+    """
+    determinant = sp.expand(matrix.det(method="laplace"))
     replaced = matrix.copy()
     replaced[:, NODES.index(node)] = source
-    numerator = sp.expand(scale * replaced.det(method="berkowitz"))
+    numerator = sp.expand(scale * replaced.det(method="laplace"))
     return _positive(sp.Poly(numerator, S), sp.Poly(determinant, S))
 
 
-# loop gain T = -beta Vo / Vt, positive at dc for negative feedback; return
-# ratios of the pass device and of the CA's output current with the EA off
+# loop gain T = -beta Vo / Vt, positive at dc for negative feedback, and the
+# same for a current into the common-gate gate (line); return ratios of the
+# pass device and of the CA's output current with the EA off
 SYSTEMS = {
     "loop": (dict(), "o", -SYMBOL["beta"]),
+    "line": (dict(test_gm1=0, test_line=1), "o", -SYMBOL["beta"]),
     "inner": (dict(test_gm1=0, test_gm2=1), "g", -1),
     "ca": (dict(test_gm1=0, test_ca=1), "n", -1),
 }
@@ -172,6 +207,9 @@ class _Derived(dict):
         if key not in SYSTEMS:
             raise KeyError(key)
         self[key] = _derive(key)
+        # the line's numerator is taken over the loop's denominator
+        if key == "line" and self[key][1] != self["loop"][1]:
+            raise ModelError("the line and loop systems do not share one denominator")
         return self[key]
 
 
@@ -203,7 +241,7 @@ def polynomials(elements, which="loop"):
     return np.trim_zeros(top[0], "f"), np.trim_zeros(bottom[0], "f")
 
 
-OUTSIDE = ["Pea", "Nea", "Pfb"]
+OUTSIDE = ["Pea", "Nea", "Pfb", "Cline", "Pnb", "Ppb"]
 
 
 def stack(items):
@@ -227,31 +265,62 @@ def _multiply(first, second):
 
 
 def _outside_factors(elements, count):
-    """Numerator and denominator of the EA and divider-tap factors, highest power first."""
-    pea, nea, pfb = (np.broadcast_to(np.asarray(value, dtype=float), (count,)) for value in elements.outside())
-    if np.any(~(pea > 0)) or np.any(~(nea > 0)) or np.any(~(pfb > 0)):
-        raise ModelError("Pea, Nea and Pfb must be positive frequencies or infinite")
+    """Polynomials of the elements outside the nodal model, highest power first.
+
+    Returns the EA's factor (numerator, denominator), the divider tap's
+    denominator and the bias lines' current per volt at the EA input
+    (numerator, denominator).
+    """
+    pea, nea, pfb, cline, pnb, ppb = (np.broadcast_to(np.asarray(value, dtype=float), (count,))
+                                      for value in elements.outside())
+    if not all(np.all(value > 0) for value in (pea, nea, pfb, pnb, ppb)):
+        raise ModelError("Pea, Nea, Pfb, Pnb and Ppb must be positive frequencies or infinite")
+    if not np.all(np.isfinite(cline) & (cline >= 0)):
+        raise ModelError("Cline must be a capacitance of zero or more")
     zero = np.zeros(count)
     one = np.ones(count)
-    numerator = np.stack([zero, 0.5 / nea, one], axis=1)
-    denominator = _multiply(np.stack([1 / pea, one], axis=1), np.stack([1 / nea, one], axis=1))
-    denominator = _multiply(denominator, np.stack([1 / pfb, one], axis=1))
+    ea = (np.stack([0.5 / nea, one], axis=1),
+          _multiply(np.stack([1 / pea, one], axis=1), np.stack([1 / nea, one], axis=1)))
+    tap = np.stack([1 / pfb, one], axis=1)
+    line = (np.stack([cline, zero], axis=1),
+            _multiply(np.stack([1 / pnb, one], axis=1), np.stack([1 / ppb, one], axis=1)))
+    return ea, tap, line
+
+
+def _add(first, second):
+    """Row by row sum of two coefficient arrays, highest power first."""
+    width = max(first.shape[-1], second.shape[-1])
+    pad = [(0, 0)] * (first.ndim - 1)
+    return (np.pad(first, pad + [(width - first.shape[-1], 0)])
+            + np.pad(second, pad + [(width - second.shape[-1], 0)]))
+
+
+def _outer_loop(top, line, bottom, factors):
+    """Loop-gain numerator and denominator with the outside elements applied.
+
+    top is the EA path's numerator, line that of a unit current into the
+    common-gate gate and bottom their shared denominator.
+    """
+    (ea_top, ea_bottom), tap, (line_top, line_bottom) = factors
+    numerator = _add(_multiply(_multiply(top, ea_top), line_bottom), _multiply(_multiply(line, ea_bottom), line_top))
+    denominator = _multiply(_multiply(_multiply(bottom, ea_bottom), tap), line_bottom)
     return numerator, denominator
 
 
 def batch_polynomials(elements, which="loop"):
     """Coefficient arrays of shape (points, degree + 1), highest power first."""
-    numerator, denominator = _coefficients()[which]
     values = elements.values()
     count = np.size(values[0])
-    arrays = []
-    for function in (numerator, denominator):
-        coefficients = [np.broadcast_to(np.asarray(value, dtype=float), (count,)) for value in function(*values)]
-        arrays.append(np.stack(coefficients, axis=1))
-    top, bottom = arrays
+
+    def evaluate(function):
+        return np.stack([np.broadcast_to(np.asarray(value, dtype=float), (count,))
+                         for value in function(*values)], axis=1)
+
+    numerator, denominator = _coefficients()[which]
+    top, bottom = evaluate(numerator), evaluate(denominator)
     if which == "loop":
-        numerator, denominator = _outside_factors(elements, count)
-        top, bottom = _multiply(top, numerator), _multiply(bottom, denominator)
+        line = evaluate(_coefficients()["line"][0])
+        top, bottom = _outer_loop(top, line, bottom, _outside_factors(elements, count))
     bad = ~(np.all(np.isfinite(top), axis=1) & np.all(np.isfinite(bottom), axis=1) & np.any(bottom != 0, axis=1))
     if np.any(bad):
         raise ModelError(f"element values give no finite transfer function at point {int(np.argmax(bad))}")
@@ -282,14 +351,15 @@ def batch_roots(coefficients):
 def internal_loop_symbolic():
     """Dominant pole and internal-loop polynomial of the three-node model.
 
-    With the CA mirrors ideal (Cp = Cn = 0) and Cx = 0, the denominator of the
-    loop gain is a0 + a1 s + a2 s^2 + a3 s^3. With the dominant pole far below
-    the rest it factors as a0 (1 + s a1 / a0)(1 + s a2 / a1 + s^2 a3 / a1),
+    With the CA mirrors ideal (Cp = Cn = 0), Cx = 0 and the common-gate gate
+    held (gcg = Cgs = Cb = 0), the denominator of the loop gain is a0 + a1 s
+    + a2 s^2 + a3 s^3. With the dominant pole far below the rest it factors as a0 (1 + s a1 / a0)(1 + s a2 / a1 + s^2 a3 / a1),
     which gives the dominant pole a0 / a1 and the internal loop's natural
     frequency w0 = sqrt(a1 / a3) and quality factor Q = sqrt(a1 a3) / a2.
     """
     _, denominator = derived()["loop"]
-    reduced = denominator.as_expr().subs({SYMBOL["Cp"]: 0, SYMBOL["Cn"]: 0, SYMBOL["Cx"]: 0})
+    reduced = denominator.as_expr().subs({SYMBOL["Cp"]: 0, SYMBOL["Cn"]: 0, SYMBOL["Cx"]: 0, SYMBOL["gcg"]: 0,
+                                          SYMBOL["Cgs"]: 0, SYMBOL["Cb"]: 0})
     reduced = sp.Poly(sp.expand(reduced), S)
     coefficients = list(reversed(reduced.all_coeffs()))
     # mirror gains gmp, gmn cancel once their capacitances are zero
@@ -608,9 +678,11 @@ class Sweep:
         self.count = count = np.size(values[0])
         self.elements = elements
         numerator, denominator = (_term_arrays(function, values, count) for function in _TERMS["loop"])
-        top, bottom = _outside_factors(elements, count)
-        self.top = np.array([_multiply(term, top) for term in numerator])
-        self.bottom = np.array([_multiply(term, bottom) for term in denominator])
+        line = _term_arrays(_TERMS["line"][0], values, count)
+        factors = _outside_factors(elements, count)
+        terms = [_outer_loop(*parts, factors) for parts in zip(numerator, line, denominator)]
+        self.top = np.array([top for top, _ in terms])
+        self.bottom = np.array([bottom for _, bottom in terms])
         width = max(self.top.shape[2], self.bottom.shape[2])
         closed = _pad(self.bottom, width) + _pad(self.top, width)
 

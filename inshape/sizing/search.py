@@ -47,7 +47,7 @@ DETECTOR = 1e-6
 AVT = {"nfet": 8.2e-9, "pfet": 12e-9}
 
 # characterised drain-source voltages
-VDS_LOW, VDS_HIGH = 0.3, 1.2
+VDS_LOW, VDS_HIGH = oppoints.UNIT_VDS[0], oppoints.UNIT_VDS[-1]
 
 # -----------------------------------------------------------------------------
 # Fixed devices
@@ -57,6 +57,14 @@ VDS_LOW, VDS_HIGH = 0.3, 1.2
 EA_PAIR = ("nfet", 10, 4)
 CG_FINGERS = 2
 FOLD_FINGERS = 4
+
+# CA input level at Ib (V), set by the resistor under the common-gate replica
+CA_INPUT_LEVEL = 0.3
+
+# Gate capacitance on NB of the bias generator's four start-up pull-ups, which
+# are 0.42 um by 20 um and fully on, so the unit table does not hold them.
+# 87 fF at tt, 3.6 V and 50 uA in the .op of tests/test_model_nodes.py.
+START_UP_GATES = 87e-15
 
 # -----------------------------------------------------------------------------
 # Constraints
@@ -217,6 +225,8 @@ def elements(kit, design, point, ratio=None, notes=None):
     gmn = inputs * sink["gm"]
     cn = (inputs * (1 + k) * sink["cgg"] + inputs * (sink["cdd"] - sink["cgd_gate"])
           + FOLD_FINGERS * fold["cdd"])
+    gate = input_gate(kit, design, point, cg, notes)
+    lines = bias_lines(kit, design, point, amplifier, gate, notes)
     if k:
         output = kit.unit(corner, "nfet", w, l, ib / inputs, _clamp(vgate, notes))
         cancel = kit.unit(corner, "pfet", w, l, ib / FOLD_FINGERS, _clamp(point.vin - vgate, notes))
@@ -234,7 +244,81 @@ def elements(kit, design, point, ratio=None, notes=None):
         Cc=design.cc * kit.capacitor[corner] if k else 0.0, Cm=design.cm * kit.capacitor[corner],
         gm2=passing["gm"], R2=1 / (passing["gds"] + 1 / divider + point.load / VOUT),
         C2=point.cload + passing["cdd"] - passing["cgd_gate"], Cgd=passing["cgd_gate"], beta=BETA,
-        Cdg=passing["cgd"], Pea=amplifier["pmos_pole"], Nea=amplifier["nmos_pole"], Pfb=tap)
+        gcg=CG_FINGERS * cg["gm"], Gb=gate["conductance"], Cb=gate["capacitance"],
+        Cgs=CG_FINGERS * cg["cgs_gate"],
+        Cdg=passing["cgd"], Pea=amplifier["pmos_pole"], Nea=amplifier["nmos_pole"], Pfb=tap, **lines)
+
+
+def input_gate(kit, design, point, cg, notes=None):
+    """Conductance and capacitance of the common-gate input's gate node (CAB).
+
+    The replica is a diode standing on the level resistor, whose top
+    follows the gate by a share R gm / (1 + R (gm + gmb)). The replica's
+    gate and drain are seen across the rest of that share, their
+    capacitance to the bulk in full, and the source of Ib adds its drain.
+    """
+    notes = set() if notes is None else notes
+    corner = point.corner
+    w, l = design.unit
+    ib = design.ib * BIAS_SPREAD[corner]
+    resistor = CA_INPUT_LEVEL / design.ib * kit.resistor[corner]
+    replica = kit.unit(corner, "nfet", w, l, ib / CG_FINGERS, _clamp(cg["vgs"], notes))
+    source = kit.unit(corner, "pfet", w, l, ib, _clamp(point.vin - ib * resistor - cg["vgs"], notes))
+    diode = CG_FINGERS * (replica["gm"] + replica["gds"])
+    body = CG_FINGERS * replica["gmb"]
+    follows = resistor * diode / (1 + resistor * (diode + body))
+    own = replica["cgg"] + replica["cdd"] - replica["cgd_gate"] - replica["cgd"]
+    bulk = replica["cgg"] - replica["cgd_gate"] - replica["cgs_gate"] + replica["cdd"] - replica["cgd_gate"]
+    return {
+        "conductance": diode / (1 + resistor * (diode + body)) + source["gds"],
+        "capacitance": CG_FINGERS * (cg["cgg"] + (1 - follows) * own + follows * bulk) + source["cdd"],
+        "source": source,
+        "level": ib * resistor,
+    }
+
+
+def bias_lines(kit, design, point, amplifier, gate, notes=None):
+    """Cline, Pnb and Ppb of the path from the EA input through NB and PB into the common-gate gate.
+
+    The tail follows the EA input by the share that balanced_ota gives and
+    drives NB through the tail units' gate-drain capacitance. NB sits on a
+    diode unit and is mirrored by one unit into PB, which sits on a PMOS
+    diode unit and sets the source of Ib on the common-gate gate. gate is
+    what input_gate gives.
+    """
+    notes = set() if notes is None else notes
+    corner = point.corner
+    w, l = design.unit
+    ib = design.ib * BIAS_SPREAD[corner]
+    k = design.k
+    vgate = kit.passing(corner, point.vin, point.load)["vgate"]
+    units = round(design.i_ea / design.ib)
+
+    # NB: diode, tail units, CA sink, the mirror into PB and the start-up pull-ups
+    tail = kit.unit(corner, "nfet", w, l, ib, _clamp(amplifier["tail"], notes))
+    vgs = kit.unit(corner, "nfet", w, l, ib, 0.6)["vgs"]
+    diode_n = kit.unit(corner, "nfet", w, l, ib, _clamp(vgs, notes))
+    sink = kit.unit(corner, "nfet", w, l, ib, _clamp(gate["level"], notes))
+    vsg = kit.unit(corner, "pfet", w, l, ib, 0.6)["vgs"]
+    mirror = kit.unit(corner, "nfet", w, l, ib, _clamp(point.vin - vsg, notes))
+    conductance_n = diode_n["gm"] + diode_n["gds"]
+    capacitance_n = (units * tail["cgg"] + sink["cgg"] + mirror["cgg"] + START_UP_GATES
+                     + diode_n["cgg"] + diode_n["cdd"] - diode_n["cgd_gate"] - diode_n["cgd"])
+
+    # PB: diode, the K cancelling fingers and the source of Ib
+    diode_p = kit.unit(corner, "pfet", w, l, ib, _clamp(vsg, notes))
+    cancel = kit.unit(corner, "pfet", w, l, ib, _clamp(point.vin - vgate, notes))
+    source = gate["source"]
+    conductance_p = diode_p["gm"] + diode_p["gds"]
+    capacitance_p = (k * cancel["cgg"] + source["cgg"] + mirror["cdd"]
+                     + diode_p["cgg"] + diode_p["cdd"] - diode_p["cgd_gate"] - diode_p["cgd"])
+
+    drive = amplifier["tail_share"] * units * tail["cgd_gate"]
+    return {
+        "Cline": drive * mirror["gm"] * source["gm"] / (conductance_n * conductance_p),
+        "Pnb": conductance_n / capacitance_n,
+        "Ppb": conductance_p / capacitance_p,
+    }
 
 
 def balanced_ota(kit, design, point, notes=None):
@@ -265,7 +349,9 @@ def balanced_ota(kit, design, point, notes=None):
     # input pair
     kind, pair_w, pair_l = EA_PAIR
     pair_current = design.i_ea / 2 * spread / design.pair_fingers
-    tail = VREF - kit.unit(corner, kind, pair_w, pair_l, pair_current, 0.6)["vgs"]
+    # the pair's sources stand above the bulk, which raises its VGS by gmb / gm of the rise
+    lifted = kit.unit(corner, kind, pair_w, pair_l, pair_current, 0.6)
+    tail = (VREF - lifted["vgs"]) / (1 + lifted["gmb"] / lifted["gm"])
     pair = kit.unit(corner, kind, pair_w, pair_l, pair_current,
                     _clamp(point.vin - pmos_vsg - tail, notes))
 
@@ -281,6 +367,8 @@ def balanced_ota(kit, design, point, notes=None):
     return {
         "gm1": design.pair_fingers * pair["gm"],
         "input": design.pair_fingers * pair["cgg"],
+        "tail": tail,
+        "tail_share": pair["gm"] / (2 * (pair["gm"] + pair["gmb"])),
         "conductance": fingers * (pmos_out["gds"] + nmos_out["gds"]),
         "capacitance": fingers * (pmos_out["cdd"] + nmos_out["cdd"]),
         "pmos_pole": fingers * pmos_diode["gm"] / pmos_node,
