@@ -577,6 +577,19 @@ causes of L1. The runs named are ``signoff sim signoff/ldo.toml loopgain
        ``tests/test_damping.py::test_regulator_steps_that_failed_fit_within_half_a_percent``;
        closed
 
+The 0.06 of L1 by which the model read high came from two paths that it
+left out, found by feeding the model with the operating point of a copy of
+the loopgain deck at tt, 3.6 V, 50 uA and 500 pF
+(``tests/test_model_nodes.py``). The common-gate input's gate is held only
+by its replica, so above a few hundred kHz it follows the CA input, and the
+bias lines NB and PB carry the EA tail's common mode onto that gate. With
+both in the model its least damping ratio lies within 0.05 of the step fits
+of commit 8785aaa at 50 uA and 200 uA with 500 pF at tt, ss_cold and
+ff_cold (3.6 V) and tt (2.1 V), -0.046 to +0.012
+(``tests/test_model_points.py``). The committed point then reads 54.6 deg
+and 0.532 at ff_cold, 3.6 V, 50 uA and 500 pF, under its 55 deg and 0.538,
+and is not re-sized yet.
+
 Two points stay open. With K cut from 4 to 1, ``mirror_ratio_quarter`` still
 leaves pm_min_deg at 47.1 deg at the lowest (ff_cold, 3.6 V, 500 pF, on a
 patched copy of commit ac6ef58), because Cm now carries most of the Miller

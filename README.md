@@ -159,7 +159,7 @@ The IN-to-OUT coupling of the mirrors, from `paircheck.coupling` on the same bui
 
 ## 4. Sizing
 
-The sizing code sets the regulator's design point from a small-signal model of its two loops. The model has five nodes (the pass gate, the CA input, VOUT and the gates of the PMOS fold and of the NMOS 1:K mirror), and sympy derives from them the loop gain broken at the EA input, the return ratio of the pass device and that of the CA's output current. Three nodes outside the loops multiply the loop gain as plain factors: the EA's PMOS diode nodes, a pole in both halves of the balanced OTA, its NMOS diode node, a doublet because only one half passes it, and the divider tap, whose 80 kOhm (at tt) drives the whole gate capacitance of the EA's input fingers. The load is a resistor, as the benches draw it, and Cc and Cm follow the corner's MiM coefficient (2.23 fF/um2 at the high corner and 1.78 fF/um2 at the low one, against 2 fF/um2). The element values come from operating-point tables of the kit, so the pass device's gate and drain capacitances are the .ac figures with its drawn junctions, and every unit device has its gm, gds, gmb, capacitances and drain-current noise at each corner.
+The sizing code sets the regulator's design point from a small-signal model of its two loops. The model has six nodes (the pass gate, the CA input, VOUT, the gates of the PMOS fold and of the NMOS 1:K mirror, and the gate of the common-gate input), and sympy derives from them the loop gain broken at the EA input, the return ratio of the pass device and that of the CA's output current. The common-gate input's gate is held only by its replica on the level resistor, about 1.8 MOhm at tt, so above a few hundred kHz it follows the CA input through the input's own gate-source capacitance. Three nodes outside the loops multiply the loop gain as plain factors: the EA's PMOS diode nodes, a pole in both halves of the balanced OTA, its NMOS diode node, a doublet because only one half passes it, and the divider tap, whose 80 kOhm (at tt) drives the whole gate capacitance of the EA's input fingers. A second path from the EA input runs through the bias lines: the EA's tail follows the input's common mode and couples through the tail units' gate-drain capacitance into NB, which is mirrored into PB, and PB sets the source of Ib on the common-gate input's gate. It enters the model as a current into that gate, with the poles of NB and PB. The load is a resistor, as the benches draw it, and Cc and Cm follow the corner's MiM coefficient (2.23 fF/um2 at the high corner and 1.78 fF/um2 at the low one, against 2 fF/um2). The element values come from operating-point tables of the kit, so the pass device's gate and drain capacitances are the .ac figures with its drawn junctions, and every unit device has its gm, gds, gmb, capacitances and drain-current noise at each corner, down to 0.15 V across it, where the EA's tail sits at ss_cold.
 
 The commands and files are listed below.
 
@@ -177,6 +177,17 @@ Line 2 of each operating-point table gives its row count and the sha256 of the l
 For each candidate Cm is the least that holds the internal loop's Q at 0.71 (maximally flat) and the least closed-loop damping ratio at 0.538 at all 140 points. A damping ratio of 0.478 gives the 50 degrees of step-equivalent margin that the schematic is sized for, and 0.06 is added because the model's least damping read up to that much above the loopgain bench's step fit at 50 uA and 200 uA. Cc starts from the no-buffer design equation Ceq = beta gm1 CL tan(55 degrees) / gm2 at 50 uA and 500 pF with Cm + Cgd = K Cc, and the least Cc whose Cm holds 55 degrees there and 45 degrees at every point is kept. The margins, the internal-loop Q and the closed-loop poles are then computed from the full transfer functions at all 140 points. Among the designs that meet every constraint, those that use at most 0.7 of the CA noise, CA offset and gate-gain budgets come first, and then the least capacitance, because at the least capacitance alone (Ib of 500 nA, 16.7 pF) the dc bench's output sigma came out at 7.97 mV of its 10 mV. The report also gives the margin with K cut to a quarter, the plain-Miller capacitance for the same margin and the least-capacitance design. The bias current at each corner is taken from the bias generator's own test, relative to tt, and the report lists it.
 
 The model's margins were compared with the loopgain bench's Tian margins at all 140 points of the design point first chosen (Cm of 9.92 pF), from `signoff sim signoff/ldo.toml loopgain --schematic` on commit 33156dc. Without the three outer nodes, the resistive load and the MiM corner the model read up to 16 degrees high. With them it lies within 2.7 degrees everywhere, and its least closed-loop damping ratio lies within 0.06 of the step fit at 50 uA and 200 uA with 500 pF.
+
+At 200 uA that damping ratio read 0.06 to 0.08 high. `tests/test_model_nodes.py` feeds the model with the loopgain deck's own operating point at tt, 3.6 V, 50 uA and 500 pF and compares the outer loop gain with the Tian run, the CA output's return ratio with an .ac of a copy in which the 1:K mirror drives GATE through a Tian probe, and the closed-loop poles with the fit of the load step. Without the common-gate input's gate node the CA's phase reached -180 degrees at 1.32 MHz against 1.04 MHz in the .ac. The gate node and the bias-line path were added to the model, and the figures below compare its least damping ratio at the committed point with the step fits of `signoff sim signoff/ldo.toml loopgain --schematic --corner CORNER --at vdd=VIN --at cload=500p` on commit 8785aaa (tests/cases/loopgain_points.txt, held by `tests/test_model_points.py` to 0.05).
+
+| Point          | 50 uA, model / step | 200 uA, model / step |
+|----------------|---------------------|----------------------|
+| tt, 3.6 V      | 0.647 / 0.666       | 0.662 / 0.653        |
+| ss_cold, 3.6 V | 0.633 / 0.622       | 0.646 / 0.692        |
+| ff_cold, 3.6 V | 0.532 / 0.573       | 0.619 / 0.609        |
+| tt, 2.1 V      | 0.659 / 0.687       | 0.670 / 0.667        |
+
+The model now reads at most 0.012 above the step fit, and its margin lies within 2.24 degrees of Tian at the 20 loads of those runs. DAMPING_MIN is unchanged. With the mended model the committed point reads 54.6 degrees and a damping ratio of 0.532 at ff_cold, 3.6 V, 50 uA and 500 pF, under the 55 degrees and 0.538 of its constraints, and the search then finds K = 2, Ib = 500 nA, CA fingers of 4 by 4 um, Cc 3.32 pF and Cm 18.8 pF. That point has not been written, so `python -m inshape.sizing --check` fails until the design point is re-sized.
 
 ## 5. Regulator
 
