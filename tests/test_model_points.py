@@ -59,16 +59,6 @@ def agrees(model, bench, limit):
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return search.Kit()
-
-
-@pytest.fixture(scope="module")
-def committed():
-    return search.read_point(search.POINT_FILE)
-
-
-@pytest.fixture(scope="module")
 def rows():
     return read()
 

@@ -367,16 +367,6 @@ def test_starting_cc_from_the_design_equation(kit):
 # The committed design point
 # -----------------------------------------------------------------------------
 
-# The committed point was sized with the model before the CA input's gate node
-# and the bias lines were added. The mended model reads it under two limits,
-# and it is not re-sized on this branch, because the search then moves to
-# another CA (K = 2, Ib = 500 nA, 4 by 4 um fingers, Cc 3.32 pF, Cm 18.8 pF).
-NOT_RESIZED = ("the mended model reads 54.6 deg (limit 55) and a least damping ratio of 0.532 (limit 0.538) at "
-               "ff_cold, 3.6 V, 50 uA, 500 pF, where the loopgain bench gave 56.5 deg Tian and a step damping "
-               "ratio of 0.573")
-
-
-@pytest.mark.xfail(strict=True, reason=NOT_RESIZED)
 def test_committed_point_holds_every_constraint(kit, committed):
     rows, notes = search.check(kit, committed)
     assert [entry.name for entry in rows if not entry.passed] == []
@@ -387,8 +377,6 @@ def test_committed_point_holds_every_constraint(kit, committed):
     assert notes == []
 
 
-@pytest.mark.xfail(strict=True, reason="the mended model sizes the committed CA to Cc 1.28 pF and Cm 22.7 pF, "
-                                       "against 1.52 pF and 19.7 pF committed")
 def test_sizing_the_committed_ca_gives_its_capacitors(kit, committed):
     sized = search.size(kit, replace(committed, cc=0.0, cm=0.0))
     assert sized.cc == pytest.approx(committed.cc, rel=0.05)
