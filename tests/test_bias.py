@@ -199,3 +199,12 @@ def test_passive_corner_swapped():
     cards = bias.models("ss", "high", "high")
     assert "parameters_res_high" in cards and "res_high__cap_high" in cards and "res_nom" not in cards
     assert "parameters_res_nom" in bias.models("ss")
+
+
+def test_sizing_figure_of_the_generator_current(figures):
+    """The sizing code's generator current against this testbench, at tt and 3.6 V."""
+    from inshape.sizing import search
+
+    design = search.read_point(search.POINT_FILE)
+    sized = search.generator_current(design, "tt")
+    assert 1 / 1.1 < figures["tt"]["q_hi"] / sized < 1.1, (figures["tt"]["q_hi"], sized)

@@ -525,8 +525,34 @@ def test_bleeder_and_plain_miller_currents_by_hand(lever_rows, committed):
 def test_grown_bias_and_ratio_cost_their_current(lever_rows, committed):
     spread = search.BIAS_SPREAD["ff_hot"]
     own = lever_rows["design point"].quiescent
-    assert lever_rows["Ib x 1.5"].quiescent == pytest.approx(own + spread * (committed.k + 2) * committed.ib / 2)
-    assert lever_rows["K x 1.5"].quiescent == pytest.approx(own + spread * 2 * committed.ib)
+    branches = spread * (committed.k + 2 + search.BIAS_GENERATOR_UNITS) * committed.ib / 2
+    assert lever_rows["Ib x 1.5"].quiescent == pytest.approx(own + branches)
+    grown = round(committed.k * 1.5)
+    assert lever_rows["K x 1.5"].quiescent == pytest.approx(own + spread * (grown - committed.k) * committed.ib)
+
+
+# -----------------------------------------------------------------------------
+# Bias generator current
+# -----------------------------------------------------------------------------
+
+def test_generator_current_follows_ib_and_the_spread():
+    found = search.generator_current(ON_GRID, "ff_cold")
+    assert found == pytest.approx(search.BIAS_GENERATOR_UNITS * ON_GRID.ib * search.BIAS_SPREAD["ff_cold"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_generator_worst_is_the_corner_of_largest_spread(order, monkeypatch):
+    spread = dict(list(search.BIAS_SPREAD.items())[::order])
+    monkeypatch.setattr(search, "BIAS_SPREAD", spread)
+    assert search.generator_worst(ON_GRID).where == max(spread, key=spread.get)
+
+
+@pytest.mark.parametrize("scale, passed", [(0.999, True), (1.001, False)])
+def test_generator_row_either_side_of_its_limit(kit, scale, passed):
+    worst = max(search.BIAS_SPREAD.values())
+    ib = scale * search.BIAS_GENERATOR_MAX / (search.BIAS_GENERATOR_UNITS * worst)
+    rows = {name: ok for name, _, ok in search.cheap_rows(kit, replace(ON_GRID, ib=ib))}
+    assert rows["bias generator current"] == passed
 
 
 def test_levers_at_another_load_are_refused(kit, committed):

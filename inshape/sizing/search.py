@@ -39,8 +39,14 @@ CAPACITOR = {"typ": 1.0, "high": 1.115, "low": 0.89}
 BIAS_SPREAD = {"tt": 1.0, "tt_cold": 1.092, "tt_hot": 0.855, "ss_cold": 0.968,
                "ss_hot": 0.760, "ff_cold": 1.261, "ff_hot": 0.986}
 
-# fixed consumers at tt, before the bias spread
-BIAS_GENERATOR = 2.5e-6
+# The bias generator draws about ten of its own units from VIN (four on M1
+# and the resistor, one each on Q, PC, NB and PB, and the rest in the
+# start-up chain and the devices' own VDS dependence): 2.49 uA with units of
+# 250 nA and 4.73 uA with units of 500 nA at tt and 3.6 V in its testbench.
+BIAS_GENERATOR_UNITS = 9.9
+BIAS_GENERATOR_MAX = 5e-6
+
+# fixed consumer at tt, before the bias spread
 DETECTOR = 1e-6
 
 # mismatch of the threshold, V m
@@ -591,6 +597,15 @@ def ca_offset(kit, design, corner="tt", vin=3.6):
     return 1 / BETA * sigma / gm1
 
 
+def generator_current(design, corner):
+    """VIN current of the bias generator at a corner, A."""
+    return BIAS_GENERATOR_UNITS * design.ib * BIAS_SPREAD[corner]
+
+
+def generator_worst(design):
+    return highest((generator_current(design, corner), corner) for corner in BIAS_SPREAD)
+
+
 def quiescent(kit, design, corner="ff_hot", vin=3.6):
     """VIN current at 50 uA of load less the load, A.
 
@@ -599,7 +614,8 @@ def quiescent(kit, design, corner="ff_hot", vin=3.6):
     """
     spread = BIAS_SPREAD[corner]
     divider = VOUT / (DIVIDER * kit.resistor[corner])
-    return spread * (BIAS_GENERATOR + DETECTOR + 2 * design.i_ea + (design.k + 2) * design.ib) + divider
+    return (generator_current(design, corner) + spread * (DETECTOR + 2 * design.i_ea + (design.k + 2) * design.ib)
+            + divider)
 
 
 # -----------------------------------------------------------------------------
@@ -744,7 +760,7 @@ def levers(kit, design, where, plain=None):
 
     The bleeder is a resistor on VOUT, counted in the quiescent current, and
     applies only at the lightest load, where the pass table has the sum. The
-    plain-Miller case draws no CA current.
+    plain-Miller case draws no CA branch current, and its bias generator stays.
     """
     if where.load != LOADS[0]:
         raise SizingError(f"levers are set at the lightest load, {_si(LOADS[0], 'A')}, not at {where}")
@@ -763,9 +779,11 @@ def levers(kit, design, where, plain=None):
     for name, changed, point, bleeder, ratio in cases:
         values = batch(kit, changed, [point], ratio=ratio)
         margin, _ = loopmodel.batch_phase_margin(values)
-        drawing = changed if ratio is None else replace(changed, ib=0.0)
-        found.append(Lever(name, float(batch_damping(values)[0]), float(margin[0]),
-                           quiescent(kit, drawing) + bleeder, drawn_capacitance(changed)))
+        current = quiescent(kit, changed) + bleeder
+        if ratio == 0:
+            current -= BIAS_SPREAD["ff_hot"] * (changed.k + 2) * changed.ib
+        found.append(Lever(name, float(batch_damping(values)[0]), float(margin[0]), current,
+                           drawn_capacitance(changed)))
     return found
 
 
@@ -837,6 +855,9 @@ def check(kit, design, at=None):
     rows.append(Row("CA offset sigma at VOUT (V)", figure, f"< {OFFSET_MAX:g}", figure.value < OFFSET_MAX))
     figure = Figure(quiescent(kit, design), "ff_hot, 3.6 V")
     rows.append(Row("quiescent current (A)", figure, f"< {IQ_MAX:g}", figure.value < IQ_MAX))
+    figure = generator_worst(design)
+    rows.append(Row("bias generator current (A)", figure, f"<= {BIAS_GENERATOR_MAX:g}",
+                    figure.value <= BIAS_GENERATOR_MAX))
     return rows, sorted(notes)
 
 
@@ -869,8 +890,10 @@ def cheap_rows(kit, design):
     offset = ca_offset(kit, design)
     gain = lowest(gate_gains(kit, design)).value
     current = quiescent(kit, design)
+    generator = generator_worst(design).value
     return [("CA noise", noise, noise < NOISE_MAX), ("CA offset", offset, offset < OFFSET_MAX),
-            ("gate-node gain", gain, gain >= GATE_GAIN_MIN), ("quiescent current", current, current < IQ_MAX)]
+            ("gate-node gain", gain, gain >= GATE_GAIN_MIN), ("quiescent current", current, current < IQ_MAX),
+            ("bias generator current", generator, generator <= BIAS_GENERATOR_MAX)]
 
 
 def budget_share(kit, design):
