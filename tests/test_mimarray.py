@@ -337,7 +337,7 @@ def test_found_exactly_where_some_array_meets_the_target(tolerance):
 
 
 def test_design_point_choices_are_kept():
-    expected = {"cc": mimarray.Choice(1, 1, 27.43, 27.435), "cm": mimarray.Choice(3, 4, 28.49, 28.49)}
+    expected = {"cc": mimarray.Choice(1, 1, 28.65, 28.655), "cm": mimarray.Choice(4, 4, 26.135, 26.135)}
     for key, choice in expected.items():
         target = design_value(key)
         assert mimarray.choose(target) == chosen_at_2acc9a8(target) == choice

@@ -25,7 +25,7 @@ The library is split into five subpackages, listed below from the bottom up. A s
 
 ## 2. Primitives
 
-The signed-off cells are listed below, each with its use in the regulator. The units of mimarray_cc and mimarray_cm follow the design point and are those that Section 2.2 gives for the design point of commit bd33e31.
+The signed-off cells are listed below, each with its use in the regulator. The units of mimarray_cc and mimarray_cm follow the design point and are those that Section 2.2 gives for the design point of commit 08da176.
 
 | Cell           | Module        | Arguments                         | Ports              | Use in the regulator  |
 |----------------|---------------|-----------------------------------|--------------------|-----------------------|
@@ -43,8 +43,8 @@ The signed-off cells are listed below, each with its use in the regulator. The u
 | mirror_p5_min  | mirror        | pfet 1:5, units of 0.42 um by 0.5 um | IN OUT S B      | smallest size         |
 | passarray      | passarray     | pfet, 300 fingers of 10 um by 0.5 um in 6 rows, 25 mA | D G S B | pass device   |
 | passarray_w5f24 | passarray    | pfet, 24 fingers of 5 um by 0.5 um in 2 rows, 2 mA | D G S B    | second size           |
-| mimarray_cc    | mimarray      | Cc of the design point, 1 by 2 units of 28.655 um by 28.655 um | TOP BOT | Cc         |
-| mimarray_cm    | mimarray      | Cm of the design point, 3 by 4 units of 27.86 um by 27.86 um | TOP BOT | Cm         |
+| mimarray_cc    | mimarray      | Cc of the design point, 1 by 1 unit of 28.65 um by 28.655 um | TOP BOT | Cc         |
+| mimarray_cm    | mimarray      | Cm of the design point, 4 by 4 units of 26.135 um by 26.135 um | TOP BOT | Cm         |
 | mimarray_2x3_dummy | mimarray  | 2 by 3 units of 5 um by 5 um, dummy ring | TOP BOT     | second size           |
 | divider        | divider       | ratio 2/3, 6 under 3 units of 2.85 um by 55.81 um | TOP MID BOT B | feedback divider |
 | divider_1_2    | divider       | ratio 1/2, 2 under 2 units of 1.41 um by 6.735 um | TOP MID BOT B | second ratio   |
@@ -82,12 +82,12 @@ A MiM array is a grid of cap_mim_m3_1 units of one size in one met3 bottom plate
 
 A unit's value is 2 fF/um2 times (w + 0.15 um)(l + 0.15 um), from the kit's nominal area coefficient and width offset. `mimarray.choose` picks the fewest square or nearly square units, in a nearly square array, that come within 0.5 % of a target, and the Cc and Cm cells are chosen this way from the design point when they are built. Every target from 2.632 fF to 467.8 pF is met. A shape whose ideal unit is larger than 30 um is passed over for one with more units, and a unit is held at 1 um or 30 um only for a target that no shape meets otherwise, at the two ends of that range.
 
-The values below are nominal, from the coefficients. They were computed with `mimarray.choose` on commit bd33e31 for the design point written there, and `tests/test_mimarray.py` compares them and the MiM rows of the cell table in Section 2 with the chooser on the committed design point.
+The values below are nominal, from the coefficients. They were computed with `mimarray.choose` on commit 08da176 for the design point written there, and `tests/test_mimarray.py` compares them and the MiM rows of the cell table in Section 2 with the chooser on the committed design point.
 
 | Cell               | Units     | Nominal    | Design point | Error    |
 |--------------------|-----------|------------|--------------|----------|
-| mimarray_cc        | 1 by 2    | 3.3189 pF  | 3.3192 pF    | -0.007 % |
-| mimarray_cm        | 3 by 4    | 18.8294 pF | 18.8281 pF   | +0.007 % |
+| mimarray_cc        | 1 by 1    | 1.6592 pF  | 1.6593 pF    | -0.007 % |
+| mimarray_cm        | 4 by 4    | 22.1088 pF | 22.1094 pF   | -0.002 % |
 | mimarray_2x3_dummy | 2 by 3    | 0.3183 pF  |              |          |
 
 Note that signoff's extracted netlist carries about 4.4 % more TOP-to-BOT capacitance than the units (92 fF on a 2.08 pF mimarray_cc and 475 fF on a 10.86 pF mimarray_cm, the cells of an earlier design point, in `signoff run` on the commit that added this section), because Magic's extraction counts the met4-to-met3 overlap across the capm plate that lies between the two metals.
