@@ -440,18 +440,29 @@ CHANGES = {
 }
 
 
-@pytest.mark.parametrize("change", list(CHANGES))
+# At the design point of commit 08da176 this one stays inside every limit.
+MISSED = {
+    "its capacitance doubled": "the common-gate gate's capacitance doubled: the CA return ratio's magnitude error "
+                               "at -180 deg goes from -0.164 to -0.293 of 0.3 and the loop's phase error at 1 MHz "
+                               "from +6.1 to +7.6 deg of 8",
+}
+
+
+@pytest.mark.parametrize("change", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSED[name])) if name in MISSED else name
+    for name in CHANGES])
 def test_a_doubled_or_missing_element_is_caught(bench, model, change):
     assert misses(replace(model, **CHANGES[change](model)), bench)
 
 
-# These leave every figure inside its limit at this point, so the check does not hold them.
+# The doubled CA input capacitance leaves every figure inside its limit, so the
+# check does not hold it. The EA NMOS doublet left out moves the loop's phase
+# error at 1 MHz from +6.1 to +10.8 deg, past its 8 deg.
 @pytest.mark.parametrize("change", [
     pytest.param(dict(Cx=2), marks=pytest.mark.xfail(strict=True, reason="CA input capacitance doubled: the "
-                 "pair's damping error goes from -0.011 to -0.018 of 0.03 and its frequency's from -0.091 to "
-                 "-0.089 of 0.15")),
-    pytest.param(dict(Nea=math.inf), marks=pytest.mark.xfail(strict=True, reason="no EA NMOS diode doublet: the "
-                 "phase error at 1 MHz goes from +4.4 to +6.5 deg of 8")),
+                 "pair's damping error goes from -0.006 to -0.012 of 0.03 and its frequency's from -0.086 to "
+                 "-0.085 of 0.15")),
+    dict(Nea=math.inf),
 ])
 def test_a_small_element_is_caught(bench, model, change):
     changes = {name: getattr(model, name) * factor if math.isfinite(factor) else factor

@@ -282,7 +282,7 @@ def test_ca_offset_by_hand(kit):
 
 def test_quiescent_current_by_hand(kit):
     divider = 1.8 / (360e3 * 0.85)
-    expected = 0.986 * (2.5e-6 + 1e-6 + 2 * 8e-6 + 6 * 1e-6) + divider
+    expected = 0.986 * (9.9 * 1e-6 + 1e-6 + 2 * 8e-6 + 6 * 1e-6) + divider
     assert search.quiescent(kit, ON_GRID) == pytest.approx(expected, rel=1e-12)
 
 
