@@ -520,7 +520,9 @@ real tail and CA devices, or the loop with the 100 pF to 500 pF loads.
 The loopgain bench's first runs at every corner, VIN and load capacitance
 brought the findings below ("Design review of the plan", Section 5, L1 and
 L2), and the comparison of the sizing model with those runs brought the
-causes of L1. The runs named are ``signoff sim signoff/ldo.toml loopgain
+causes of L1. L3 and L4 are the plan review's faults of the pair check and
+the operating-point tables, and L5 and L6 came from feeding the model with
+the bench's own operating point and from sizing the point again. The runs named are ``signoff sim signoff/ldo.toml loopgain
 --schematic`` at every point of the phase_margin row.
 
 .. list-table::
@@ -553,7 +555,8 @@ causes of L1. The runs named are ``signoff sim signoff/ldo.toml loopgain
        new point has Cc = 1.52 pF and Cm = 19.7 pF. At commit ac6ef58
        pm_min_deg is 49.5 deg at the lowest, the light-load pairs have a
        damping ratio of 0.57 or more, and the model agrees with Tian within
-       2.1 deg.
+       2.1 deg L5 gives the model's later mend and the point of
+       commit 08da176.
      - ``tests/test_loopmodel.py::test_outside_factors_by_hand``,
        ``tests/test_sizing.py::test_load_divider_tap_and_mim_corner_by_hand``,
        ``tests/test_sizing.py::test_damping_row_of_the_committed_point_flips_at_its_limit``,
@@ -576,26 +579,65 @@ causes of L1. The runs named are ``signoff sim signoff/ldo.toml loopgain
        ``tests/test_damping.py::test_record_cut_before_the_window_ends_fails``,
        ``tests/test_damping.py::test_regulator_steps_that_failed_fit_within_half_a_percent``;
        closed
-
-The 0.06 of L1 by which the model read high came from two paths that it
-left out, found by feeding the model with the operating point of a copy of
-the loopgain deck at tt, 3.6 V, 50 uA and 500 pF
-(``tests/test_model_nodes.py``). The common-gate input's gate is held only
-by its replica, so above a few hundred kHz it follows the CA input, and the
-bias lines NB and PB carry the EA tail's common mode onto that gate. With
-both in the model its least damping ratio lies within 0.05 of the step fits
-of commit 8785aaa at 50 uA and 200 uA with 500 pF at tt, ss_cold and
-ff_cold (3.6 V) and tt (2.1 V), -0.046 to +0.012
-(``tests/test_model_points.py``). The committed point then reads 54.6 deg
-and 0.532 at ff_cold, 3.6 V, 50 uA and 500 pF, under its 55 deg and 0.538,
-and is not re-sized yet.
+   * - L3
+     - high
+     - The pair check passed its cell name and GDS path unquoted into
+       Magic's Tcl, so a name such as ``x; exec touch f; #`` ran a command.
+     - The name is refused by the builders' cell-name rule before Magic
+       starts, and the path reaches Tcl as one brace-quoted word, so a path
+       holding a brace or a backslash is refused.
+     - ``tests/test_paircheck.py::test_injected_cell_name_is_refused_before_magic``,
+       ``tests/test_paircheck.py::test_injected_cell_name_runs_nothing_from_the_command``,
+       ``tests/test_paircheck.py::test_gds_path_that_braces_cannot_hold_is_refused``;
+       closed
+   * - L4
+     - medium
+     - An operating-point table with its last number cut passed the
+       design-point check.
+     - Each table carries its row count and the sha256 of its data lines on
+       line 2, written by the generator and checked on every read.
+     - ``tests/test_oppoints.py::test_sizing_command_refuses_a_cut_table``,
+       ``tests/test_oppoints.py::test_stamp_counts_rows_with_or_without_a_final_newline``;
+       closed
+   * - L5
+     - high
+     - At 200 uA and 500 pF the model's least damping ratio read 0.064 to
+       0.080 above the step fit at tt (3.6 V and 2.1 V) and ff_cold (3.6 V)
+       with the point of commit 8785aaa, and it gave Cc the wrong sense:
+       with Cc grown by half at ff_cold, 3.6 V and 500 pF it read 0.538 to
+       0.548 where the bench went from 0.573 to 0.495. Fed with the bench's
+       own operating point, the model put the CA's -180 deg at 1.32 MHz
+       against 1.04 MHz in an .ac of the CA opened at GATE.
+     - The common-gate input's gate is held only by its replica on the
+       level resistor (about 1.8 MOhm at tt), so above a few hundred kHz it
+       follows the CA input through the input's gate-source capacitance, and
+       the bias lines NB and PB carry the EA tail's common mode onto it. Both
+       are in the model. At the point of commit 08da176 its least damping
+       ratio lies from 0.043 below to 0.013 above the step fits at the eight
+       points of 50 uA and 200 uA with 500 pF (tt, ss_cold and ff_cold at
+       3.6 V, tt at 2.1 V), Cc grown by half reads 0.517 against 0.495 in
+       the bench, and pm_min_deg is 57.0 deg at the lowest.
+     - ``tests/test_model_nodes.py`` (the hand check, with one listed miss:
+       a doubled capacitance of the common-gate gate stays inside every
+       limit), ``tests/test_model_points.py``; closed on the schematic
+   * - L6
+     - medium
+     - Sized again with the mended model, the search chose K = 2 and Ib of
+       500 nA. The bias generator then drew 5.18 uA at tt_cold and 6.00 uA
+       at ff_cold, over its 5 uA, because the sizing code counted it as a
+       fixed 2.5 uA.
+     - The sizing code counts the generator as 9.9 of its own units and
+       holds it to 5 uA at the corner of the largest spread. The point of
+       commit 08da176 keeps K = 4 and Ib of 250 nA.
+     - ``tests/test_sizing.py::test_generator_row_either_side_of_its_limit``,
+       ``tests/test_bias.py::test_sizing_figure_of_the_generator_current``;
+       closed
 
 Two points stay open. With K cut from 4 to 1, ``mirror_ratio_quarter`` still
-leaves pm_min_deg at 47.1 deg at the lowest (ff_cold, 3.6 V, 500 pF, on a
-patched copy of commit ac6ef58), because Cm now carries most of the Miller
+leaves pm_min_deg at 47.5 deg at the lowest (ff_cold, 3.6 V, 500 pF, on a
+patched copy of commit 5088889), because Cm carries most of the Miller
 capacitance. The fault is a listed miss with no [[fault]] entry, and the
 design was not weakened to catch it. At the well-damped loads (1 mA to
 20 mA) the fitted pair moves by up to about 0.1 in damping ratio with the
-order that the fit takes, and the lowest step figure of commit ac6ef58, 49.5
-deg at 5 mA (ss_cold, 2.1 V, 100 pF), stands beside a Tian margin of 89 deg.
-L3 and L4 of "Design review of the plan" are not built yet.
+order that the fit takes, so the step figures there are less firm than at
+50 uA and 200 uA.

@@ -174,20 +174,32 @@ The commands and files are listed below.
 
 Line 2 of each operating-point table gives its row count and the sha256 of the lines below it. The generator writes it and every read checks it, so a cut or edited table is refused with one line that names the file.
 
-For each candidate Cm is the least that holds the internal loop's Q at 0.71 (maximally flat) and the least closed-loop damping ratio at 0.538 at all 140 points. A damping ratio of 0.478 gives the 50 degrees of step-equivalent margin that the schematic is sized for, and 0.06 is added because the model's least damping read up to that much above the loopgain bench's step fit at 50 uA and 200 uA. Cc starts from the no-buffer design equation Ceq = beta gm1 CL tan(55 degrees) / gm2 at 50 uA and 500 pF with Cm + Cgd = K Cc, and the least Cc whose Cm holds 55 degrees there and 45 degrees at every point is kept. The margins, the internal-loop Q and the closed-loop poles are then computed from the full transfer functions at all 140 points. Among the designs that meet every constraint, those that use at most 0.7 of the CA noise, CA offset and gate-gain budgets come first, and then the least capacitance, because at the least capacitance alone (Ib of 500 nA, 16.7 pF) the dc bench's output sigma came out at 7.97 mV of its 10 mV. The report also gives the margin with K cut to a quarter, the plain-Miller capacitance for the same margin and the least-capacitance design. The bias current at each corner is taken from the bias generator's own test, relative to tt, and the report lists it.
+For each candidate Cm is the least that holds the internal loop's Q at 0.71 (maximally flat) and the least closed-loop damping ratio at 0.538 at all 140 points. A damping ratio of 0.478 gives the 50 degrees of step-equivalent margin that the schematic is sized for, and 0.06 is added because the model's least damping once read up to that much above the loopgain bench's step fit at 50 uA and 200 uA. The mended model below reads at most 0.013 above it at the eight points of its test, and the 0.06 is kept. Cc starts from the no-buffer design equation Ceq = beta gm1 CL tan(55 degrees) / gm2 at 50 uA and 500 pF with Cm + Cgd = K Cc, and the least Cc whose Cm holds 55 degrees there and 45 degrees at every point is kept. The margins, the internal-loop Q and the closed-loop poles are then computed from the full transfer functions at all 140 points. Among the designs that meet every constraint, those that use at most 0.7 of the CA noise, CA offset and gate-gain budgets come first, and then the least capacitance, because at the least capacitance alone (Ib of 500 nA, 16.7 pF) the dc bench's output sigma came out at 7.97 mV of its 10 mV. The report also gives the margin with K cut to a quarter, the plain-Miller capacitance for the same margin and the least-capacitance design. The bias current at each corner is taken from the bias generator's own test, relative to tt, and the report lists it. The bias generator draws about 9.9 of its own units from VIN (2.49 uA with units of 250 nA and 4.73 uA with units of 500 nA at tt and 3.6 V in its testbench), so its current follows Ib. It is counted in the quiescent current and held to 5 uA at the corner of the largest bias spread (ff_cold), the budget of Section 1.5 of "inshape architecture" and the limit of `tests/test_bias.py`, and `tests/test_bias.py` compares the sizing figure with its testbench at tt within 10 %.
 
 The model's margins were compared with the loopgain bench's Tian margins at all 140 points of the design point first chosen (Cm of 9.92 pF), from `signoff sim signoff/ldo.toml loopgain --schematic` on commit 33156dc. Without the three outer nodes, the resistive load and the MiM corner the model read up to 16 degrees high. With them it lies within 2.7 degrees everywhere, and its least closed-loop damping ratio lies within 0.06 of the step fit at 50 uA and 200 uA with 500 pF.
 
-At 200 uA that damping ratio read 0.06 to 0.08 high. `tests/test_model_nodes.py` feeds the model with the loopgain deck's own operating point at tt, 3.6 V, 50 uA and 500 pF and compares the outer loop gain with the Tian run, the CA output's return ratio with an .ac of a copy in which the 1:K mirror drives GATE through a Tian probe, and the closed-loop poles with the fit of the load step. Without the common-gate input's gate node the CA's phase reached -180 degrees at 1.32 MHz against 1.04 MHz in the .ac. The gate node and the bias-line path were added to the model, and the figures below compare its least damping ratio at the committed point with the step fits of `signoff sim signoff/ldo.toml loopgain --schematic --corner CORNER --at vdd=VIN --at cload=500p` on commit 8785aaa (tests/cases/loopgain_points.txt, held by `tests/test_model_points.py` to 0.05).
+At 200 uA that damping ratio read 0.06 to 0.08 high. `tests/test_model_nodes.py` feeds the model with the loopgain deck's own operating point at tt, 3.6 V, 50 uA and 500 pF and compares the outer loop gain with the Tian run, the CA output's return ratio with an .ac of a copy in which the 1:K mirror drives GATE through a Tian probe, and the closed-loop poles with the fit of the load step. Without the common-gate input's gate node the CA's phase reached -180 degrees at 1.32 MHz against 1.04 MHz in the .ac. The gate node and the bias-line path were added to the model. With them the committed point of the time (K = 4, Ib of 250 nA, Cc 1.52 pF, Cm 19.7 pF) read 54.6 degrees and a damping ratio of 0.532 at ff_cold, 3.6 V, 50 uA and 500 pF, under the 55 degrees and 0.538 of its constraints, so the point was sized again with the constraints unchanged. The first search gave K = 2 and Ib of 500 nA, whose bias generator drew 5.18 uA at tt_cold and 6.00 uA at ff_cold, over its 5 uA, so the generator's current became a constraint. The point of commit 08da176 keeps K = 4, Ib of 250 nA and CA fingers of 2 by 4 um, with EA loads of 4 by 8 um, Cc 1.66 pF and Cm 22.1 pF.
+
+The model's least damping ratio at that point is compared below with the step fits of `signoff sim signoff/ldo.toml loopgain --schematic -j 4` on commit 08da176 (tests/cases/loopgain_points.txt, held by `tests/test_model_points.py` to 0.05).
 
 | Point          | 50 uA, model / step | 200 uA, model / step |
 |----------------|---------------------|----------------------|
-| tt, 3.6 V      | 0.647 / 0.666       | 0.662 / 0.653        |
-| ss_cold, 3.6 V | 0.633 / 0.622       | 0.646 / 0.692        |
-| ff_cold, 3.6 V | 0.532 / 0.573       | 0.619 / 0.609        |
-| tt, 2.1 V      | 0.659 / 0.687       | 0.670 / 0.667        |
+| tt, 3.6 V      | 0.658 / 0.670       | 0.667 / 0.672        |
+| ss_cold, 3.6 V | 0.640 / 0.628       | 0.648 / 0.681        |
+| ff_cold, 3.6 V | 0.538 / 0.580       | 0.616 / 0.611        |
+| tt, 2.1 V      | 0.671 / 0.690       | 0.676 / 0.686        |
 
-The model now reads at most 0.012 above the step fit, and its margin lies within 2.24 degrees of Tian at the 20 loads of those runs. DAMPING_MIN is unchanged. With the mended model the committed point reads 54.6 degrees and a damping ratio of 0.532 at ff_cold, 3.6 V, 50 uA and 500 pF, under the 55 degrees and 0.538 of its constraints, and the search then finds K = 2, Ib = 500 nA, CA fingers of 4 by 4 um, Cc 3.32 pF and Cm 18.8 pF. That point has not been written, so `python -m inshape.sizing --check` fails until the design point is re-sized.
+The model lies between 0.043 below and 0.013 above the step fit, and its margin within 2.23 degrees of Tian at all 140 loads of that run.
+
+The sizing report sets each lever of the compensation side by side at the point of least damping (ff_cold, 3.6 V, 50 uA, 500 pF): Cm, Cc, Ib and K each grown by half, a bleeder of 150 uA on VOUT and plain Miller compensation. Two of them were run through the loopgain bench on a copy with only the design point changed, at ff_cold, 3.6 V and 500 pF (`signoff sim signoff/ldo.toml loopgain --schematic --corner ff_cold --at vdd=3.6 --at cload=500p` on commit 5088889).
+
+| Lever     | Model damping, 50 uA | Step damping, 50 uA / 200 uA | pm_min_deg |
+|-----------|----------------------|------------------------------|------------|
+| none      | 0.538                | 0.580 / 0.611                | 57.0 deg   |
+| Cc x 1.5  | 0.517                | 0.495 / 0.538                | 51.4 deg   |
+| Cm x 1.5  | 0.658                | 0.732 / 0.723                | 63.3 deg   |
+
+Growing Cm damps the light-load pair, and growing Cc makes it ring more, in the model and in the bench alike. Before the mend the model gave Cc the opposite sense (0.538 to 0.548 where the bench went from 0.573 to 0.495, with the design point of commit 8785aaa). The report also prints where the compensation_capacitance stretch row stands: the drawn Cc and Cm come to 23.8 pF against its 4 pF.
 
 ## 5. Regulator
 
@@ -203,26 +215,26 @@ The model now reads at most 0.012 above the step fit, and its margin lies within
 
 The ports are VIN VSS VOUT VFB VREF DVDD PD SS3 SS2 SS1 SS0 VINOK, and the benches probe the inner nets GATE, REFSS, FBMID, CAX, PDH, NB and PB.
 
-The dc bench (benches/dc.sp) takes the block in ON with PD released and SS = 1111, VFB joined to VOUT, and loads of 36 kOhm and 90 Ohm (50 uA and 20 mA at 1.8 V). The RESTART latch is bistable with PD released, so the bench holds its KEEP node at VIN, the value that a PD pulse leaves, and keeps an operating point only where that source carries under 1 nA, RESTART, PDH and the hold are low, REFSS is near 1.2 V and the EA's inputs agree within 20 mV. The kit's xhigh_po model loses resistance at tens of volts, which gives the soft-start ladder false roots far above VREF, so the bench sets starting points near ON and tries up to four starting points for the pass gate at each load. A run that finds no such point prints failing figures. The gate-node gain is read from an ac load current, because an ac reference would also drive the EA's common mode. The figures below are from `signoff sim signoff/ldo.toml dc --schematic` on commit fdd678d, with the design point of Section 4.
+The dc bench (benches/dc.sp) takes the block in ON with PD released and SS = 1111, VFB joined to VOUT, and loads of 36 kOhm and 90 Ohm (50 uA and 20 mA at 1.8 V). The RESTART latch is bistable with PD released, so the bench holds its KEEP node at VIN, the value that a PD pulse leaves, and keeps an operating point only where that source carries under 1 nA, RESTART, PDH and the hold are low, REFSS is near 1.2 V and the EA's inputs agree within 20 mV. The kit's xhigh_po model loses resistance at tens of volts, which gives the soft-start ladder false roots far above VREF, so the bench sets starting points near ON and tries up to four starting points for the pass gate at each load. A run that finds no such point prints failing figures. The gate-node gain is read from an ac load current, because an ac reference would also drive the EA's common mode. The figures below are from `signoff sim signoff/ldo.toml dc --schematic -j 4` on commit 08da176, with the design point of Section 4.
 
 | Corner  | VIN   | VOUT, 50 uA | Iq       | Load regulation | Bias unit | Gate gain, 50 uA / 20 mA |
 |---------|-------|-------------|----------|-----------------|-----------|--------------------------|
-| tt      | 2.1 V | 1801.0 mV   | 21.13 uA | 2.74 mV         | 255 nA    | 292 / 266                |
-| tt      | 3.6 V | 1806.8 mV   | 21.76 uA | 2.01 mV         | 261 nA    | 311 / 374                |
-| tt_cold | 2.1 V | 1800.0 mV   | 22.30 uA | 2.06 mV         | 279 nA    | 342 / 294                |
-| tt_cold | 3.6 V | 1805.2 mV   | 22.98 uA | 1.45 mV         | 285 nA    | 386 / 430                |
-| tt_hot  | 2.1 V | 1803.3 mV   | 19.09 uA | 4.21 mV         | 218 nA    | 207 / 230                |
-| tt_hot  | 3.6 V | 1810.1 mV   | 19.68 uA | 3.34 mV         | 222 nA    | 197 / 299                |
-| ss_cold | 2.1 V | 1799.7 mV   | 19.59 uA | 2.14 mV         | 247 nA    | 340 / 277                |
-| ss_cold | 3.6 V | 1804.9 mV   | 20.18 uA | 1.45 mV         | 253 nA    | 394 / 430                |
-| ss_hot  | 2.1 V | 1802.9 mV   | 16.83 uA | 4.27 mV         | 194 nA    | 217 / 221                |
-| ss_hot  | 3.6 V | 1809.8 mV   | 17.33 uA | 3.25 mV         | 198 nA    | 213 / 304                |
-| ff_cold | 2.1 V | 1800.2 mV   | 25.97 uA | 2.00 mV         | 322 nA    | 340 / 306                |
-| ff_cold | 3.6 V | 1805.4 mV   | 26.77 uA | 1.44 mV         | 329 nA    | 375 / 427                |
-| ff_hot  | 2.1 V | 1803.6 mV   | 22.19 uA | 4.20 mV         | 251 nA    | 193 / 235                |
-| ff_hot  | 3.6 V | 1810.3 mV   | 22.88 uA | 3.46 mV         | 256 nA    | 178 / 291                |
+| tt      | 2.1 V | 1800.6 mV   | 21.12 uA | 2.37 mV         | 255 nA    | 350 / 300                |
+| tt      | 3.6 V | 1806.0 mV   | 21.75 uA | 1.79 mV         | 261 nA    | 363 / 408                |
+| tt_cold | 2.1 V | 1799.8 mV   | 22.28 uA | 1.83 mV         | 279 nA    | 388 / 325                |
+| tt_cold | 3.6 V | 1804.7 mV   | 22.97 uA | 1.34 mV         | 285 nA    | 425 / 453                |
+| tt_hot  | 2.1 V | 1802.1 mV   | 19.08 uA | 3.39 mV         | 218 nA    | 276 / 268                |
+| tt_hot  | 3.6 V | 1808.4 mV   | 19.66 uA | 2.71 mV         | 222 nA    | 257 / 347                |
+| ss_cold | 2.1 V | 1799.5 mV   | 19.57 uA | 1.94 mV         | 247 nA    | 381 / 305                |
+| ss_cold | 3.6 V | 1804.6 mV   | 20.17 uA | 1.38 mV         | 253 nA    | 425 / 447                |
+| ss_hot  | 2.1 V | 1801.9 mV   | 16.82 uA | 3.52 mV         | 194 nA    | 282 / 254                |
+| ss_hot  | 3.6 V | 1808.3 mV   | 17.32 uA | 2.71 mV         | 198 nA    | 271 / 345                |
+| ff_cold | 2.1 V | 1800.0 mV   | 25.95 uA | 1.76 mV         | 322 nA    | 395 / 343                |
+| ff_cold | 3.6 V | 1804.8 mV   | 26.76 uA | 1.31 mV         | 329 nA    | 424 / 458                |
+| ff_hot  | 2.1 V | 1802.2 mV   | 22.18 uA | 3.29 mV         | 251 nA    | 263 / 280                |
+| ff_hot  | 3.6 V | 1808.4 mV   | 22.86 uA | 2.72 mV         | 256 nA    | 235 / 348                |
 
-Over 40 mismatch samples at tt the sigma of VOUT is 4.67 mV, against the row's 10 mV, in the same run. The quiescent current, the load regulation and the output sigma are therefore met on the schematic, and they stay on the pending list until the regulator is laid out and extracted. `tests/test_dc_bench.py` compares the quiescent current at tt with the branches counted in bias units plus the divider, bias and control currents, and the load regulation with the gate swing over the EA's gain and the feedback factor, each within a factor of 1.5. The CA's sense is held by `tests/test_ldo.py`, which requires its output current into GATE to lead VOUT by +90 degrees within 20 at 10 kHz (+88.8 degrees at tt and 3.3 V with the design point of commit fdd678d, from `ldo.run_bench`), and `tests/faults/ca_sense_inverted.patch` must fail that check.
+Over 40 mismatch samples at tt the sigma of VOUT is 3.63 mV, against the row's 10 mV, in the same run. The quiescent current, the load regulation and the output sigma are therefore met on the schematic, and they stay on the pending list until the regulator is laid out and extracted. `tests/test_dc_bench.py` compares the quiescent current at tt with the branches counted in bias units plus the divider, bias and control currents, and the load regulation with the gate swing over the EA's gain and the feedback factor, each within a factor of 1.5. The CA's sense is held by `tests/test_ldo.py`, which requires its output current into GATE to lead VOUT by +90 degrees within 20 at 10 kHz (+88.8 degrees at tt and 3.3 V with the design point of commit fdd678d, from `ldo.run_bench`), and `tests/faults/ca_sense_inverted.patch` must fail that check.
 
 Every figure that a bench post script, a block testbench or a test takes from ngspice's `name = value` lines is read by `inshape/core/figures.py`. A figure that is missing, printed twice (even with the same value) or not a finite number stops the check with the file or run and the line, so a repeated run log is refused. Every deck under benches/ sets `set num_threads=1` in its control block before its first analysis, and `tests/test_decks.py` holds this.
 
@@ -230,24 +242,24 @@ Every figure that a bench post script, a block testbench or a test takes from ng
 
 The loopgain bench (benches/loopgain.sp) takes the block in ON as the dc bench does and opens the outer loop between VOUT and VFB, the only place outside the cell where it can be opened. At each of the five loads (50 uA, 200 uA, 1 mA, 5 mA and 20 mA) it measures the Tian-probe margin, the broken-loop margin (1 MH from VOUT to VFB, 1 F from the test source into VFB) and a load step of a tenth of the load current. Every analysis runs at a reltol of 1e-4, because the default lets VOUT settle only to about 1 mV, as large as the dip at 50 uA, and the tran's own operating point must land where the checked one did. At 2.1 V and -40 C Newton's method finds no operating point from any start at 50 uA, so the deck allows a hundred source steps. Its post script (benches/loopgain_post.py) fits each step in inshape/sizing/damping.py as a constant, one or two exponentials and one or two pairs, the order read from the record, and converts the least damped pair's damping ratio into the margin of a second-order loop of the same closed-loop damping. A response without ringing reads 76.3 degrees, the margin of critical damping, and a record that does not reach the end of the deck's 5.2 us window fails. pm_min_deg is the lowest of the Tian and step margins, agree_deg the largest Tian-to-broken-loop difference and model_agree_deg the largest Tian-to-model difference over the five loads.
 
-The lowest margins at each load over the seven corners and both VIN limits are listed below, with the damping ratio of the step, from `signoff sim signoff/ldo.toml loopgain --schematic` on commit ac6ef58. Every load of every point was found in ON, and the largest misfit of the 140 steps was 0.31 % of its excursion (ss_hot, 3.6 V, 500 pF, 1 mA).
+The lowest margins at each load over the seven corners and both VIN limits are listed below, with the damping ratio of the step, from `signoff sim signoff/ldo.toml loopgain --schematic -j 4` on commit 08da176. Every load of every point was found in ON, and the largest misfit of the 140 steps was 0.47 % of its excursion (ss_hot, 3.6 V, 100 pF, 200 uA).
 
 | Load   | C      | Tian, lowest | Where          | Step, lowest     | Where          |
 |--------|--------|--------------|----------------|------------------|----------------|
-| 50 uA  | 100 pF | 79.9 deg     | ff_cold, 3.6 V | 61.6 deg (0.64)  | ff_cold, 2.1 V |
-| 50 uA  | 500 pF | 56.5 deg     | ff_cold, 3.6 V | 57.3 deg (0.57)  | ff_cold, 3.6 V |
-| 200 uA | 100 pF | 86.4 deg     | ff_cold, 2.1 V | 62.7 deg (0.66)  | ss_cold, 2.1 V |
-| 200 uA | 500 pF | 77.6 deg     | ff_cold, 3.6 V | 59.8 deg (0.61)  | ff_cold, 3.6 V |
-| 1 mA   | 100 pF | 88.4 deg     | ff_cold, 2.1 V | 72.6 deg (0.87)  | tt, 2.1 V      |
-| 1 mA   | 500 pF | 86.2 deg     | ff_cold, 2.1 V | 65.7 deg (0.71)  | ss_cold, 2.1 V |
-| 5 mA   | 100 pF | 88.7 deg     | ff_cold, 2.1 V | 49.5 deg (0.47)  | ss_cold, 2.1 V |
-| 5 mA   | 500 pF | 88.0 deg     | ff_cold, 2.1 V | 74.8 deg (0.94)  | ff_hot, 3.6 V  |
-| 20 mA  | 100 pF | 88.6 deg     | ff_cold, 2.1 V | 68.4 deg (0.77)  | ff_cold, 2.1 V |
-| 20 mA  | 500 pF | 88.3 deg     | ff_cold, 2.1 V | 73.2 deg (0.89)  | tt, 3.6 V      |
+| 50 uA  | 100 pF | 78.6 deg     | ff_cold, 2.1 V | 61.0 deg (0.63)  | ff_cold, 3.6 V |
+| 50 uA  | 500 pF | 57.0 deg     | ff_cold, 3.6 V | 57.9 deg (0.58)  | ff_cold, 3.6 V |
+| 200 uA | 100 pF | 84.4 deg     | ff_cold, 2.1 V | 71.7 deg (0.85)  | ff_hot, 3.6 V  |
+| 200 uA | 500 pF | 76.6 deg     | ff_cold, 3.6 V | 59.9 deg (0.61)  | ff_cold, 3.6 V |
+| 1 mA   | 100 pF | 86.2 deg     | ff_cold, 2.1 V | 71.3 deg (0.84)  | ss_cold, 2.1 V |
+| 1 mA   | 500 pF | 84.3 deg     | ff_cold, 2.1 V | 70.9 deg (0.83)  | ff_cold, 2.1 V |
+| 5 mA   | 100 pF | 86.6 deg     | ff_cold, 2.1 V | 71.1 deg (0.83)  | ss_cold, 3.6 V |
+| 5 mA   | 500 pF | 86.0 deg     | ff_cold, 2.1 V | 67.9 deg (0.76)  | ff_hot, 3.6 V  |
+| 20 mA  | 100 pF | 86.8 deg     | ff_cold, 2.1 V | 68.6 deg (0.77)  | ff_cold, 2.1 V |
+| 20 mA  | 500 pF | 86.6 deg     | ff_cold, 3.6 V | 72.0 deg (0.86)  | ss_cold, 3.6 V |
 
-The phase_margin row is met on the schematic at all 28 points, with pm_min_deg of 49.5 deg at the lowest (ss_cold, 2.1 V, 100 pF). The `signoff run` of `.ci/run` on a clean clone at commit 2fb617d gave the same figures in its report.json (pm_min_deg 49.53 deg to 69.52 deg, agree_deg at most 0.121 deg, model_agree_deg at most 2.075 deg), and the dc figures of Section 5 with them. The broken loop agrees with Tian within 0.12 deg and the sizing model within 2.1 deg, so margin_agreement and model_agreement hold too. The three rows stay pending for the layout item only. The light-load pairs that rang at a damping ratio of 0.31 to 0.36 with the former point (Cm of 9.92 pF) now have 0.57 or more. The lowest figure is the step at 5 mA at ss_cold, 2.1 V and 100 pF, a pair at 0.89 MHz with a damping ratio of 0.47 beside a Tian margin of 89 deg. At such well-damped loads the fitted pair moves by up to about 0.1 in damping ratio with the order that the fit takes, so the figure there is less firm than at 50 uA and 200 uA.
+The phase_margin row is met on the schematic at all 28 points, with pm_min_deg from 57.0 deg (ff_cold, 3.6 V, 500 pF, the Tian margin at 50 uA) to 70.6 deg, so the 50 deg that the schematic is sized for is met everywhere, with 7 deg left for the layout. The broken loop agrees with Tian within 0.13 deg and the sizing model within 2.3 deg, so margin_agreement and model_agreement hold too. The three rows stay pending for the layout item only. The light-load pairs that rang at a damping ratio of 0.31 to 0.36 with an earlier point (Cm of 9.92 pF) now have 0.58 or more, and the ringing step at 5 mA (a damping ratio of 0.47 at ss_cold, 2.1 V and 100 pF with the point of commit fdd678d) now has 0.83 or more. At the well-damped loads (1 mA to 20 mA) the fitted pair moves by up to about 0.1 in damping ratio with the order that the fit takes, so the figures there are less firm than at 50 uA and 200 uA. The `signoff run` of `.ci/run` on a clean clone gives the same figures in its report.json (CIFIGURES).
 
-The fault `mirror_ratio_quarter` (tests/faults/mirror_ratio_quarter.patch, K cut from 4 to 1 with the cancelling source) is a listed miss. On a patched copy of commit ac6ef58 the same `signoff sim` gave a lowest pm_min_deg of 47.1 deg (ff_cold, 3.6 V, 500 pF), so the design still meets the row with the cut, and the sizing model gives 46.0 deg at K/4. The design is not weakened to catch it, so it has no [[fault]] entry, and its unbuilt row in signoff/pending carries these figures.
+The fault `mirror_ratio_quarter` (tests/faults/mirror_ratio_quarter.patch, K cut from 4 to 1 with the cancelling source) is a listed miss. On a patched copy of commit 5088889 `signoff sim signoff/ldo.toml loopgain --schematic -j 4` gave a lowest pm_min_deg of 47.5 deg (ff_cold, 3.6 V, 500 pF), so the design still meets the row with the cut, and the sizing model gives 46.2 deg at K/4. The design is not weakened to catch it, so it has no [[fault]] entry, and its unbuilt row in signoff/pending carries these figures.
 
 ## 6. Development notes
 
@@ -271,17 +283,17 @@ The dc bench was timed on the schematic with `signoff sim signoff/ldo.toml dc --
 | one dc run at tt                               | 3.6 s      | `--corner tt --samples 0` (two runs, 7.2 s) |
 | one loopgain run at tt, 3.6 V, 500 pF, post script included, commit 2fb617d | 32 s | `signoff sim signoff/ldo.toml loopgain --schematic -j 1 --corner tt --at vdd=3.6 --at cload=500p` |
 | all 28 loopgain runs, post scripts included, commit ac6ef58 | 26 min | `signoff sim signoff/ldo.toml loopgain --schematic -j 7` (5.5 min wall) |
-| all 28 loopgain runs, post scripts included, commit c5d68dd | 6.4 min | `signoff sim signoff/ldo.toml loopgain --schematic -j 4` (101 s wall, 373 s user and 11 s system) |
+| all 28 loopgain runs, post scripts included, commit 08da176 | 6.1 min | `signoff sim signoff/ldo.toml loopgain --schematic -j 4` (98 s wall, 354 s user and 14 s system) |
 | one dc run at ss_cold, which tries more starting points | 12 s | `--corner ss_cold --samples 0` (two runs, 24 s) |
 | 40 mismatch samples at tt                      | 2.2 min    | `--corner tt --samples 40`   |
 | every corner and VIN and the 40 samples        | 4.2 min    | no options (36 s wall on 8 cores) |
 
-The loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes. At commit ac6ef58 its 28 runs took about 26 CPU-minutes, and at commit c5d68dd they take 6.4 CPU-minutes, inside the share, with the same loads, corners and rows. A profile of the deck of commit 33156dc at tt, 3.6 V and 500 pF (ngspice's `rusage time` around each analysis) had given about 10 s for loading the kit's models and re-reading the circuit at each load, 11 s for the five trans and 8 s for the .ac runs and operating points, because every .ac repeats its own operating point. The runs at -40 C and 2.1 V take about twice as long, because their operating points need source stepping. The post script's fit takes 0.2 s a record against 2.3 s before its rewrite, and its sizing model derives only the loop gain, once a run.
+The loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes. At commit ac6ef58 its 28 runs took about 26 CPU-minutes, at commit c5d68dd 6.4 CPU-minutes and at commit 08da176, with the re-sized point, 6.1 CPU-minutes, inside the share, with the same loads, corners and rows. A profile of the deck of commit 33156dc at tt, 3.6 V and 500 pF (ngspice's `rusage time` around each analysis) had given about 10 s for loading the kit's models and re-reading the circuit at each load, 11 s for the five trans and 8 s for the .ac runs and operating points, because every .ac repeats its own operating point. The runs at -40 C and 2.1 V take about twice as long, because their operating points need source stepping. The post script's fit takes 0.2 s a record against 2.3 s before its rewrite, and its sizing model derives only the loop gain, once a run.
 
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
 
-The sizing figures below were measured on the same machine. The search took 18.7 s on commit 4947bcd, when 48 designs of its grid were sized. Since the EA became a balanced OTA, more EA sizes meet the gate-node gain and 317 designs are sized. From commit fa2e388 each trial of Cc and Cm is judged on loop coefficients split once into terms of Cc, Cm and Cc Cm and evaluated with numpy, with a figure near its limit judged again on the full path, so the same designs, point and report are found as before.
+The sizing figures below were measured on the same machine. The search took 18.7 s on commit 4947bcd, when 48 designs of its grid were sized. Since the EA became a balanced OTA, more EA sizes meet the gate-node gain, and 154 designs are sized at commit 08da176, where the bias generator's budget turns away every Ib of 500 nA and 1 uA. From commit fa2e388 each trial of Cc and Cm is judged on loop coefficients split once into terms of Cc, Cm and Cc Cm and evaluated with numpy, with a figure near its limit judged again on the full path, so the same designs, point and report are found as before.
 
 | Figure                                              | Value   | Run                                              |
 |-----------------------------------------------------|---------|--------------------------------------------------|
