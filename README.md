@@ -299,6 +299,7 @@ The sizing figures below were measured on the same machine. The search took 18.7
 |-----------------------------------------------------|---------|--------------------------------------------------|
 | `python -m inshape.sizing --write`, one run, commit 12e0738 | 139 s | with `OPENBLAS_NUM_THREADS=1`, as `make` sets |
 | `python -m inshape.sizing`, median of 3, commit fa2e388 | 19.6 s | `benchmarks/sizing_time.py`, one thread (`OPENBLAS_NUM_THREADS=1`, `OMP_NUM_THREADS=1`) |
+| `python -m inshape.sizing`, median of 3, commit 8973073 | 21.2 s | the same, with the six-node model and the re-sized point |
 | `python -m inshape.sizing --check`, one run, commit fa2e388 | 21.5 s | one thread, pinned to one core by `taskset -c 0` |
 | `make` on a fresh clone, empty HOME, commit fa2e388 | 17.3 s | `git clone` then `time env HOME=$(mktemp -d) make`, virtual environment included |
 | `python -m inshape.sizing.oppoints`, seven corners in parallel | 30 s wall, 174 CPU-s | `python -m inshape.sizing.oppoints --out tests/cases` |
