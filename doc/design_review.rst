@@ -635,7 +635,7 @@ the bench's own operating point and from sizing the point again. The runs named 
 
 Two points stay open. With K cut from 4 to 1, ``mirror_ratio_quarter`` still
 leaves pm_min_deg at 47.5 deg at the lowest (ff_cold, 3.6 V, 500 pF, on a
-patched copy of commit 5088889), because Cm carries most of the Miller
+patched copy of commit b7960c6), because Cm carries most of the Miller
 capacitance. The fault is a listed miss with no [[fault]] entry, and the
 design was not weakened to catch it. At the well-damped loads (1 mA to
 20 mA) the fitted pair moves by up to about 0.1 in damping ratio with the
