@@ -257,7 +257,7 @@ The lowest margins at each load over the seven corners and both VIN limits are l
 | 20 mA  | 100 pF | 86.8 deg     | ff_cold, 2.1 V | 68.6 deg (0.77)  | ff_cold, 2.1 V |
 | 20 mA  | 500 pF | 86.6 deg     | ff_cold, 3.6 V | 72.0 deg (0.86)  | ss_cold, 3.6 V |
 
-The phase_margin row is met on the schematic at all 28 points, with pm_min_deg from 57.0 deg (ff_cold, 3.6 V, 500 pF, the Tian margin at 50 uA) to 70.6 deg, so the 50 deg that the schematic is sized for is met everywhere, with 7 deg left for the layout. The broken loop agrees with Tian within 0.13 deg and the sizing model within 2.3 deg, so margin_agreement and model_agreement hold too. The three rows stay pending for the layout item only. The light-load pairs that rang at a damping ratio of 0.31 to 0.36 with an earlier point (Cm of 9.92 pF) now have 0.58 or more, and the ringing step at 5 mA (a damping ratio of 0.47 at ss_cold, 2.1 V and 100 pF with the point of commit fdd678d) now has 0.83 or more. At the well-damped loads (1 mA to 20 mA) the fitted pair moves by up to about 0.1 in damping ratio with the order that the fit takes, so the figures there are less firm than at 50 uA and 200 uA. The `signoff run` of `.ci/run` on a clean clone gives the same figures in its report.json (CIFIGURES).
+The phase_margin row is met on the schematic at all 28 points, with pm_min_deg from 57.0 deg (ff_cold, 3.6 V, 500 pF, the Tian margin at 50 uA) to 70.6 deg, so the 50 deg that the schematic is sized for is met everywhere, with 7 deg left for the layout. The broken loop agrees with Tian within 0.13 deg and the sizing model within 2.3 deg, so margin_agreement and model_agreement hold too. The three rows stay pending for the layout item only. The light-load pairs that rang at a damping ratio of 0.31 to 0.36 with an earlier point (Cm of 9.92 pF) now have 0.58 or more, and the ringing step at 5 mA (a damping ratio of 0.47 at ss_cold, 2.1 V and 100 pF with the point of commit fdd678d) now has 0.83 or more. At the well-damped loads (1 mA to 20 mA) the fitted pair moves by up to about 0.1 in damping ratio with the order that the fit takes, so the figures there are less firm than at 50 uA and 200 uA. The `signoff run` of `.ci/run` on a clean clone at commit 5a6dece gave the same figures in its report.json (pm_min_deg 57.01 deg at the lowest, agree_deg at most 0.122 deg, model_agree_deg at most 2.229 deg), and the dc figures of Section 5 with them (Iq 26.76 uA, load regulation 3.52 mV and output sigma 3.63 mV at the worst).
 
 The fault `mirror_ratio_quarter` (tests/faults/mirror_ratio_quarter.patch, the CA's gain cut from K to K/4 by four times the mirror's input fingers, and the cancelling source cut to about a quarter by fingers four times as long) is a listed miss. On a patched copy of commit b7960c6 `signoff sim signoff/ldo.toml loopgain --schematic -j 4` gave a lowest pm_min_deg of 47.5 deg (ff_cold, 3.6 V, 500 pF), so the design still meets the row with the cut, and the sizing model gives 46.2 deg at K/4. The design is not weakened to catch it, so it has no [[fault]] entry, and its unbuilt row in signoff/pending carries these figures.
 
