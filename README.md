@@ -261,6 +261,13 @@ The phase_margin row is met on the schematic at all 28 points, with pm_min_deg f
 
 The fault `mirror_ratio_quarter` (tests/faults/mirror_ratio_quarter.patch, the CA's gain cut from K to K/4 by four times the mirror's input fingers, and the cancelling source cut to about a quarter by fingers four times as long) is a listed miss. On a patched copy of commit b7960c6 `signoff sim signoff/ldo.toml loopgain --schematic -j 4` gave a lowest pm_min_deg of 47.5 deg (ff_cold, 3.6 V, 500 pF), so the design still meets the row with the cut, and the sizing model gives 46.2 deg at K/4. The design is not weakened to catch it, so it has no [[fault]] entry, and its unbuilt row in signoff/pending carries these figures.
 
+
+### 5.2 Compensation capacitance
+
+The compcap bench (benches/compcap.py) is a command bench. It reads the netlist that signoff hands it, flattens the regulator's cell down to the kit devices and sums the nominal value of every cap_mim_m3_1 between CAX and VOUT (Cc) and between GATE and VOUT (Cm), from its w and l as in Section 2.2, so the schematic and the extracted netlist give the same figure for the same drawing. The bias generator's capacitor and any plain capacitor are not counted. It prints cc_pf, cm_pf, ccomp_pf and mim_units, and exits with status 1 when either capacitor is missing or a line cannot be read. `tests/test_compcap.py` compares its figures on the built netlist with the arrays that `mimarray.choose` gives for the design point.
+
+On the schematic of commit b4af2f7, `signoff sim signoff/ldo.toml compcap --schematic` gives 1.659 pF of Cc and 22.109 pF of Cm, 23.768 pF in all, against the 4 pF of the compensation_capacitance stretch row, which is missed by about six times. The sizing report puts the plain-Miller capacitance for the same margin at 36.2 pF, so the current amplifier saves about a third of it here, because Cm carries most of the Miller capacitance that holds the internal loop's damping (Section 4).
+
 ## 6. Development notes
 
 The figures below were measured on this machine (8 cores). The area figures are from commit 75fe7c4, the build figure from commit 8d23e1f, after the pass array, MiM arrays and dividers were added, and the test and CI figures from commit 1a896c4, with the regulator's netlist and dc bench. The two-core figure is from commit 1e01eb8, before those, with the run pinned to two cores by taskset.
