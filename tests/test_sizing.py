@@ -256,10 +256,11 @@ def fold_vds(kit):
 
 def test_ca_noise_by_hand(kit):
     # input side: sink (2 fingers at 0.5 uA), fold in and out (4 at 0.25 uA each),
-    # 1:4 input (2 at 0.5 uA); output side: 8 fingers at 0.5 uA, cancel 16 at 0.25 uA
+    # 1:4 input (2 at 0.5 uA), PB reference (one nfet and one pfet at 1 uA);
+    # output side: 8 fingers at 0.5 uA, cancel 16 at 0.25 uA
     n = lambda current: row(kit, "nfet", 4, 4, current)["noise_10k"] ** 2
     p = lambda current: row(kit, "pfet", 4, 4, current)["noise_10k"] ** 2
-    inputs = 2 * n(0.5e-6) + 2 * 4 * p(0.25e-6) + 2 * n(0.5e-6)
+    inputs = 2 * n(0.5e-6) + 2 * 4 * p(0.25e-6) + 2 * n(0.5e-6) + n(1e-6) + p(1e-6)
     outputs = 8 * n(0.5e-6) + 16 * p(0.25e-6)
     gm1 = search.elements(kit, ON_GRID, Point("tt", 2.1, 50e-6, 100e-12)).gm1
     expected = 1.5 * math.sqrt(16 * inputs + outputs) / gm1

@@ -551,8 +551,9 @@ def ca_noise(kit, design, corner, vin=2.1):
     """CA noise at VOUT at 10 kHz, 1.5 sqrt(K^2 sum(i_in^2) + sum(i_out^2)) / gm1, V/rtHz.
 
     The input side is the bias sink of the common-gate branch, both sides of
-    the PMOS fold and the 1:K mirror's input, each multiplied by K at the
-    gate. The common-gate device's own noise is left out, because its source
+    the PMOS fold, the 1:K mirror's input and the PB reference (the bias
+    generator's NMOS unit and PMOS diode), each multiplied by K at the gate,
+    the last through the K units of the cancelling source. The common-gate device's own noise is left out, because its source
     sees the high impedance of the sink and Cc at 10 kHz.
     """
     spread = BIAS_SPREAD[corner]
@@ -564,7 +565,7 @@ def ca_noise(kit, design, corner, vin=2.1):
         return fingers * kit.unit(corner, kind, w, l, current / fingers, 0.6)["noise_10k"] ** 2
 
     input_side = (density("nfet", CG_FINGERS, ib) + 2 * density("pfet", FOLD_FINGERS, ib)
-                  + density("nfet", inputs, ib))
+                  + density("nfet", inputs, ib) + density("nfet", 1, ib) + density("pfet", 1, ib))
     output_side = (density("nfet", inputs * design.k, design.k * ib)
                    + density("pfet", FOLD_FINGERS * design.k, design.k * ib))
     gm1 = balanced_ota(kit, design, Point(corner, vin, LOADS[0], CLOADS[0]))["gm1"]
