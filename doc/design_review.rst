@@ -108,8 +108,19 @@ one. The table follows "Design review of the plan", Section 1.
        Larger gm1, smaller K Ib, or adaptive bias.
      - Noise row at the seven corners, and the noise hand check with the CA
        term included. The sizing code's CA term is checked by
-       ``tests/test_sizing.py::test_ca_noise_by_hand``.
-     - open (sizing term in CI, noise bench not built)
+       ``tests/test_sizing.py::test_ca_noise_by_hand``. The hand check at
+       tt and 3.6 V gives 163.7 nV/rtHz against 163.0 from .noise, with the
+       CA term the largest at 109.5 nV/rtHz. It found the PB reference (the
+       bias generator's unit and diode on PB, which the cancelling source
+       multiplies by K) missing from the sizing code's term, a third of the
+       CA noise power. With it the sizing term reads 103.5 nV/rtHz there,
+       and the same point is found.
+     - ``tests/test_noise_hand.py::test_density_against_the_hand_value``,
+       ``tests/test_noise_hand.py::test_hand_value_without_the_ca_term`` (the
+       comparison moves from 0.996 to 1.339 without the CA term, so it still
+       holds within 1.5 and does not alone catch a missing CA term),
+       noise_density met on the schematic at every corner and VIN (211.5
+       nV/rtHz at the worst); open for the extracted netlist
    * - R6
      - high
      - CA chain mismatch enters as K sigma(delta I) / gm1. The first cut gave

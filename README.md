@@ -268,6 +268,34 @@ The compcap bench (benches/compcap.py) is a command bench. It reads the netlist 
 
 On the schematic of commit b4af2f7, `signoff sim signoff/ldo.toml compcap --schematic` gives 1.659 pF of Cc and 22.109 pF of Cm, 23.768 pF in all, against the 4 pF of the compensation_capacitance stretch row, which is missed by about six times. The sizing report puts the plain-Miller capacitance for the same margin at 36.2 pF, so the current amplifier saves about a third of it here, because Cm carries most of the Miller capacitance that holds the internal loop's damping (Section 4).
 
+
+### 5.3 Noise
+
+The noise bench (benches/noise.sp) takes the block in ON as the dc bench does, with VFB joined to VOUT and 100 pF of load, and runs .noise from VREF to VOUT at 50 uA and 20 mA, 5 points a decade from 10 Hz to 100 kHz. It prints vn_10k_nv and vn_int_uv, the larger load's density at 10 kHz and its integral, with each load's figure beside them. The kit's res_xhigh_po body is a behavioural resistor to which .noise gives no thermal noise, only its two heads, so the bench adds the body noise of both divider halves and of the soft-start series resistor as noise currents across them, with values read from the operating point. A run off ON, a density that is not a positive number at every point, or a gain from VREF that is not within 0.1 of 1.5 at 10 Hz prints failing figures.
+
+The figures below are from `signoff sim signoff/ldo.toml noise --schematic -j 2` on commit 3b216d4, whose netlist is that of Section 5 (densities at 10 kHz in nV/rtHz, integrals from 10 Hz to 100 kHz in uVrms).
+
+| Corner  | VIN   | 50 uA, 10 kHz | 20 mA, 10 kHz | 50 uA, integral | 20 mA, integral |
+|---------|-------|---------------|---------------|-----------------|-----------------|
+| tt      | 2.1 V | 160.4         | 159.3         | 48.8            | 46.7            |
+| tt      | 3.6 V | 163.0         | 162.7         | 49.9            | 49.2            |
+| tt_cold | 2.1 V | 134.8         | 134.1         | 41.2            | 40.3            |
+| tt_cold | 3.6 V | 137.3         | 137.1         | 42.2            | 41.8            |
+| tt_hot  | 2.1 V | 199.3         | 196.7         | 59.2            | 53.3            |
+| tt_hot  | 3.6 V | 202.3         | 201.9         | 60.6            | 59.2            |
+| ss_cold | 2.1 V | 140.6         | 139.8         | 43.6            | 42.3            |
+| ss_cold | 3.6 V | 143.2         | 143.0         | 44.8            | 44.2            |
+| ss_hot  | 2.1 V | 208.3         | 204.5         | 61.7            | 53.7            |
+| ss_hot  | 3.6 V | 211.5         | 210.9         | 63.3            | 61.4            |
+| ff_cold | 2.1 V | 128.7         | 128.2         | 38.9            | 38.3            |
+| ff_cold | 3.6 V | 131.3         | 131.1         | 39.7            | 39.4            |
+| ff_hot  | 2.1 V | 189.5         | 187.7         | 56.5            | 52.4            |
+| ff_hot  | 3.6 V | 192.4         | 192.1         | 57.7            | 56.6            |
+
+noise_density is met on the schematic at every corner and VIN, 211.5 nV/rtHz at the worst (ss_hot, 3.6 V) against 250, and stays pending for the extracted netlist only. The noise_integrated stretch row is met, 63.3 uVrms at the worst against 120.
+
+`tests/test_noise_hand.py` runs the bench at tt and 3.6 V, reads each device's gm from the operating point and builds the density at 10 kHz by hand: thermal noise of 4kT (2/3) gm, flicker from the operating-point table, the divider and soft-start resistors, and the CA term 1.5 sqrt(K^2 sum(i_in^2) + sum(i_out^2)) / gm1. The hand value is 163.7 nV/rtHz against 163.0 from .noise, with the CA term the largest (109.5), then the EA's flicker (72.7), the soft-start resistor (61.0), the divider (54.6) and the EA's thermal noise (53.3). Without the CA term the comparison moves from 0.996 to 1.339 and still holds within the factor of 1.5. The same test lists each device's share of the output power and fails if the negative shares, which the kit gives a fully-on nfet_g5v0d10v5, exceed 1e-3 of it. In ON they come only from logic pull-downs in the control block, at most 4.2e-9 of the output power, and every switch on an analog net is off.
+
 ## 6. Development notes
 
 The figures below were measured on this machine (8 cores). The area figures are from commit 75fe7c4, the build figure from commit 8d23e1f, after the pass array, MiM arrays and dividers were added, and the test and CI figures from commit 1a896c4, with the regulator's netlist and dc bench. The two-core figure is from commit 1e01eb8, before those, with the run pinned to two cores by taskset.
