@@ -66,8 +66,9 @@ def threads_check(path):
 # Bench decks
 # -----------------------------------------------------------------------------
 
-def test_both_bench_decks_are_found():
-    assert [os.path.basename(path) for path in DECKS] == ["dc.sp", "loopgain.sp"]
+def test_every_bench_deck_is_found():
+    assert [os.path.basename(path) for path in DECKS] == ["dc.sp", "linestep.sp", "loadstep.sp", "loopgain.sp",
+                                                          "psrr.sp"]
 
 
 @pytest.mark.parametrize("path", DECKS, ids=os.path.basename)
