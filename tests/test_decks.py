@@ -67,7 +67,8 @@ def threads_check(path):
 # -----------------------------------------------------------------------------
 
 def test_every_bench_deck_is_found():
-    assert [os.path.basename(path) for path in DECKS] == ["dc.sp", "loopgain.sp", "noise.sp"]
+    assert [os.path.basename(path) for path in DECKS] == ["dc.sp", "linestep.sp", "loadstep.sp", "loopgain.sp",
+                                                          "noise.sp", "psrr.sp"]
 
 
 @pytest.mark.parametrize("path", DECKS, ids=os.path.basename)
