@@ -296,6 +296,46 @@ noise_density is met on the schematic at every corner and VIN, 211.5 nV/rtHz at 
 
 `tests/test_noise_hand.py` runs the bench at tt and 3.6 V, reads each device's gm from the operating point and builds the density at 10 kHz by hand: thermal noise of 4kT (2/3) gm, flicker from the operating-point table, the divider and soft-start resistors, and the CA term 1.5 sqrt(K^2 sum(i_in^2) + sum(i_out^2)) / gm1. The hand value is 163.7 nV/rtHz against 163.0 from .noise, with the CA term the largest (109.5), then the EA's flicker (72.7), the soft-start resistor (61.0), the divider (54.6) and the EA's thermal noise (53.3). Without the CA term the comparison moves from 0.996 to 1.339 and still holds within the factor of 1.5. The same test lists each device's share of the output power and fails if the negative shares, which the kit gives a fully-on nfet_g5v0d10v5, exceed 1e-3 of it. In ON they come only from logic pull-downs in the control block, at most 4.2e-9 of the output power, and every switch on an analog net is off.
 
+
+### 5.4 Supply rejection and steps
+
+The psrr, loadstep and linestep benches take the block in ON as the dc bench does, with VFB on VOUT and 100 pF of load (loadstep takes the row's load capacitance). psrr runs one .ac point at 1 kHz from VIN to VOUT at 50 uA and 20 mA and prints psrr_1k_db, the lower of the two. loadstep steps a load of 0.5 mA to 20 mA and back with 1 us edges and prints undershoot_mv, overshoot_mv and the settling time of each edge. linestep, which no row judges, so that `signoff run` leaves it out and only `signoff sim` runs it, steps VIN by 0.5 V with 1 us edges from the run's VIN towards the middle of the range and back (2.1 V to 2.6 V, 3.6 V to 3.1 V) at 50 uA and 20 mA, and prints the largest deviation of VOUT and the settling time at each load. The settling time runs from the start of an edge to the last time VOUT is more than 18 mV (1 % of 1.8 V) from its settled level, which each bench takes from the operating point at the new load or VIN. The step benches' post script (benches/steps_post.py) reads the records, checks that each tran starts within 1 mV of the checked operating point and ends inside the band, and prints failing figures for a run off ON.
+
+The worst figures over the seven corners and both VIN limits are listed below, from `signoff sim signoff/ldo.toml BENCH --schematic -j 2` on commit 83aea58 (loadstep and linestep with `--at vdd=2.1,3.6`), whose netlist is that of Section 5.
+
+| Figure                          | Worst     | Where        | At tt, 3.6 V |
+|---------------------------------|-----------|--------------|--------------|
+| psrr_1k_db (lower load)         | 35.2 dB   | ss_hot, 2.1 V, 20 mA | 44.8 dB |
+| undershoot_mv, 100 pF           | 300.4 mV  | ss_hot, 2.1 V | 170.4 mV    |
+| overshoot_mv, 100 pF            | 350.0 mV  | ss_hot, 3.6 V | 248.1 mV    |
+| load-step settling              | 7.31 us   | ss_hot, 2.1 V, step up | 3.32 us |
+| line-step deviation             | 364.6 mV  | ss_hot, 2.1 V | 306.9 mV (50 uA) |
+| line-step settling              | 8.08 us   | ss_hot, 2.1 V, 20 mA | 3.99 us |
+
+The psrr stretch row (40 dB) is missed at tt_hot, ss_hot and ff_hot with 2.1 V (36.9 dB, 35.2 dB and 38.6 dB), and met elsewhere (47.5 dB at the best, ff_cold and 3.6 V). The undershoot stretch row (200 mV), which signoff runs at each corner's own VIN, is missed at 3 of the 7 corners (ss_hot 300.4 mV, and tt_hot and ff_hot), and of the 14 runs at 2.1 V and 3.6 V 7 are over 200 mV, at the hot corners and at tt with 2.1 V (201.9 mV). With the outer loop open VOUT follows VIN (a gain of 0.99 at 50 uA and 0.91 at 20 mA at 1 kHz), because the gate follows VIN and Cm ties VOUT to the gate, so the rejection is the loop gain alone, and both rows fall where the EA's gain is lowest, at 125 C and 2.1 V.
+
+`tests/test_benches_hand.py` compares each figure at tt and 3.6 V with a hand value or a second simulation. psrr_1k_db agrees with |1 + T| at 1 kHz from the Tian run within 0.8 dB and with the broken loop's supply gain over |1 + T| within 0.02 dB. Undershoot and overshoot agree with the gate swing from 0.5 mA to 20 mA (0.344 V) times the first-order ramp error (1 - e^-x) / x, with x = 2 pi f_c 1 us and f_c the Tian crossover at 20 mA, within a factor of 1.26, and with a second simulation that drives the step from its own source within 0.1 %. The line-step deviation agrees with 0.5 V times the same factor within 8 %. Two hand values that the plan names do not fit this design and are listed misses in that file: the pass device's gds over the loop gain gives 51.9 dB and 56.6 dB against 44.8 dB and 44.9 dB, because the gds path carries only 0.44 and 0.24 of VIN to VOUT, and the load step times the crossover's time over the load capacitance gives 190 V against 170 mV, because Cm makes the pass device take up the load within the edge, and the capacitor supplies only about 17 pC of the 10 nC of the step.
+
+### 5.5 Status of the rows
+
+The rows of the specification and the project's own rows stand as follows on the schematic. Every binding row stays pending for the extracted netlist, because the regulator is not laid out yet.
+
+| Row                      | Limit            | Schematic, worst   | State                                  |
+|--------------------------|------------------|--------------------|----------------------------------------|
+| phase_margin             | at least 45 deg  | 57.0 deg           | met; pending for the layout            |
+| quiescent_current        | at most 80 uA    | 26.76 uA           | met; pending for the layout            |
+| load_regulation          | at most 15 mV    | 3.52 mV            | met; pending for the layout            |
+| output_sigma             | at most 10 mV    | 3.63 mV            | met; pending for the layout            |
+| noise_density            | at most 250 nV/rtHz | 211.5 nV/rtHz   | met; pending for the layout            |
+| dropout                  | at most 300 mV   |                    | not built (comes with the sequencer)   |
+| margin_agreement         | at most 10 deg   | 0.122 deg          | met; pending for the layout            |
+| model_agreement          | at most 10 deg   | 2.229 deg          | met; pending for the layout            |
+| psrr (stretch)           | at least 40 dB   | 35.2 dB            | missed at the hot corners with 2.1 V   |
+| undershoot (stretch)     | at most 200 mV   | 300.4 mV           | missed at 3 of 7 corners               |
+| compensation_capacitance (stretch) | at most 4 pF | 23.768 pF   | missed                                 |
+| noise_integrated (stretch) | at most 120 uVrms | 63.3 uVrms     | met                                    |
+| area (stretch)           | at most 60000 um2 |                   | not measured, no layout                |
+
 ## 6. Development notes
 
 The figures below were measured on this machine (8 cores). The area figures are from commit 75fe7c4, the build figure from commit 8d23e1f, after the pass array, MiM arrays and dividers were added, and the test and CI figures from commit 1a896c4, with the regulator's netlist and dc bench. The two-core figure is from commit 1e01eb8, before those, with the run pinned to two cores by taskset.
@@ -320,10 +360,15 @@ The dc bench was timed on the schematic with `signoff sim signoff/ldo.toml dc --
 | all 28 loopgain runs, post scripts included, commit ac6ef58 | 26 min | `signoff sim signoff/ldo.toml loopgain --schematic -j 7` (5.5 min wall) |
 | all 28 loopgain runs, post scripts included, commit 08da176 | 6.1 min | `signoff sim signoff/ldo.toml loopgain --schematic -j 4` (98 s wall, 354 s user and 14 s system) |
 | one dc run at ss_cold, which tries more starting points | 12 s | `--corner ss_cold --samples 0` (two runs, 24 s) |
+| all 14 noise runs, commit 3b216d4              | 45 s       | `signoff sim signoff/ldo.toml noise --schematic -j 2` (23 s wall); one run at tt, 3.6 V 2.3 s to 2.7 s |
+| all 14 psrr runs, commit 83aea58               | 55 s       | `signoff sim signoff/ldo.toml psrr --schematic -j 2` (29 s wall); one run 2.8 s |
+| 7 loadstep runs at each corner's VIN, commit 83aea58 | 42 s | `signoff sim signoff/ldo.toml loadstep --schematic -j 2`; 14 runs at 2.1 V and 3.6 V 87 s; one run 4.1 s |
+| all 14 linestep runs, commit 83aea58           | 150 s      | `signoff sim signoff/ldo.toml linestep --schematic -j 2 --at vdd=2.1,3.6` (78 s wall); one run 7.2 s |
+| 7 compcap runs, commit b4af2f7                 | 2.4 s      | `signoff sim signoff/ldo.toml compcap --schematic` |
 | 40 mismatch samples at tt                      | 2.2 min    | `--corner tt --samples 40`   |
 | every corner and VIN and the 40 samples        | 4.2 min    | no options (36 s wall on 8 cores) |
 
-The loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes. At commit ac6ef58 its 28 runs took about 26 CPU-minutes, at commit c5d68dd 6.4 CPU-minutes and at commit 08da176, with the re-sized point, 6.1 CPU-minutes, inside the share, with the same loads, corners and rows. A profile of the deck of commit 33156dc at tt, 3.6 V and 500 pF (ngspice's `rusage time` around each analysis) had given about 10 s for loading the kit's models and re-reading the circuit at each load, 11 s for the five trans and 8 s for the .ac runs and operating points, because every .ac repeats its own operating point. The runs at -40 C and 2.1 V take about twice as long, because their operating points need source stepping. The post script's fit takes 0.2 s a record against 2.3 s before its rewrite, and its sizing model derives only the loop gain, once a run.
+The benches of the schematic so far take about 14 CPU-minutes at seven corners (dc 4.2, loopgain 6.1, noise 0.8, psrr 0.9, loadstep 0.7 and linestep 2.5), against the 36 CPU-minutes of all benches. The loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes. At commit ac6ef58 its 28 runs took about 26 CPU-minutes, at commit c5d68dd 6.4 CPU-minutes and at commit 08da176, with the re-sized point, 6.1 CPU-minutes, inside the share, with the same loads, corners and rows. A profile of the deck of commit 33156dc at tt, 3.6 V and 500 pF (ngspice's `rusage time` around each analysis) had given about 10 s for loading the kit's models and re-reading the circuit at each load, 11 s for the five trans and 8 s for the .ac runs and operating points, because every .ac repeats its own operating point. The runs at -40 C and 2.1 V take about twice as long, because their operating points need source stepping. The post script's fit takes 0.2 s a record against 2.3 s before its rewrite, and its sizing model derives only the loop gain, once a run.
 
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
