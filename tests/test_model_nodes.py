@@ -14,6 +14,7 @@ from inshape.core import figures, ngspice
 from inshape.regulator import ldo
 from inshape.sizing import damping, loopmodel, search
 from inshape.sizing.loopmodel import Elements
+from netlists import subcircuits
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "loopgain.sp")
@@ -70,22 +71,6 @@ def broken(text):
     if text.count(MIRROR) != 1:
         raise AssertionError(f"the netlist does not hold exactly one {MIRROR!r}")
     return text.replace(MIRROR, "\n".join(BREAK))
-
-
-def subcircuits(text):
-    """Ports and instance lines of each subcircuit."""
-    found = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            current = words[1]
-            found[current] = (words[2:], [])
-        elif words[:1] == [".ends"]:
-            current = None
-        elif current and words and words[0][0] in "XVIvi":
-            found[current][1].append(words)
-    return found
 
 
 def devices(cells, cell="ldo", nets=None, path="xdut"):
@@ -186,7 +171,7 @@ def bench(tmp_path_factory):
     netlist = os.path.join(folder, "ldo_break.spice")
     with open(netlist, "w") as stream:
         stream.write(text)
-    cells = subcircuits(text)
+    cells = subcircuits(text, "XVIvi")
     sets = groups(devices(cells))
     output = ngspice.run(str(folder), deck(netlist, sets), limit=600)
     names = ["state", "divider", "vout", "tap", "cars", "cc", "cm"]

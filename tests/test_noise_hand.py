@@ -11,6 +11,7 @@ import pytest
 from inshape.core import figures, ngspice
 from inshape.regulator import ldo
 from inshape.sizing import point
+from netlists import subcircuits
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH = os.path.join(ROOT, "benches", "noise.sp")
@@ -69,22 +70,6 @@ class NoiseCheckError(ValueError):
 # -----------------------------------------------------------------------------
 # Netlist fingers
 # -----------------------------------------------------------------------------
-
-def subcircuits(text):
-    """Ports and instance lines of each subcircuit, as word lists."""
-    found = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            current = words[1]
-            found[current] = (words[2:], [])
-        elif words[:1] == [".ends"]:
-            current = None
-        elif current and words and words[0][0] in "Xx":
-            found[current][1].append(words)
-    return found
-
 
 def group_fingers(cells, path, port):
     """ngspice name, kind, w, l and count of the fingers of an instance that drain into one of its ports."""
