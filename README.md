@@ -318,7 +318,7 @@ The psrr stretch row (40 dB) is missed at tt_hot, ss_hot and ff_hot with 2.1 V (
 
 ### 5.5 Status of the rows
 
-The rows of the specification and the project's own rows stand as follows on the schematic. Every binding row stays pending for the extracted netlist, because the regulator is not laid out yet.
+The rows of the specification and the project's own rows stand as follows on the schematic, with the worst figures that the report.json of `.ci/run` on a clean clone at commit 9d76b28 gives. Every binding row stays pending for the extracted netlist, because the regulator is not laid out yet.
 
 | Row                      | Limit            | Schematic, worst   | State                                  |
 |--------------------------|------------------|--------------------|----------------------------------------|
