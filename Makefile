@@ -22,10 +22,17 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-build: $(VENV)/installed
+build: $(VENV)/installed build/sequencer_yosys.log
 	$(PY) -m inshape.build --out build
 	$(PY) -m inshape.regulator.ldo --out build
 	@cat doc/sizing_report.rst
+
+# sequencer synthesis, every yosys warning an error
+# abc can hang when TERM is unset and TMPDIR is long, so TMPDIR is set to /tmp.
+build/sequencer_yosys.log: rtl/sequencer.v rtl/sequencer.ys
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -e '.*' -l $@.part -s rtl/sequencer.ys rtl/sequencer.v
+	@mv $@.part $@
 
 test: build
 	$(PY) -m inshape.sizing --check
