@@ -336,6 +336,20 @@ The rows of the specification and the project's own rows stand as follows on the
 | noise_integrated (stretch) | at most 120 uVrms | 63.3 uVrms     | met                                    |
 | area (stretch)           | at most 60000 um2 |                   | not measured, no layout                |
 
+
+### 5.6 Sequencer
+
+The enable and soft-start sequencer (rtl/sequencer.v) is synthesisable Verilog in the DVDD domain. Its ports are clk, rst_n (asserted and released asynchronously), en, vinok, pd and ss[3:0], and its states follow Section 1.6 of "inshape architecture".
+
+| State | PD | SS[3:0]                            | Leaves when                                  |
+|-------|----|------------------------------------|----------------------------------------------|
+| OFF   | 1  | 0000                               | EN and VINOK are seen together on two edges in a row |
+| BIAS  | 0  | 0000                               | 16 cycles have passed                        |
+| RAMP  | 0  | 0001, 0011, 0111, 16 cycles each   | SS[3] rises                                  |
+| ON    | 0  | 1111                               | EN or VINOK falls, back to OFF               |
+
+EN and VINOK each pass two flops. Counted from the edge on which the later of them rises, PD falls on the 4th rising edge, SS[0] on the 20th (the edge that enters RAMP), SS[1], SS[2] and SS[3] on the 36th, 52nd and 68th, and a falling input sets PD and clears SS on the 3rd edge after it from any state. The two-edge wait in OFF keeps a pulse that one edge samples from releasing PD. The outputs are the state flops themselves, so PD and SS change only on clock edges. `make` synthesises it with yosys (rtl/sequencer.ys, every warning an error, no latch, 39 cells of which 13 are flops). tests/sequencer_tb.v, run by Icarus from `tests/test_sequencer.py`, checks the outputs on every edge of every trial: both orders of EN and VINOK, pulses shorter than a cycle, each input falling in each state and at both ends of each RAMP step, and a reset in each state, 8953 checks that print PASS only when none fails. The same file applies ten mutations to copies of the RTL (BIAS of 15 and 17 cycles, one and three synchroniser stages, SS[0] one cycle late, a fall of VINOK in RAMP or of EN in ON ignored, no two-edge wait, SS not cleared, unreset synchronisers), and the testbench fails each. tests/faults/powerdown_inverted.patch inverts the power-down sense, and the testbench fails on it.
+
 ## 6. Development notes
 
 The figures below were measured on this machine (8 cores). The area figures are from commit 75fe7c4, the build figure from commit 8d23e1f, after the pass array, MiM arrays and dividers were added, and the test and CI figures from commit 1a896c4, with the regulator's netlist and dc bench. The two-core figure is from commit 1e01eb8, before those, with the run pinned to two cores by taskset.
