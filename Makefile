@@ -22,7 +22,7 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-build: $(VENV)/installed build/sequencer_yosys.log
+build: $(VENV)/installed build/sequencer_yosys.log build/sequencer.so
 	$(PY) -m inshape.build --out build
 	$(PY) -m inshape.regulator.ldo --out build
 	@cat doc/sizing_report.rst
@@ -33,6 +33,26 @@ build/sequencer_yosys.log: rtl/sequencer.v rtl/sequencer.ys
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -e '.*' -l $@.part -s rtl/sequencer.ys rtl/sequencer.v
 	@mv $@.part $@
+
+# Verilated sequencer for d_cosim, built by ngspice's vlnggen script. The
+# flags of the caller's environment and make command line are kept from the
+# inner build, because gcc 12 miscompiles the model under -march=native.
+NGSPICE := $(shell command -v ngspice 2>/dev/null)
+VLNGGEN ?= $(if $(NGSPICE),$(wildcard $(dir $(NGSPICE))../share/ngspice/scripts/vlnggen))
+
+build/sequencer.so: rtl/sequencer.v
+	@command -v verilator >/dev/null || { echo "verilator is not on PATH, and $@ needs it" >&2; exit 1; }
+	@test -n "$(NGSPICE)" || { echo "ngspice is not on PATH, and $@ needs its vlnggen script" >&2; exit 1; }
+	@test -n "$(VLNGGEN)" || { echo "vlnggen is not in ngspice's share/ngspice/scripts, and $@ needs it" >&2; exit 1; }
+	rm -rf build/sequencer $@
+	mkdir -p build/sequencer
+	cd build/sequencer && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MFLAGS \
+		ngspice -b $(VLNGGEN) ../../rtl/sequencer.v > vlnggen.log 2>&1
+	@test -f build/sequencer/sequencer.so || { tail -n 20 build/sequencer/vlnggen.log >&2; \
+		echo "vlnggen wrote no library, see build/sequencer/vlnggen.log" >&2; exit 1; }
+	@if grep -q -e '-march=native' build/sequencer/vlnggen.log; then \
+		echo "the sequencer was compiled with -march=native, see build/sequencer/vlnggen.log" >&2; exit 1; fi
+	cp build/sequencer/sequencer.so $@
 
 test: build
 	$(PY) -m inshape.sizing --check
