@@ -67,8 +67,8 @@ def threads_check(path):
 # -----------------------------------------------------------------------------
 
 def test_every_bench_deck_is_found():
-    assert [os.path.basename(path) for path in DECKS] == ["dc.sp", "linestep.sp", "loadstep.sp", "loopgain.sp",
-                                                          "noise.sp", "psrr.sp"]
+    assert [os.path.basename(path) for path in DECKS] == ["dc.sp", "dropout.sp", "linestep.sp", "loadstep.sp",
+                                                          "loopgain.sp", "noise.sp", "psrr.sp"]
 
 
 @pytest.mark.parametrize("path", DECKS, ids=os.path.basename)
