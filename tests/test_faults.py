@@ -9,6 +9,8 @@ import sys
 
 import pytest
 
+import cosim
+import netlists
 from inshape.checks import ringcheck
 from inshape.core import figures, ngspice
 
@@ -202,3 +204,59 @@ def test_a_missing_or_garbled_quarter_patch_fails(tmp_path, damage):
         patch.write_text(garbled)
     with pytest.raises(AssertionError):
         _patched_copy(tmp_path, str(patch))
+
+
+# -----------------------------------------------------------------------------
+# gate_to_input
+# -----------------------------------------------------------------------------
+
+SHORT = "gate_to_input.patch"
+
+
+def _top(netlist):
+    return netlists.subcircuits(netlist)["ldo"][1]
+
+
+def test_gate_to_input_moves_every_gate_connection_onto_vin(tmp_path):
+    copy = _patched_copy(tmp_path, SHORT)
+    clean = _ldo_netlist(ROOT, tmp_path / "clean")
+    short = _ldo_netlist(copy, tmp_path / "short")
+    assert short != clean
+
+    clean_top, short_top = _top(clean), _top(short)
+    assert next(words for words in clean_top if words[0] == "XPASS")[2] == "GATE"
+    assert next(words for words in short_top if words[0] == "XPASS")[2] == "VIN"
+    assert not any("GATE" in words for words in short_top)
+    assert short_top == [["VIN" if word == "GATE" else word for word in words] for words in clean_top]
+
+    # only the top cell changes
+    assert short.split(".subckt ldo ")[0] == clean.split(".subckt ldo ")[0]
+
+
+def test_gate_to_input_patch_says_what_it_is():
+    with open(os.path.join(ROOT, "tests", "faults", SHORT)) as stream:
+        assert stream.readline().startswith("# Deliberate test bug")
+
+
+# -----------------------------------------------------------------------------
+# powerdown_inverted
+# -----------------------------------------------------------------------------
+
+INVERTED = "powerdown_inverted.patch"
+DVDD = 1.8
+
+
+def test_powerdown_inverted_changes_the_library(tmp_path):
+    folder = cosim.copy_for_build(tmp_path / "copy")
+    run = subprocess.run(["patch", "-p1", "-i", os.path.join(ROOT, "tests", "faults", INVERTED)],
+                         cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    run = cosim.build(folder)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    clean = cosim.states(tmp_path / "clean", os.path.join(ROOT, cosim.LIBRARY))
+    inverted = cosim.states(tmp_path / "inverted", os.path.join(folder, cosim.LIBRARY))
+    assert (clean["pd_off"], clean["pd_on"]) == (pytest.approx(DVDD), pytest.approx(0, abs=1e-6))
+    assert (inverted["pd_off"], inverted["pd_on"]) == (pytest.approx(0, abs=1e-6), pytest.approx(DVDD))
+    for bit in range(4):
+        assert inverted[f"ss{bit}_on"] == pytest.approx(clean[f"ss{bit}_on"])
