@@ -243,8 +243,11 @@ one. The table follows "Design review of the plan", Section 1.
        300 mV, which passes dropout with over 3 V on a 1.8 V load.
      - The dropout run also prints VOUT at VIN = 3.3 V, held to
        1.8 V +/- 5 % by the project row ``regulated_output``.
-     - ``regulated_output`` row at every corner
-     - open
+     - ``regulated_output`` row at every corner (met on the schematic,
+       1802.2 mV to 1804.4 mV), and
+       ``tests/test_dropout.py::test_vout_outside_the_window_gives_3300_less_vout``
+       and ``tests/test_dropout.py::test_enable_held_low_prints_failing_figures``
+     - closed on the schematic
    * - S3
      - high
      - No row reads the startup bench. At ss_cold and VIN = 2.1 V a start-up
@@ -264,7 +267,11 @@ one. The table follows "Design review of the plan", Section 1.
      - The hold is decoded in the VIN domain as PD OR NOT SS[0], and SS[0]
        rises on the clock edge that enters RAMP.
      - ``startup`` row and the sequencer testbench
-     - open
+       (``tests/test_sequencer.py::test_testbench_passes_on_the_sequencer``,
+       which checks that SS[0] rises on the edge that enters RAMP, and
+       ``tests/test_sequencer.py::test_testbench_fails_on_mutation`` with
+       SS[0] one cycle late)
+     - open (the startup bench is not built yet)
    * - H1
      - medium
      - With DVDD first and EN asserted, the sequencer is already in ON when

@@ -350,6 +350,27 @@ The enable and soft-start sequencer (rtl/sequencer.v) is synthesisable Verilog i
 
 EN and VINOK each pass two flops. Counted from the edge on which the later of them rises, PD falls on the 4th rising edge, SS[0] on the 20th (the edge that enters RAMP), SS[1], SS[2] and SS[3] on the 36th, 52nd and 68th, and a falling input sets PD and clears SS on the 3rd edge after it from any state. The two-edge wait in OFF keeps a pulse that one edge samples from releasing PD. The outputs are the state flops themselves, so PD and SS change only on clock edges. `make` synthesises it with yosys (rtl/sequencer.ys, every warning an error, no latch, 39 cells of which 13 are flops). tests/sequencer_tb.v, run by Icarus from `tests/test_sequencer.py`, checks the outputs on every edge of every trial: both orders of EN and VINOK, pulses shorter than a cycle, each input falling in each state and at both ends of each RAMP step, and a reset in each state, 8953 checks that print PASS only when none fails. The same file applies ten mutations to copies of the RTL (BIAS of 15 and 17 cycles, one and three synchroniser stages, SS[0] one cycle late, a fall of VINOK in RAMP or of EN in ON ignored, no two-edge wait, SS not cleared, unreset synchronisers), and the testbench fails each. tests/faults/powerdown_inverted.patch inverts the power-down sense, and the testbench fails on it.
 
+
+### 5.7 Dropout
+
+`make` also builds the sequencer for ngspice: vlnggen Verilates rtl/sequencer.v into build/sequencer.so, with the caller's compiler flags kept out of the inner build, and `make` stops naming verilator, ngspice or vlnggen where one is missing. The dropout bench (benches/dropout.sp) places it with d_cosim, behind adc and dac bridges into the 1.8 V DVDD domain. Its PD and SS outputs drive the regulator's pins, and VINOK from the block goes back to it. The clock runs at 250 kHz, so each 16-cycle step lasts 64 us. The longest settling inside a step was the first soft-start level's rise from 0 V, within 1 % after 24 us at ss_hot, and the bias settled within 9 us at ss_cold, so every step ends settled as it would with a slower clock. At 20 mA the sequencer takes the block from power-up to ON at VIN = 3.3 V, the bench checks PD, SS and the ON conditions of the dc bench, and VIN then falls. It prints vout_mv at VIN = 3.3 V and vdo_mv, VIN - VOUT where VOUT has first fallen 2 % below vout_mv. Where vout_mv lies outside 1.8 V +-5 %, vdo_mv is 3300 - vout_mv, and a start that does not reach ON prints vout_mv = 0 and vdo_mv = 3300.
+
+The figures below are from `signoff run signoff/ldo.toml` on commit 9c740ee (build/signoff/ldo/spec/values.csv).
+
+| Corner  | vdo_mv    | vout_mv at 3.3 V |
+|---------|-----------|------------------|
+| tt      | 104.8 mV  | 1803.2 mV        |
+| tt_cold | 91.1 mV   | 1802.4 mV        |
+| tt_hot  | 121.8 mV  | 1804.4 mV        |
+| ss_cold | 101.2 mV  | 1802.2 mV        |
+| ss_hot  | 133.4 mV  | 1804.3 mV        |
+| ff_cold | 82.4 mV   | 1802.6 mV        |
+| ff_hot  | 111.5 mV  | 1804.4 mV        |
+
+dropout (at most 300 mV) and the project row regulated_output (1710 mV to 1890 mV) are met on the schematic at every corner and stay pending for the layout item only. `tests/test_dropout.py` compares vdo_mv at tt with a square-law pass device in triode, whose threshold and beta come from the committed table's rows at 20 mA with VSD of 1.8 V and 0.3 V, at the gate level that the bench reads at the crossing (93 mV): 117.3 mV by hand against 104.8 mV, a ratio of 0.89, inside the factor of 1.5. The same file holds the 2 % rule, the 3300 - VOUT rule on both sides of the window and a start with EN held low, which prints the failing figures.
+
+Two faults are planted for the dropout row and both are caught by `signoff run` on commit 9c740ee: tests/faults/gate_to_input.patch shorts the pass gate to VIN in the netlist writer, and tests/faults/powerdown_inverted.patch inverts the sequencer's power-down sense, with the Verilated library built again from the patched RTL.
+
 ## 6. Development notes
 
 The figures below were measured on this machine (8 cores). The area figures are from commit 75fe7c4, the build figure from commit 8d23e1f, after the pass array, MiM arrays and dividers were added, and the test and CI figures from commit 1a896c4, with the regulator's netlist and dc bench. The two-core figure is from commit 1e01eb8, before those, with the run pinned to two cores by taskset.
@@ -379,6 +400,8 @@ The dc bench was timed on the schematic with `signoff sim signoff/ldo.toml dc --
 | 7 loadstep runs at each corner's VIN, commit 83aea58 | 42 s | `signoff sim signoff/ldo.toml loadstep --schematic -j 2`; 14 runs at 2.1 V and 3.6 V 87 s; one run 4.1 s |
 | all 14 linestep runs, commit 83aea58           | 150 s      | `signoff sim signoff/ldo.toml linestep --schematic -j 2 --at vdd=2.1,3.6` (78 s wall); one run 7.2 s |
 | 7 compcap runs, commit b4af2f7                 | 2.4 s      | `signoff sim signoff/ldo.toml compcap --schematic` |
+| one dropout run at tt, commit c606dea          | 10.9 s     | `signoff sim signoff/ldo.toml dropout --schematic --corner tt` |
+| Verilator build of the sequencer, commit c606dea | 7.4 s    | `make -B build/sequencer.so` |
 | 40 mismatch samples at tt                      | 2.2 min    | `--corner tt --samples 40`   |
 | every corner and VIN and the 40 samples        | 4.2 min    | no options (36 s wall on 8 cores) |
 
