@@ -9,7 +9,7 @@ Two commands are needed.
     make        # virtual environment in .venv, every layout and netlist into build/, the committed sizing report
     make test   # check of the design point, own tests, then signoff run signoff/ldo.toml, then signoff/pending
 
-The project needs the tool `signoff` on PATH, with Magic, Netgen, KLayout and ngspice, and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending, which `make test` prints.
+The project needs the tool `signoff` on PATH, with Magic, Netgen, KLayout, ngspice (with its vlnggen script), yosys, Icarus Verilog (iverilog and vvp) and Verilator, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs a missing tool from its Debian package where it has one. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in signoff/pending, which `make test` prints.
 
 The library is split into five subpackages, listed below from the bottom up. A subpackage imports only those above it in the table, and `tests/test_layers.py` holds that order.
 
@@ -318,7 +318,7 @@ The psrr stretch row (40 dB) is missed at tt_hot, ss_hot and ff_hot with 2.1 V (
 
 ### 5.5 Status of the rows
 
-The rows of the specification and the project's own rows stand as follows on the schematic, with the worst figures that the report.json of `.ci/run` on a clean clone at commit 9d76b28 gives. Every binding row stays pending for the extracted netlist, because the regulator is not laid out yet.
+The rows of the specification and the project's own rows stand as follows on the schematic, with the worst figures that the report.json of `.ci/run` on a clean clone at commit 9d76b28 gives, and those of dropout and regulated_output from the `signoff run` of Section 5.7. Every binding row stays pending for the extracted netlist, because the regulator is not laid out yet.
 
 | Row                      | Limit            | Schematic, worst   | State                                  |
 |--------------------------|------------------|--------------------|----------------------------------------|
@@ -327,7 +327,8 @@ The rows of the specification and the project's own rows stand as follows on the
 | load_regulation          | at most 15 mV    | 3.52 mV            | met; pending for the layout            |
 | output_sigma             | at most 10 mV    | 3.63 mV            | met; pending for the layout            |
 | noise_density            | at most 250 nV/rtHz | 211.5 nV/rtHz   | met; pending for the layout            |
-| dropout                  | at most 300 mV   |                    | not built (comes with the sequencer)   |
+| dropout                  | at most 300 mV   | 133.4 mV           | met; pending for the layout (Section 5.7) |
+| regulated_output         | 1710 mV to 1890 mV | 1802.2 mV to 1804.4 mV | met; pending for the layout      |
 | margin_agreement         | at most 10 deg   | 0.122 deg          | met; pending for the layout            |
 | model_agreement          | at most 10 deg   | 2.229 deg          | met; pending for the layout            |
 | psrr (stretch)           | at least 40 dB   | 35.2 dB            | missed at the hot corners with 2.1 V   |
