@@ -354,7 +354,7 @@ EN and VINOK each pass two flops. Counted from the edge on which the later of th
 
 ### 5.7 Dropout
 
-`make` also builds the sequencer for ngspice: vlnggen Verilates rtl/sequencer.v into build/sequencer.so, with the caller's compiler flags kept out of the inner build, and `make` stops naming verilator, ngspice or vlnggen where one is missing. The dropout bench (benches/dropout.sp) places it with d_cosim, behind adc and dac bridges into the 1.8 V DVDD domain. Its PD and SS outputs drive the regulator's pins, and VINOK from the block goes back to it. The clock runs at 250 kHz, so each 16-cycle step lasts 64 us. The longest settling inside a step was the first soft-start level's rise from 0 V, within 1 % after 24 us at ss_hot, and the bias settled within 9 us at ss_cold, so every step ends settled as it would with a slower clock. At 20 mA the sequencer takes the block from power-up to ON at VIN = 3.3 V, the bench checks PD, SS and the ON conditions of the dc bench, and VIN then falls. It prints vout_mv at VIN = 3.3 V and vdo_mv, VIN - VOUT where VOUT has first fallen 2 % below vout_mv. Where vout_mv lies outside 1.8 V +-5 %, vdo_mv is 3300 - vout_mv, and a start that does not reach ON prints vout_mv = 0 and vdo_mv = 3300.
+`make` also builds the sequencer for ngspice: vlnggen Verilates rtl/sequencer.v into build/sequencer.so, with the caller's compiler flags kept out of the inner build, and `make` stops naming verilator, ngspice or vlnggen where one is missing. The dropout bench (benches/dropout.sp) places it with d_cosim, behind adc and dac bridges into the 1.8 V DVDD domain. Its PD and SS outputs drive the regulator's pins, and VINOK from the block goes back to it. The clock runs at 250 kHz, so each 16-cycle step lasts 64 us. The longest settling inside a step was the first soft-start level's rise from 0 V, within 1 % after 24 us at ss_hot, and the bias settled within 9 us at ss_cold, so every step ends settled as it would with a slower clock. At 20 mA the sequencer takes the block from power-up to ON at the corner's VIN, VIN then moves to 3.3 V, where the bench checks PD, SS and the ON conditions of the dc bench, and VIN then falls at 10 mV/us to 2.4 V and at 2 mV/us below (a slower fall moves vdo_mv by 2.3 mV at most, at ss_hot). It prints vout_mv at VIN = 3.3 V and vdo_mv, VIN - VOUT where VOUT has first fallen 2 % below vout_mv. Where vout_mv lies outside 1.8 V +-5 %, vdo_mv is 3300 - vout_mv, and a start that does not reach ON prints vout_mv = 0 and vdo_mv = 3300.
 
 The figures below are from `signoff run signoff/ldo.toml` on commit 9c740ee (build/signoff/ldo/spec/values.csv).
 
@@ -401,7 +401,7 @@ The dc bench was timed on the schematic with `signoff sim signoff/ldo.toml dc --
 | 7 loadstep runs at each corner's VIN, commit 83aea58 | 42 s | `signoff sim signoff/ldo.toml loadstep --schematic -j 2`; 14 runs at 2.1 V and 3.6 V 87 s; one run 4.1 s |
 | all 14 linestep runs, commit 83aea58           | 150 s      | `signoff sim signoff/ldo.toml linestep --schematic -j 2 --at vdd=2.1,3.6` (78 s wall); one run 7.2 s |
 | 7 compcap runs, commit b4af2f7                 | 2.4 s      | `signoff sim signoff/ldo.toml compcap --schematic` |
-| one dropout run at tt, commit c606dea          | 10.9 s     | `signoff sim signoff/ldo.toml dropout --schematic --corner tt` |
+| one dropout run at tt, commit c606dea          | 10.9 s     | `signoff sim signoff/ldo.toml dropout --schematic --corner tt`; all 7 runs 64 s at commit 55763a0 (`-j 2`, 35 s wall) |
 | Verilator build of the sequencer, commit c606dea | 7.4 s    | `make -B build/sequencer.so` |
 | 40 mismatch samples at tt                      | 2.2 min    | `--corner tt --samples 40`   |
 | every corner and VIN and the 40 samples        | 4.2 min    | no options (36 s wall on 8 cores) |
