@@ -406,7 +406,7 @@ The dc bench was timed on the schematic with `signoff sim signoff/ldo.toml dc --
 | 40 mismatch samples at tt                      | 2.2 min    | `--corner tt --samples 40`   |
 | every corner and VIN and the 40 samples        | 4.2 min    | no options (36 s wall on 8 cores) |
 
-The benches of the schematic so far take about 14 CPU-minutes at seven corners (dc 4.2, loopgain 6.1, noise 0.8, psrr 0.9, loadstep 0.7 and linestep 2.5), against the 36 CPU-minutes of all benches. The loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes. At commit ac6ef58 its 28 runs took about 26 CPU-minutes, at commit c5d68dd 6.4 CPU-minutes and at commit 08da176, with the re-sized point, 6.1 CPU-minutes, inside the share, with the same loads, corners and rows. A profile of the deck of commit 33156dc at tt, 3.6 V and 500 pF (ngspice's `rusage time` around each analysis) had given about 10 s for loading the kit's models and re-reading the circuit at each load, 11 s for the five trans and 8 s for the .ac runs and operating points, because every .ac repeats its own operating point. The runs at -40 C and 2.1 V take about twice as long, because their operating points need source stepping. The post script's fit takes 0.2 s a record against 2.3 s before its rewrite, and its sizing model derives only the loop gain, once a run.
+The benches that `signoff run` judges on the schematic take about 14 CPU-minutes at seven corners (dc 4.2, loopgain 6.1, noise 0.8, psrr 0.9, loadstep 0.7 and dropout 1.1, from the runs in the table above), against the 36 CPU-minutes of all benches. linestep, which no row judges, adds 2.5 CPU-minutes only under `signoff sim`. The loopgain's share of the 36 CPU-minutes by its count of runs (28 of about 138) is 7.3 CPU-minutes. At commit ac6ef58 its 28 runs took about 26 CPU-minutes, at commit c5d68dd 6.4 CPU-minutes and at commit 08da176, with the re-sized point, 6.1 CPU-minutes, inside the share, with the same loads, corners and rows. A profile of the deck of commit 33156dc at tt, 3.6 V and 500 pF (ngspice's `rusage time` around each analysis) had given about 10 s for loading the kit's models and re-reading the circuit at each load, 11 s for the five trans and 8 s for the .ac runs and operating points, because every .ac repeats its own operating point. The runs at -40 C and 2.1 V take about twice as long, because their operating points need source stepping. The post script's fit takes 0.2 s a record against 2.3 s before its rewrite, and its sizing model derives only the loop gain, once a run.
 
 
 The CI run includes creating the virtual environment, which fetches klayout, numpy, sympy and pytest from PyPI.
