@@ -327,6 +327,14 @@ one. The table follows "Design review of the plan", Section 1.
        falling threshold is 1.4 V or above.
      - ``supply_dip`` row (fast and slow dip, VOUT peak at most 1890 mV)
      - open
+   * - V3
+     - medium
+     - A VIN dip to 1.75 V stays above the 1.58 V falling threshold, so
+       nothing holds the gate, and VOUT follows VIN to 3.30 V as it returns
+       (tt, 50 uA, 500 pF).
+     - none yet
+     - ``supply_dip`` row
+     - open
 
 
 2. Closing a finding

@@ -112,7 +112,8 @@ SHIFTER = Block(
 # low, so VGOOD rises at VREF x 7/5 (1.68 V) and falls at VREF x 25/19
 # (1.58 V).
 #
-# A missing VREF would read as a good VIN, so REFBAD gates VGOOD. DVBAD
+# REFBAD does not reliably detect a missing VREF. Its pull-up has only 2/7
+# of VIN across it, so with VREF at 0 V VGOOD and VINOK can read high. DVBAD
 # flags a missing DVDD. Their pull-ups are long PMOS with their gates on TAP,
 # which keeps them at nA over the whole VIN range without VREF. DVBAD also
 # takes about a tenth of the comparator current from a leg of its mirror,

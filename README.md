@@ -329,8 +329,8 @@ The rows of the specification and the project's own rows stand as follows on the
 | noise_density            | at most 250 nV/rtHz | 211.5 nV/rtHz   | met; pending for the layout            |
 | dropout                  | at most 300 mV   | 133.4 mV           | met; pending for the layout (Section 5.7) |
 | regulated_output         | 1710 mV to 1890 mV | 1802.2 mV to 1804.4 mV | met; pending for the layout      |
-| startup, startup_off     | 1710 mV to 1890 mV; at most 100 mV |  | not built (the startup bench comes next) |
-| supply_dip               | at most 1890 mV  |                    | not built (the startup bench comes next) |
+| startup, startup_off     | 1710 mV to 1890 mV; at most 100 mV |  | startup_off failing on the schematic when VIN rises in 10 us, with VOUT above 100 mV before enable; no bench yet |
+| supply_dip               | at most 1890 mV  |                    | failing on the schematic for a fast dip of VIN that stays above the detector's falling threshold, where VOUT follows VIN as it returns; no bench yet |
 | margin_agreement         | at most 10 deg   | 0.122 deg          | met; pending for the layout            |
 | model_agreement          | at most 10 deg   | 2.229 deg          | met; pending for the layout            |
 | psrr (stretch)           | at least 40 dB   | 35.2 dB            | missed at the hot corners with 2.1 V   |
