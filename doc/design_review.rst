@@ -329,9 +329,9 @@ one. The table follows "Design review of the plan", Section 1.
      - open
    * - V3
      - medium
-     - A VIN dip to 1.75 V stays above the 1.58 V falling threshold, so
-       nothing holds the gate, and VOUT follows VIN to 3.30 V as it returns
-       (tt, 50 uA, 500 pF).
+     - A fast VIN dip to 1.75 V stays above the 1.58 V falling threshold,
+       so nothing holds the gate, and VOUT follows VIN as it returns. No
+       bench of the repository runs this case yet.
      - none yet
      - ``supply_dip`` row
      - open
